@@ -13,14 +13,16 @@ ren en_drv en 1k
 rs s_drv s 1k
 rr r_drv r 1k
 
-xdut vdd vss en s r ph phb phq phqb up upb pre preb shr shrb chg1 chg1b dis1 dis1b
+xdut vdd vss en s r ph phb rw1 rw1b rw2 rw2b up upb pre preb shr shrb chg1 chg1b dis1 dis1b
 + rst1 rst1b chg2 chg2b dis2 dis2b rst2 rst2b clk mikosc_logic
 
 * Switch gate loads
 cph ph 0 5f
 cphb phb 0 5f
-cphq phq 0 5f
-cphqb phqb 0 5f
+crw1 rw1 0 5f
+crw1b rw1b 0 5f
+crw2 rw2 0 5f
+crw2b rw2b 0 5f
 cup up 0 5f
 cupb upb 0 5f
 cpre pre 0 5f
@@ -44,7 +46,7 @@ crst2b rst2b 0 5f
 xclk clk vss vss vdd vdd clk_out sky130_fd_sc_hd__buf_2
 cclk clk_out 0 5f
 
-.save v(vdd) v(s) v(r) v(ph) v(phb) v(up) v(shr) v(chg1) v(chg2) i(vdd_src)
+.save v(vdd) v(s) v(r) v(ph) v(phb) v(up) v(shr) v(chg1) v(chg2) v(dis1) v(dis2) i(vdd_src)
 
 .control
 set num_threads=1
@@ -55,6 +57,12 @@ let tenth = v(vdd)[0] / 10
 * Sensing edge to the rising chg of the ramp that starts, both phases
 meas tran s_chg_ab trig v(s) val=$&half rise=1 td=390n targ v(chg2) val=$&half rise=1 td=390n
 meas tran s_chg_ba trig v(s) val=$&half fall=1 td=515n targ v(chg1) val=$&half rise=1 td=515n
+
+* Sensing edge to the rising dis of the ramp that ended, and to the rise of up
+meas tran s_dis_ab trig v(s) val=$&half rise=1 td=390n targ v(dis1) val=$&half rise=1 td=390n
+meas tran s_dis_ba trig v(s) val=$&half fall=1 td=515n targ v(dis2) val=$&half rise=1 td=515n
+meas tran s_up_ab trig v(s) val=$&half rise=1 td=390n targ v(up) val=$&half rise=1 td=390n
+meas tran s_up_ba trig v(s) val=$&half fall=1 td=515n targ v(up) val=$&half rise=1 td=515n
 
 * Replica edge to the fall of up, both phases
 meas tran r_up_ab trig v(r) val=$&half rise=1 td=405n targ v(up) val=$&half fall=1 td=405n
@@ -71,12 +79,15 @@ meas tran gap_ba trig v(ph) val=$&tenth fall=1 td=520n targ v(phb) val=$&tenth r
 meas tran idd_avg avg i(vdd_src) from=300n to=550n
 
 let t_s_chg_ns = 1e9 * (s_chg_ab + s_chg_ba) / 2
+let t_s_dis_ns = 1e9 * (s_dis_ab + s_dis_ba) / 2
+let t_s_up_ns = 1e9 * (s_up_ab + s_up_ba) / 2
 let t_r_up_ns = 1e9 * (r_up_ab + r_up_ba) / 2
-let dt_path_ns = abs(t_s_chg_ns - t_r_up_ns)
+let dt_path_ns = abs(t_s_chg_ns - t_s_dis_ns)
+let dt_window_ns = abs(t_r_up_ns - t_s_up_ns)
 let shr_ns = 1e9 * shr_width
 let nonoverlap_ns = 1e9 * (gap_ab + gap_ba - abs(gap_ab - gap_ba)) / 2
 let idd_ua = -1e6 * idd_avg
-print t_s_chg_ns t_r_up_ns dt_path_ns shr_ns nonoverlap_ns idd_ua
+print t_s_chg_ns t_s_dis_ns t_s_up_ns t_r_up_ns dt_path_ns dt_window_ns shr_ns nonoverlap_ns idd_ua
 .endc
 
 .end

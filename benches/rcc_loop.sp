@@ -38,14 +38,17 @@ xint1 vdd vc1 chg1 chg1b dis1 dis1b rst1 dump integ_tb
 xint2 vdd vc2 chg2 chg2b dis2 dis2b rst2 dump integ_tb
 
 * control lines: 1 kOhm sources with 200 ps edges, in the switch order of one half-period
-* (sensing edge at t1 + k*th; up for p; shr 1 ns after up; pre 1 ns after shr)
+* (sensing edge at t1 + k*th; up for p; the replica ramp switch of the new phase
+* once the old phase has fallen; shr 1 ns after up; pre 1 ns after shr)
 ven en_s 0 pulse(0 {vdd} {ten} {tr} {tr} 10u 20u)
 vpre pre_s 0 pulse({vdd} 0 {t1} {tr} {tr} {p+12.3n} {th})
 vpreb preb_s 0 pulse(0 {vdd} {t1} {tr} {tr} {p+12.3n} {th})
 vup up_s 0 pulse(0 {vdd} {t1+0.3n} {tr} {tr} {p} {th})
 vupb upb_s 0 pulse({vdd} 0 {t1+0.3n} {tr} {tr} {p} {th})
-vphq phq_s 0 pulse({vdd} 0 {t1+0.5n} {tr} {tr} {p-0.2n} {th})
-vphqb phqb_s 0 pulse(0 {vdd} {t1+0.5n} {tr} {tr} {p-0.2n} {th})
+vrw1 rw1_s 0 pulse(0 {vdd} {t1+0.7n} {tr} {tr} {p-0.4n} {2*th})
+vrw1b rw1b_s 0 pulse({vdd} 0 {t1+0.7n} {tr} {tr} {p-0.4n} {2*th})
+vrw2 rw2_s 0 pulse(0 {vdd} {t1+th+0.7n} {tr} {tr} {p-0.4n} {2*th})
+vrw2b rw2b_s 0 pulse({vdd} 0 {t1+th+0.7n} {tr} {tr} {p-0.4n} {2*th})
 vshr shr_s 0 pulse(0 {vdd} {t1+p+1.3n} {tr} {tr} 10n {th})
 vshrb shrb_s 0 pulse({vdd} 0 {t1+p+1.3n} {tr} {tr} 10n {th})
 vph ph_s 0 pulse(0 {vdd} {t1+1n} {tr} {tr} {th-0.5n} {2*th})
@@ -55,8 +58,10 @@ rin2 pre_s pre 1k
 rin3 preb_s preb 1k
 rin4 up_s up 1k
 rin5 upb_s upb 1k
-rin6 phq_s phq 1k
-rin7 phqb_s phqb 1k
+rin6 rw1_s rw1 1k
+rin7 rw1b_s rw1b 1k
+rin12 rw2_s rw2 1k
+rin13 rw2b_s rw2b 1k
 rin8 shr_s shr 1k
 rin9 shrb_s shrb 1k
 rin10 ph_s ph 1k
@@ -77,7 +82,7 @@ vrst2a rst2 rst2x pulse(0 {vdd} {t1+th+p+0.3n} {tr} {tr} 11n {2*th})
 vrst2b rst2x 0 pwl(0 {vdd} {ten+12n} {vdd} {ten+12n+tr} 0)
 
 * device under test; s and r drive one kit inverter each (the logic's input)
-xdut vdd 0 en vc1 vc2 vref ib icp ph phb phq phqb up upb pre preb shr shrb s r rcc
+xdut vdd 0 en vc1 vc2 vref ib icp ph phb rw1 rw1b rw2 rw2b up upb pre preb shr shrb s r rcc
 xls_n ls s 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88 nrd=0.45 nrs=0.45 sa=0 sb=0 sd=0
 xls_p ls s vdd vdd sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 xlr_n lr r 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88 nrd=0.45 nrs=0.45 sa=0 sb=0 sd=0

@@ -3,8 +3,8 @@
 # The sensing and replica paths, their load match and the switch drivers
 # must keep equal cells, so the flow may not resize, buffer or remove them.
 set matched {
-    u_sense_x u_replica_x u_sense_n u_replica_n u_sense_pre u_replica_load
-    u_phase u_rphase u_phase_buf u_rphase_buf
+    u_sense_x u_replica_x u_sense_g u_replica_g
+    u_phase u_rphase u_phase_buf u_rphase_buf u_rphase_load
     u_up_n u_chg1_n u_chg2_n u_dis1_n u_dis2_n
     u_up.u_true u_up.u_comp u_chg1.u_true u_chg1.u_comp u_chg2.u_true u_chg2.u_comp
     u_dis1.u_true u_dis1.u_comp u_dis2.u_true u_dis2.u_comp

@@ -6,8 +6,10 @@ module mikosc_logic (
   input  logic r,
   output logic ph,
   output logic phb,
-  output logic phq,
-  output logic phqb,
+  output logic rw1,
+  output logic rw1b,
+  output logic rw2,
+  output logic rw2b,
   output logic up,
   output logic upb,
   output logic pre,
@@ -29,53 +31,87 @@ module mikosc_logic (
   output logic clk
 );
 
-  // Taps of the sequence delay line, in clkdlybuf4s50 stages of about 0.4 ns
-  localparam int SHR_TAP = 2;
-  localparam int END_TAP = 28;
-  localparam int ARM_TAP = 30;
+  // Taps of the window line, in clkdlybuf4s50 stages of about 0.4 ns
+  localparam int BLANK_TAP = 6;
+  localparam int SHR_TAP = 1;
+  localparam int END_TAP = 10;
+  localparam int ARM_TAP = 12;
 
-  logic phase, rphase;
-  logic phase_buf, rphase_buf, rphase_n;
-  logic sense_x, replica_x, sense_n, replica_n, sense_pre_n;
+  // Stages a sensing output must hold before it can end an open window
+  localparam int BACK_STAGES = 5;
+
+  logic phase, rphase, phase_buf, rphase_buf, rphase_n;
+  logic sense_x, replica_x, sense_gate_n, replica_gate_n;
+  logic window, listen, armed, idle, taken, taken_clear_n;
+  logic back_now, back;
+  logic [BACK_STAGES:0] back_held;
+  logic [BACK_STAGES-1:0] back_dly;
+  logic en_dly0, en_dly, en_late;
+  logic [ARM_TAP:0] window_dly;
+  logic shr_d, rst1_d, rst2_d, pre_d, rw1_d, rw2_d;
   logic up_n, chg1_n, chg2_n, dis1_n, dis2_n;
-  logic window, window_dly, armed, seq, seq_done, en_late;
-  logic en_dly0, en_dly;
-  logic [ARM_TAP:0] seq_dly;
-  logic shr_d, rst1_d, rst2_d, pre_d;
-  logic sense, taken, taken_clear_n;
   logic ph_d, phb_d, ph_fb0, ph_fb, phb_fb0, phb_fb;
 
-  // Event detectors
-  // The sensing path (s to chg) and the replica path (r to up) go through the
-  // same cells in the same order, because their difference enters the period.
-  sky130_fd_sc_hd__xor2_1  u_sense_x   (.A(s), .B(rphase), .X(sense_x));
-  sky130_fd_sc_hd__xor2_1  u_replica_x (.A(r), .B(rphase), .X(replica_x));
-  sky130_fd_sc_hd__nand2_1 u_sense_n   (.A(sense_x), .B(armed), .Y(sense_n));
-  sky130_fd_sc_hd__nand2_1 u_replica_n (.A(replica_x), .B(window), .Y(replica_n));
-
-  // Copy of the sensing event for pre, and its load match on the replica side
-  sky130_fd_sc_hd__nand2_1 u_sense_pre (.A(sense_x), .B(armed), .Y(sense_pre_n));
-  (* keep *)
-  sky130_fd_sc_hd__nand2_1 u_replica_load (.A(replica_x), .B(window), .Y());
+  // Events, taken by level
+  // The sensing event is s away from the settled phase, the replica event is
+  // r away from it too. Both go through the same cells to the same latch, so
+  // the sensing path (s to up and chg) and the replica path (r to up) match.
+  sky130_fd_sc_hd__xor2_1  u_sense_x   (.A(s), .B(rphase_buf), .X(sense_x));
+  sky130_fd_sc_hd__xor2_1  u_replica_x (.A(r), .B(rphase_buf), .X(replica_x));
+  sky130_fd_sc_hd__o21ai_1 u_sense_g   (.A1(sense_x), .A2(1'b0), .B1(armed), .Y(sense_gate_n));
+  sky130_fd_sc_hd__o21ai_1 u_replica_g (.A1(replica_x), .A2(back), .B1(listen), .Y(replica_gate_n));
 
   // Phase and replica phase
-  // Each flop toggles once per half-period. Its clock pulse ends only after
-  // its own output has moved, through window or armed. Both flops drive
-  // five gate inputs besides their buffer, so that their delays match.
-  sky130_fd_sc_hd__dfrtn_1 u_phase  (.CLK_N(sense_n), .D(rphase_n), .RESET_B(en), .Q(phase));
-  sky130_fd_sc_hd__dfrtn_1 u_rphase (.CLK_N(replica_n), .D(phase_buf), .RESET_B(en), .Q(rphase));
+  // Each latch is open only while its event stands, and closes once its own
+  // output has moved: the data input does not change meanwhile, so no event
+  // is lost to a short gate and every state has a way on.
+  sky130_fd_sc_hd__dlrtn_1 u_phase  (.D(rphase_n), .GATE_N(sense_gate_n), .RESET_B(en), .Q(phase));
+  sky130_fd_sc_hd__dlrtn_1 u_rphase (.D(phase_buf), .GATE_N(replica_gate_n), .RESET_B(en), .Q(rphase));
   sky130_fd_sc_hd__buf_1   u_phase_buf  (.A(phase), .X(phase_buf));
   sky130_fd_sc_hd__buf_1   u_rphase_buf (.A(rphase), .X(rphase_buf));
+
+  // Load match: phase drives five decode inputs, rphase three
+  (* keep *)
+  sky130_fd_sc_hd__nand2_1 u_rphase_load (.A(rphase), .B(rphase), .Y());
 
   assign rphase_n = ~rphase_buf;
   assign window = phase_buf ^ rphase_buf;
 
+  // Window line
+  // Its taps time the blanking at the start of each window and the sequence
+  // after it: shr, the reset of the finished integrator and the re-arming.
+  // While en is low the line is full, so enable starts a sequence of its own
+  // and the phase ignores the comparators until they are biased.
+  assign window_dly[0] = window | ~en;
+  for (genvar i = 0; i < ARM_TAP; i++) begin : g_line
+    sky130_fd_sc_hd__clkdlybuf4s50_1 u_dly (.A(window_dly[i]), .X(window_dly[i+1]));
+  end
+
+  // Listen to the replica only after the blanking
+  // At the swap the replica output still shows the old phase for one
+  // comparator delay; taken at once, a replica that had not decided in the
+  // old phase would end every later window at its start.
+  assign listen = window & window_dly[BLANK_TAP];
+
+  // Sensing again before the replica decided: close the window anyway
+  // A bounce of s right after its edge must not close the window, so s has
+  // to stay back at the old phase through five delay stages (about 2.6 ns)
+  // before it counts. A bounce resets the count.
+  assign back_now = ~(s ^ rphase_buf);
+  assign back_held[0] = back_now;
+  for (genvar i = 0; i < BACK_STAGES; i++) begin : g_back
+    sky130_fd_sc_hd__clkdlybuf4s50_1 u_dly (.A(back_held[i]), .X(back_dly[i]));
+    assign back_held[i+1] = back_now & back_dly[i];
+  end
+  assign back = back_held[BACK_STAGES];
+
   // Switch decode on the matched paths, active low
-  // xnor2 into inv_2 rises and falls within 15 ps of each other at tt (30 ps
-  // at ss_cold), so up opens and closes the window with equal delays.
+  // xnor2 into inv_1 rises and falls with nearly equal delays, so up opens
+  // and closes the window alike; chg of the ramp that starts and dis of the
+  // ramp that ended take phase through the same pin of the same cell.
   sky130_fd_sc_hd__xnor2_1  u_up_n   (.A(phase), .B(rphase), .Y(up_n));
-  sky130_fd_sc_hd__xnor2_1  u_chg1_n (.A(phase), .B(en_late), .Y(chg1_n));
-  sky130_fd_sc_hd__xnor2_1  u_chg2_n (.A(phase), .B(1'b0), .Y(chg2_n));
+  sky130_fd_sc_hd__nand2b_1 u_chg1_n (.A_N(phase), .B(en_late), .Y(chg1_n));
+  sky130_fd_sc_hd__nand2b_1 u_chg2_n (.A_N(1'b0), .B(phase), .Y(chg2_n));
   sky130_fd_sc_hd__nand2b_1 u_dis1_n (.A_N(rphase), .B(phase), .Y(dis1_n));
   sky130_fd_sc_hd__nand2b_1 u_dis2_n (.A_N(phase), .B(rphase), .Y(dis2_n));
 
@@ -84,42 +120,36 @@ module mikosc_logic (
   sky130_fd_sc_hd__clkdlybuf4s50_1 u_en_dly1 (.A(en_dly0), .X(en_dly));
   assign en_late = en & en_dly;
 
-  // Sequence after each replica edge and after enable
-  // seq toggles at both; its delayed copies time shr, the reset of the
-  // finished integrator and the re-arming of the sensing path.
-  assign seq = ~(rphase_buf ^ en);
-  assign seq_dly[0] = seq;
-  for (genvar i = 0; i < ARM_TAP; i++) begin : g_seq
-    sky130_fd_sc_hd__clkdlybuf4s50_1 u_dly (.A(seq_dly[i]), .X(seq_dly[i+1]));
-  end
+  // Share from the shr tap to the end tap after a window
+  // A window lasts at least the blanking, so shr and the reset below last at
+  // least that long too.
+  assign shr_d = en & ~window_dly[SHR_TAP] & window_dly[END_TAP];
 
-  // Share from the shr tap to the end tap
-  assign shr_d = en & (seq_dly[SHR_TAP] ^ seq_dly[END_TAP]);
+  // Re-arm once the line has emptied
+  // Taps no further apart than the blanking cover every place that a window
+  // can occupy in the line.
+  assign idle = ~(window | window_dly[BLANK_TAP] | window_dly[ARM_TAP]);
+  assign armed = idle & en_late;
 
-  // Sequence done once seq has held along the whole line
-  // Three taps are compared, so that a line left holding several edges by an
-  // en pulse shorter than the line clears itself before the next re-arm.
-  assign seq_done = ~(seq ^ seq_dly[ARM_TAP / 3]) & ~(seq ^ seq_dly[2 * ARM_TAP / 3])
-                  & ~(seq ^ seq_dly[ARM_TAP]);
+  // Reset the finished integrator until the end tap
+  // While en is low both are held in reset; after enable integrator 1 ramps
+  // and integrator 2 leaves reset as the first shr ends.
+  assign rst1_d = ~en | (phase_buf & ~window & window_dly[END_TAP]);
+  assign rst2_d = ~en | (~phase_buf & ~window & window_dly[END_TAP]);
 
-  // Re-arm only on seq_done
-  // At the replica edge window falls as seq_done does, from the same flop;
-  // the delayed copy keeps armed low through that race.
-  sky130_fd_sc_hd__clkdlybuf4s50_1 u_window_dly (.A(window), .X(window_dly));
-  assign armed = seq_done & ~(window | window_dly) & en_late;
-
-  // Reset the finished integrator until seq reaches the end tap
-  // While en is high seq equals rphase. While en is low seq is high, so
-  // integrator 2 stays in reset after enable until shr falls.
-  assign rst1_d = ~en | (rphase_buf & ~seq_dly[END_TAP]);
-  assign rst2_d = ~en | (rphase_n & seq_dly[END_TAP]);
+  // Replica ramp switches
+  // The ramp input of the new phase is connected to its falling ramp once the
+  // old phase has fallen, before the other replica input reaches V_TH, so the
+  // replica starts each window undecided whatever it held before. Each opens
+  // as soon as the replica phase has followed.
+  assign rw1_d = phase_buf & ~rphase_buf & ~phb;
+  assign rw2_d = ~phase_buf & rphase_buf & ~ph;
 
   // Precharge drops on the sensing event itself, ahead of up
-  // The latch keeps it low if s bounces before the phase flop has moved.
-  assign sense = ~sense_pre_n;
+  // The latch keeps it low if s bounces before the phase latch has moved.
   assign taken_clear_n = en & ~window;
-  sky130_fd_sc_hd__dlrtp_1 u_taken (.D(1'b1), .GATE(sense), .RESET_B(taken_clear_n), .Q(taken));
-  assign pre_d = (armed & sense_pre_n & ~taken) | ~en;
+  sky130_fd_sc_hd__dlrtp_1 u_taken (.D(1'b1), .GATE(sense_x), .RESET_B(taken_clear_n), .Q(taken));
+  assign pre_d = (armed & ~sense_x & ~taken) | ~en;
 
   // Non-overlapping chopper phases
   // Two delay stages in each feedback keep both phases low for more than
@@ -144,21 +174,22 @@ module mikosc_logic (
   mikosc_logic_pair u_rst2 (.n(~rst2_d), .x(rst2), .xb(rst2b));
   mikosc_logic_pair u_shr  (.n(~shr_d),  .x(shr),  .xb(shrb));
   mikosc_logic_pair u_pre  (.n(~pre_d),  .x(pre),  .xb(preb));
-  mikosc_logic_pair u_phq  (.n(window),  .x(phq),  .xb(phqb));
+  mikosc_logic_pair u_rw1  (.n(~rw1_d),  .x(rw1),  .xb(rw1b));
+  mikosc_logic_pair u_rw2  (.n(~rw2_d),  .x(rw2),  .xb(rw2b));
 
 endmodule
 
 // Switch control pair from an active-low node
 // x comes through one stage and leads xb by about 60 ps. Near the 0.5 V of
 // the switched nodes the NMOS carries the current of each transmission gate,
-// so x sets the switching instant.
+// so x sets the switching instant. Each gate it drives is a few fF.
 module mikosc_logic_pair (
   input  logic n,
   output logic x,
   output logic xb
 );
 
-  sky130_fd_sc_hd__inv_2 u_true (.A(n), .Y(x));
-  sky130_fd_sc_hd__buf_2 u_comp (.A(n), .X(xb));
+  sky130_fd_sc_hd__inv_1 u_true (.A(n), .Y(x));
+  sky130_fd_sc_hd__buf_1 u_comp (.A(n), .X(xb));
 
 endmodule

@@ -9,7 +9,7 @@ if {[llength $argv] != 2} {
 lassign $argv netlist_file out_file
 
 set top mikosc_logic
-set ports {vdd vss en s r ph phb phq phqb up upb pre preb shr shrb chg1 chg1b
+set ports {vdd vss en s r ph phb rw1 rw1b rw2 rw2b up upb pre preb shr shrb chg1 chg1b
     dis1 dis1b rst1 rst1b chg2 chg2b dis2 dis2b rst2 rst2b clk}
 set kit_spice $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 set supply_pins {VPWR vdd VPB vdd VGND vss VNB vss}

@@ -103,6 +103,28 @@ proc measure::frequency_mhz {edges count {end {}}} {
     return [expr {1e-6 / $period}]
 }
 
+# drift of the last count periods against the count before them, in %
+proc measure::drift_pct {edges count} {
+    set all [periods $edges]
+    if {[llength $all] < 2 * $count} {
+        error "measure: [llength $all] periods, [expr {2 * $count}] needed to see the drift"
+    }
+    set last [mean [lrange $all end-[expr {$count - 1}] end]]
+    set before [mean [lrange $all end-[expr {2 * $count - 1}] end-$count]]
+    return [expr {100.0 * ($last / $before - 1.0)}]
+}
+
+# frequency in MHz over the last count periods, which must agree with the count before
+# them within tolerance (in %)
+proc measure::settled_frequency_mhz {edges count tolerance {end {}}} {
+    set f [frequency_mhz $edges $count $end]
+    set drift [drift_pct $edges $count]
+    if {abs($drift) > $tolerance} {
+        error "measure: not settled: the last $count periods differ by [format %.3f $drift] % from the $count before, more than $tolerance %"
+    }
+    return $f
+}
+
 # high time over period, in %, over the last count periods
 proc measure::duty_pct {rises falls count} {
     set all [periods $rises]

@@ -11,10 +11,10 @@ xinteg1 vdd vss ich1 idis1 vc1 chg1 chg1b dis1 dis1b rst1 rst1b integ
 xinteg2 vdd vss ich2 idis2 vc2 chg2 chg2b dis2 dis2b rst2 rst2b integ
 
 * replica chopped comparator
-xrcc vdd vss en vc1 vc2 vref ibc icp ph phb phq phqb up upb pre preb shr shrb s r rcc
+xrcc vdd vss en vc1 vc2 vref ibc icp ph phb rw1 rw1b rw2 rw2b up upb pre preb shr shrb s r rcc
 
 * sequencing
-xlogic vdd vss en s r ph phb phq phqb up upb pre preb shr shrb
+xlogic vdd vss en s r ph phb rw1 rw1b rw2 rw2b up upb pre preb shr shrb
 + chg1 chg1b dis1 dis1b rst1 rst1b chg2 chg2b dis2 dis2b rst2 rst2b clk mikosc_logic
 
 * wire estimates between blocks

@@ -59,6 +59,43 @@ test frequency-running {a clock that runs to the end passes the check} -body {
     format %.4f [measure::frequency_mhz [measure::crossings $t $v 0.9 rise] 8 [lindex $t end]]
 } -result 4.0000
 
+# edges of periods given in ns
+proc edges_of {periods} {
+    set t 0.0
+    set edges [list $t]
+    foreach p $periods {
+        set t [expr {$t + $p * 1e-9}]
+        lappend edges $t
+    }
+    return $edges
+}
+
+test drift {periods 0.1 % longer at the end read +0.1 %, shorter -0.1 %} -body {
+    set slower [edges_of {250 250 250 250 250.25 250.25 250.25 250.25}]
+    set faster [edges_of {250.25 250.25 250.25 250.25 250 250 250 250}]
+    list [format %.3f [measure::drift_pct $slower 4]] [format %.3f [measure::drift_pct $faster 4]]
+} -result {0.100 -0.100}
+
+test settled {steady 250 ns periods give 4 MHz} -body {
+    format %.4f [measure::settled_frequency_mhz [edges_of [lrepeat 8 250]] 4 0.05]
+} -result 4.0000
+
+test settled-drifting {a clock still drifting by 0.2 % fails, in either direction} -body {
+    set errors 0
+    foreach periods [list {250 250 250 250 250.5 250.5 250.5 250.5} {250.5 250.5 250.5 250.5 250 250 250 250}] {
+        if {[catch {measure::settled_frequency_mhz [edges_of $periods] 4 0.05} message]} {
+            if {[string match "*not settled*" $message]} {
+                incr errors
+            }
+        }
+    }
+    set errors
+} -result 2
+
+test settled-short {fewer than twice the periods fails} -body {
+    measure::settled_frequency_mhz [edges_of [lrepeat 6 250]] 4 0.05
+} -returnCodes error -match glob -result {*8 needed*}
+
 test duty {30 % high time reads 30 %, not 70 %} -body {
     lassign [square 250e-9 75e-9 12 0.25e-9] t v
     set d [measure::duty_pct [measure::crossings $t $v 0.9 rise] [measure::crossings $t $v 0.9 fall] 8]

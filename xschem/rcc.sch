@@ -14,8 +14,10 @@ C {iopin.sym} 0 280 0 0 {name=p7 lab=ib}
 C {iopin.sym} 0 310 0 0 {name=p8 lab=icp}
 C {ipin.sym} 0 340 0 0 {name=p9 lab=ph}
 C {ipin.sym} 0 370 0 0 {name=p10 lab=phb}
-C {ipin.sym} 0 400 0 0 {name=p11 lab=phq}
-C {ipin.sym} 0 430 0 0 {name=p12 lab=phqb}
+C {ipin.sym} 0 400 0 0 {name=p11 lab=rw1}
+C {ipin.sym} 0 430 0 0 {name=p12 lab=rw1b}
+C {ipin.sym} 0 700 0 0 {name=p21 lab=rw2}
+C {ipin.sym} 0 730 0 0 {name=p22 lab=rw2b}
 C {ipin.sym} 0 460 0 0 {name=p13 lab=up}
 C {ipin.sym} 0 490 0 0 {name=p14 lab=upb}
 C {ipin.sym} 0 520 0 0 {name=p15 lab=pre}
@@ -88,98 +90,6 @@ C {lab_pin.sym} 420 670 0 0 {name=l43 lab=phbn}
 C {lab_pin.sym} 420 730 0 0 {name=l44 lab=vss}
 C {lab_pin.sym} 380 700 0 0 {name=l45 lab=phb}
 C {lab_pin.sym} 420 700 0 0 {name=l46 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 820 700 0 0 {name=Mirp L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 840 670 0 0 {name=l47 lab=vdd}
-C {lab_pin.sym} 840 730 0 0 {name=l48 lab=rb}
-C {lab_pin.sym} 800 700 0 0 {name=l49 lab=r}
-C {lab_pin.sym} 840 700 0 0 {name=l50 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 700 0 0 {name=Mirn L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1260 670 0 0 {name=l51 lab=rb}
-C {lab_pin.sym} 1260 730 0 0 {name=l52 lab=vss}
-C {lab_pin.sym} 1220 700 0 0 {name=l53 lab=r}
-C {lab_pin.sym} 1260 700 0 0 {name=l54 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 700 0 0 {name=Mngan1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1680 670 0 0 {name=l55 lab=gan}
-C {lab_pin.sym} 1680 730 0 0 {name=l56 lab=Mnga_m1}
-C {lab_pin.sym} 1640 700 0 0 {name=l57 lab=phb}
-C {lab_pin.sym} 1680 700 0 0 {name=l58 lab=vss}
-T {ramp input of phase A: opens at the replica's own decision} 1720 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 700 0 0 {name=Mngan2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2100 670 0 0 {name=l59 lab=Mnga_m1}
-C {lab_pin.sym} 2100 730 0 0 {name=l60 lab=Mnga_m2}
-C {lab_pin.sym} 2060 700 0 0 {name=l61 lab=phqb}
-C {lab_pin.sym} 2100 700 0 0 {name=l62 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=Mngan3 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 870 0 0 {name=l63 lab=Mnga_m2}
-C {lab_pin.sym} 420 930 0 0 {name=l64 lab=vss}
-C {lab_pin.sym} 380 900 0 0 {name=l65 lab=r}
-C {lab_pin.sym} 420 900 0 0 {name=l66 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 820 900 0 0 {name=Mngap1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 840 870 0 0 {name=l67 lab=vdd}
-C {lab_pin.sym} 840 930 0 0 {name=l68 lab=gan}
-C {lab_pin.sym} 800 900 0 0 {name=l69 lab=phb}
-C {lab_pin.sym} 840 900 0 0 {name=l70 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 900 0 0 {name=Mngap2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1260 870 0 0 {name=l71 lab=vdd}
-C {lab_pin.sym} 1260 930 0 0 {name=l72 lab=gan}
-C {lab_pin.sym} 1220 900 0 0 {name=l73 lab=phqb}
-C {lab_pin.sym} 1260 900 0 0 {name=l74 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 900 0 0 {name=Mngap3 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1680 870 0 0 {name=l75 lab=vdd}
-C {lab_pin.sym} 1680 930 0 0 {name=l76 lab=gan}
-C {lab_pin.sym} 1640 900 0 0 {name=l77 lab=r}
-C {lab_pin.sym} 1680 900 0 0 {name=l78 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2080 900 0 0 {name=Migap L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2100 870 0 0 {name=l79 lab=vdd}
-C {lab_pin.sym} 2100 930 0 0 {name=l80 lab=ga}
-C {lab_pin.sym} 2060 900 0 0 {name=l81 lab=gan}
-C {lab_pin.sym} 2100 900 0 0 {name=l82 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1100 0 0 {name=Migan L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 1070 0 0 {name=l83 lab=ga}
-C {lab_pin.sym} 420 1130 0 0 {name=l84 lab=vss}
-C {lab_pin.sym} 380 1100 0 0 {name=l85 lab=gan}
-C {lab_pin.sym} 420 1100 0 0 {name=l86 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 820 1100 0 0 {name=Mngbn1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 840 1070 0 0 {name=l87 lab=gbn}
-C {lab_pin.sym} 840 1130 0 0 {name=l88 lab=Mngb_m1}
-C {lab_pin.sym} 800 1100 0 0 {name=l89 lab=ph}
-C {lab_pin.sym} 840 1100 0 0 {name=l90 lab=vss}
-T {ramp input of phase B} 880 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 1100 0 0 {name=Mngbn2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1260 1070 0 0 {name=l91 lab=Mngb_m1}
-C {lab_pin.sym} 1260 1130 0 0 {name=l92 lab=Mngb_m2}
-C {lab_pin.sym} 1220 1100 0 0 {name=l93 lab=phqb}
-C {lab_pin.sym} 1260 1100 0 0 {name=l94 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 1100 0 0 {name=Mngbn3 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1680 1070 0 0 {name=l95 lab=Mngb_m2}
-C {lab_pin.sym} 1680 1130 0 0 {name=l96 lab=vss}
-C {lab_pin.sym} 1640 1100 0 0 {name=l97 lab=rb}
-C {lab_pin.sym} 1680 1100 0 0 {name=l98 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2080 1100 0 0 {name=Mngbp1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2100 1070 0 0 {name=l99 lab=vdd}
-C {lab_pin.sym} 2100 1130 0 0 {name=l100 lab=gbn}
-C {lab_pin.sym} 2060 1100 0 0 {name=l101 lab=ph}
-C {lab_pin.sym} 2100 1100 0 0 {name=l102 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1300 0 0 {name=Mngbp2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 1270 0 0 {name=l103 lab=vdd}
-C {lab_pin.sym} 420 1330 0 0 {name=l104 lab=gbn}
-C {lab_pin.sym} 380 1300 0 0 {name=l105 lab=phqb}
-C {lab_pin.sym} 420 1300 0 0 {name=l106 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 820 1300 0 0 {name=Mngbp3 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 840 1270 0 0 {name=l107 lab=vdd}
-C {lab_pin.sym} 840 1330 0 0 {name=l108 lab=gbn}
-C {lab_pin.sym} 800 1300 0 0 {name=l109 lab=rb}
-C {lab_pin.sym} 840 1300 0 0 {name=l110 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 1300 0 0 {name=Migbp L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1260 1270 0 0 {name=l111 lab=vdd}
-C {lab_pin.sym} 1260 1330 0 0 {name=l112 lab=gb}
-C {lab_pin.sym} 1220 1300 0 0 {name=l113 lab=gbn}
-C {lab_pin.sym} 1260 1300 0 0 {name=l114 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 1300 0 0 {name=Migbn L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1680 1270 0 0 {name=l115 lab=gb}
-C {lab_pin.sym} 1680 1330 0 0 {name=l116 lab=vss}
-C {lab_pin.sym} 1640 1300 0 0 {name=l117 lab=gbn}
-C {lab_pin.sym} 1680 1300 0 0 {name=l118 lab=vss}
 T {chopper} 400 1390 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1500 0 0 {name=Mc1n L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1470 0 0 {name=l119 lab=vc1}
@@ -225,13 +135,13 @@ C {lab_pin.sym} 1260 1700 0 0 {name=l150 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1660 1700 0 0 {name=Mc5n L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 1670 0 0 {name=l151 lab=vc2}
 C {lab_pin.sym} 1680 1730 0 0 {name=l152 lab=rp}
-C {lab_pin.sym} 1640 1700 0 0 {name=l153 lab=ga}
+C {lab_pin.sym} 1640 1700 0 0 {name=l153 lab=rw2}
 C {lab_pin.sym} 1680 1700 0 0 {name=l154 lab=vss}
-T {open from the replica decision to the next sensing edge} 1720 1680 0 0 0.2 0.2 {}
+T {ramp of phase A: closed by rw2 in its window only} 1720 1680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2080 1700 0 0 {name=Mc5p L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2100 1670 0 0 {name=l155 lab=rp}
 C {lab_pin.sym} 2100 1730 0 0 {name=l156 lab=vc2}
-C {lab_pin.sym} 2060 1700 0 0 {name=l157 lab=gan}
+C {lab_pin.sym} 2060 1700 0 0 {name=l157 lab=rw2b}
 C {lab_pin.sym} 2100 1700 0 0 {name=l158 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1900 0 0 {name=Mc6n L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1870 0 0 {name=l159 lab=vth}
@@ -256,12 +166,12 @@ C {lab_pin.sym} 1680 1900 0 0 {name=l174 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2080 1900 0 0 {name=Mc8n L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2100 1870 0 0 {name=l175 lab=vc1}
 C {lab_pin.sym} 2100 1930 0 0 {name=l176 lab=rn}
-C {lab_pin.sym} 2060 1900 0 0 {name=l177 lab=gb}
+C {lab_pin.sym} 2060 1900 0 0 {name=l177 lab=rw1}
 C {lab_pin.sym} 2100 1900 0 0 {name=l178 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 400 2100 0 0 {name=Mc8p L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 2070 0 0 {name=l179 lab=rn}
 C {lab_pin.sym} 420 2130 0 0 {name=l180 lab=vc1}
-C {lab_pin.sym} 380 2100 0 0 {name=l181 lab=gbn}
+C {lab_pin.sym} 380 2100 0 0 {name=l181 lab=rw1b}
 C {lab_pin.sym} 420 2100 0 0 {name=l182 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 820 2100 0 0 {name=Mtie L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 840 2070 0 0 {name=l183 lab=rp}

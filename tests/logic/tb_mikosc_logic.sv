@@ -16,25 +16,33 @@ module tb_mikosc_logic;
   localparam real GAP_MIN = 0.2;
   localparam real SKEW_MAX = 0.25;
   localparam real SETTLE = 3.0;
-  localparam real SHR_WIDTH_MIN = 5.0;
-  localparam real SHR_WIDTH_MAX = 15.0;
+  localparam real SHR_WIDTH_MIN = 2.5;
+  localparam real SHR_WIDTH_MAX = 8.0;
+  localparam real WINDOW_MIN = 3.0;
+  localparam real WINDOW_MAX = 60.0;
+  localparam real BACK_MIN = 1.0;
+  localparam real LOOP_SETTLE = 8.0;
   localparam real HALF_MIN = 115.0;
   localparam real HALF_MAX = 140.0;
   localparam real STALL_MAX = 400.0;
   localparam int  MESSAGES_MAX = 40;
 
-  localparam int N_OUT = 23;
+  localparam int N_OUT = 25;
+
+  // Output positions in port order
+  localparam int I_PH = 0, I_PHB = 1, I_RW1 = 2, I_RW2 = 4, I_UP = 6, I_PRE = 8, I_SHR = 10;
+  localparam int I_CHG1 = 12, I_RST1 = 16, I_CHG2 = 18, I_RST2 = 22, I_CLK = 24;
 
   logic en = 1'b0;
   logic s, r;
-  wire  ph, phb, phq, phqb, up, upb, pre, preb, shr, shrb;
+  wire  ph, phb, rw1, rw1b, rw2, rw2b, up, upb, pre, preb, shr, shrb;
   wire  chg1, chg1b, dis1, dis1b, rst1, rst1b;
   wire  chg2, chg2b, dis2, dis2b, rst2, rst2b;
   wire  clk;
 
   mikosc_logic dut (
     .en(en), .s(s), .r(r),
-    .ph(ph), .phb(phb), .phq(phq), .phqb(phqb), .up(up), .upb(upb),
+    .ph(ph), .phb(phb), .rw1(rw1), .rw1b(rw1b), .rw2(rw2), .rw2b(rw2b), .up(up), .upb(upb),
     .pre(pre), .preb(preb), .shr(shr), .shrb(shrb),
     .chg1(chg1), .chg1b(chg1b), .dis1(dis1), .dis1b(dis1b), .rst1(rst1), .rst1b(rst1b),
     .chg2(chg2), .chg2b(chg2b), .dis2(dis2), .dis2b(dis2b), .rst2(rst2), .rst2b(rst2b),
@@ -42,11 +50,11 @@ module tb_mikosc_logic;
   );
 
   // Outputs in port order, with their levels while en is low
-  wire [N_OUT-1:0] outs = {ph, phb, phq, phqb, up, upb, pre, preb, shr, shrb,
+  wire [N_OUT-1:0] outs = {ph, phb, rw1, rw1b, rw2, rw2b, up, upb, pre, preb, shr, shrb,
                            chg1, chg1b, dis1, dis1b, rst1, rst1b,
                            chg2, chg2b, dis2, dis2b, rst2, rst2b, clk};
-  localparam logic [N_OUT-1:0] IDLE = 23'b0_1_1_0_0_1_1_0_0_1_0_1_0_1_1_0_0_1_0_1_1_0_0;
-  string names [N_OUT] = '{"ph", "phb", "phq", "phqb", "up", "upb", "pre", "preb", "shr", "shrb",
+  localparam logic [N_OUT-1:0] IDLE = 25'b0_1_0_1_0_1_0_1_1_0_0_1_0_1_0_1_1_0_0_1_0_1_1_0_0;
+  string names [N_OUT] = '{"ph", "phb", "rw1", "rw1b", "rw2", "rw2b", "up", "upb", "pre", "preb", "shr", "shrb",
                            "chg1", "chg1b", "dis1", "dis1b", "rst1", "rst1b",
                            "chg2", "chg2b", "dis2", "dis2b", "rst2", "rst2b", "clk"};
 
@@ -111,12 +119,11 @@ module tb_mikosc_logic;
     if (!en) begin
       rp_v = 0.0;
       rn_v = vcl;
-    end else if (phb === 1'b1 && ph === 1'b0) begin
-      rn_v = vcl;
-      if (phq === 1'b0) rp_v = vc2;
-    end else if (ph === 1'b1 && phb === 1'b0) begin
-      rp_v = vcl;
-      if (phq === 1'b0) rn_v = vc1;
+    end else begin
+      if (phb === 1'b1) rn_v = vcl;
+      if (ph === 1'b1) rp_v = vcl;
+      if (rw2 === 1'b1) rp_v = vc2;
+      if (rw1 === 1'b1) rn_v = vc1;
     end
   end
 
@@ -168,23 +175,46 @@ module tb_mikosc_logic;
     end
   end
 
-  assign s = awake ? s_cmp : s_junk;
-  assign r = awake ? r_cmp : r_junk;
+  // Hostile event orders: a replica already decided when its window opens,
+  // a replica that never decides, a sensing edge in the middle of the shr
+  // sequence
+  logic r_early = 1'b0, r_stuck = 1'b0, r_stuck_value = 1'b0;
+  logic s_forced = 1'b0, s_forced_value = 1'b0;
+  logic s_in_sequence = 1'b0;
+
+  always @(r_cmp) begin : sequence_kick
+    if (s_in_sequence && awake && en === 1'b1) begin
+      #(40 * STEP);
+      s_forced_value = ~s_cmp;
+      s_forced = 1'b1;
+      #(200 * STEP);
+      s_forced = 1'b0;
+    end
+  end
+
+  wire s_model = s_forced ? s_forced_value : s_cmp;
+  wire r_model = r_stuck ? r_stuck_value : (r_early ? s_model : r_cmp);
+
+  assign s = awake ? s_model : s_junk;
+  assign r = awake ? r_model : r_junk;
 
   // Rule checks, sampled between the 0.1 ns grid of every event
   real t_en_rose = -1.0e9, t_en_fell = 0.0, t_awake = 1.0e9, t_relax = -1.0e9;
+  real t_lenient = -1.0e9, t_windows = -1.0e9, t_up_rose = -1.0e9;
   real t_clk = 0.0, t_regular = 1.0e9;
   real t_ph_fell = -1.0e9, t_phb_fell = -1.0e9;
   real t_up_fell = -1.0e9, t_shr_rose = -1.0e9, t_shr_fell = -1.0e9;
   real t_rst1_fell = -1.0e9, t_rst2_fell = -1.0e9;
   real t_s_at [2] = '{-1.0e9, -1.0e9};
+  real t_s_left [2] = '{-1.0e9, -1.0e9};
+  real t_back_held [2] = '{-1.0e9, -1.0e9};
   real t_r_at [2] = '{-1.0e9, -1.0e9};
   real t_pre_rose = -1.0e9;
   real half_last = 0.0;
   int  half_count = 0;
   logic [N_OUT-1:0] last_outs;
   int  skew_pair [12];
-  int  skew_phq = 0, skew_chg = 0, skew_dis = 0;
+  int  skew_rw = 0, skew_chg = 0, skew_dis = 0;
   bit  stalled = 0;
 
   function automatic bit rose(input int index);
@@ -215,12 +245,17 @@ module tb_mikosc_logic;
 
   task automatic check();
     real now, half;
-    bit running;
+    bit running, strict;
     now = $realtime;
     running = en === 1'b1 && now > t_relax;
+    strict = now > t_lenient;
 
     if (s === 1'b0) t_s_at[0] = now;
     if (s === 1'b1) t_s_at[1] = now;
+    if (s !== 1'b0) t_s_left[0] = now;
+    if (s !== 1'b1) t_s_left[1] = now;
+    for (int v = 0; v < 2; v++)
+      if (now - t_s_left[v] >= BACK_MIN) t_back_held[v] = now;
     if (r === 1'b0) t_r_at[0] = now;
     if (r === 1'b1) t_r_at[1] = now;
 
@@ -261,17 +296,18 @@ module tb_mikosc_logic;
     check_pair(6, chg2, chg2b, "chg2");
     check_pair(7, dis2, dis2b, "dis2");
     check_pair(8, rst2, rst2b, "rst2");
-    check_pair(9, phq, phqb, "phq");
+    check_pair(9, rw1, rw1b, "rw1");
+    check_pair(10, rw2, rw2b, "rw2");
 
     // Edge times
-    if (fell(0)) t_ph_fell = now;
-    if (fell(1)) t_phb_fell = now;
-    if (fell(4)) t_up_fell = now;
-    if (rose(8)) t_shr_rose = now;
-    if (fell(8)) t_shr_fell = now;
-    if (rose(6)) t_pre_rose = now;
-    if (fell(14)) t_rst1_fell = now;
-    if (fell(20)) t_rst2_fell = now;
+    if (fell(I_PH)) t_ph_fell = now;
+    if (fell(I_PHB)) t_phb_fell = now;
+    if (fell(I_UP)) t_up_fell = now;
+    if (rose(I_SHR)) t_shr_rose = now;
+    if (fell(I_SHR)) t_shr_fell = now;
+    if (rose(I_PRE)) t_pre_rose = now;
+    if (fell(I_RST1)) t_rst1_fell = now;
+    if (fell(I_RST2)) t_rst2_fell = now;
 
     if (running) begin
       // Never together
@@ -287,9 +323,15 @@ module tb_mikosc_logic;
       if (dis2 === 1'b1 && rst2 === 1'b1) fail("dis2 during rst2");
 
       // Decode against the phase and the window
-      skew_phq = (phq === up) ? skew_phq + 1 : 0;
-      if (skew_phq * STEP > SKEW_MAX && skew_phq * STEP <= SKEW_MAX + STEP)
-        fail("phq is not the complement of up");
+      // Replica ramp switches: only in their own window, never on V_TH
+      if (rw1 === 1'b1 && phb === 1'b1) fail("rw1 and phb overlap");
+      if (rw2 === 1'b1 && ph === 1'b1) fail("rw2 and ph overlap");
+      if (rw1 === 1'b1 && rw2 === 1'b1) fail("rw1 and rw2 overlap");
+      skew_rw = ((rw1 === 1'b1 && !(up === 1'b1 && clk === 1'b1)) || (rw2 === 1'b1 && !(up === 1'b1 && clk === 1'b0))
+                 || (now > t_windows && up === 1'b1 && now - t_up_rose > 3.0 && (clk === 1'b1 ? rw1 : rw2) !== 1'b1))
+                ? skew_rw + 1 : 0;
+      if (skew_rw * STEP > SKEW_MAX && skew_rw * STEP <= SKEW_MAX + STEP)
+        fail("a replica ramp switch does not follow its window");
       if (now - t_en_rose > 2.0) begin
         skew_chg = (chg1 === clk || chg2 !== clk) ? skew_chg + 1 : 0;
         if (skew_chg * STEP > SKEW_MAX && skew_chg * STEP <= SKEW_MAX + STEP)
@@ -300,17 +342,17 @@ module tb_mikosc_logic;
         fail("dis1 or dis2 is not the window of the finished integrator");
 
       // Chopper phases: the old one falls, then after a gap the new one rises
-      if (rose(0) && now - t_phb_fell < GAP_MIN) fail("ph rises without a gap");
-      if (rose(1) && now - t_ph_fell < GAP_MIN) fail("phb rises without a gap");
+      if (rose(I_PH) && now - t_phb_fell < GAP_MIN) fail("ph rises without a gap");
+      if (rose(I_PHB) && now - t_ph_fell < GAP_MIN) fail("phb rises without a gap");
 
       // A pulse on s that ends within a unit delay of the event can reopen
       // pre until the latch holds it, so the rules on pre skip such pulses
       // and junk from comparators that are not yet biased.
 
       // Sensing edge: only from an armed state, on the level that ends the phase
-      if (rose(22) || fell(22)) begin
+      if (rose(I_CLK) || fell(I_CLK)) begin
         if (t_shr_fell < t_up_fell || now - t_shr_fell < 0.5) fail("phase changes before the sequence has ended");
-        if (now - t_s_at[clk === 1'b1] > 2.0) fail("phase changes with no sensing event");
+        if (strict && now - t_s_at[clk === 1'b1] > 2.0) fail("phase changes with no sensing event");
         half = now - t_clk;
         if (now > t_regular) begin
           if (half < HALF_MIN || half > HALF_MAX)
@@ -322,26 +364,30 @@ module tb_mikosc_logic;
         end
         t_clk = now;
       end
-      if (rose(4) && now - t_s_at[clk === 1'b1] > 2.0) fail("up rises with no sensing event");
-      if (rose(4) && awake && now - t_awake > 2.0 && now - t_pre_rose > 2.0 && last_outs[N_OUT-1-6] !== 1'b0)
+      if (rose(I_UP)) t_up_rose = now;
+      if (strict && rose(I_UP) && now - t_s_at[clk === 1'b1] > 2.0) fail("up rises with no sensing event");
+      if (rose(I_UP) && awake && now - t_awake > 2.0 && now - t_pre_rose > 2.0 && last_outs[N_OUT-1-I_PRE] !== 1'b0)
         fail("up rises before pre has fallen");
-      if (fell(4) && now - t_r_at[clk === 1'b1] > 2.0) fail("up falls with no replica event");
+      if (strict && fell(I_UP) && now - t_r_at[clk === 1'b1] > 2.0 && now - t_back_held[clk === 1'b0] > 3.0)
+        fail("up falls with no replica event and no sensing output back");
+      if (fell(I_UP) && now > t_windows && (now - t_up_rose < WINDOW_MIN || now - t_up_rose > WINDOW_MAX))
+        fail($sformatf("window of %0.1f ns", now - t_up_rose));
 
       // Ramp that starts: its reset and discharge were released earlier
-      if (rose(10) && now - t_en_rose > 2.0 && now - t_rst1_fell < 0.5) fail("chg1 rises right after rst1 fell");
-      if (rose(16) && now - t_rst2_fell < 0.5) fail("chg2 rises right after rst2 fell");
+      if (rose(I_CHG1) && now - t_en_rose > 2.0 && now - t_rst1_fell < 0.5) fail("chg1 rises right after rst1 fell");
+      if (rose(I_CHG2) && now - t_rst2_fell < 0.5) fail("chg2 rises right after rst2 fell");
 
       // Replica edge: reset of the finished integrator, then shr, then pre
-      if ((rose(14) || rose(20)) && now - t_up_fell > 1.5) fail("rst rises away from the replica edge");
-      if (fell(14) && now - t_en_rose > 0.5 && (now - t_shr_fell > 0.5 || now < t_shr_fell))
+      if ((rose(I_RST1) || rose(I_RST2)) && now - t_up_fell > 1.5) fail("rst rises away from the replica edge");
+      if (fell(I_RST1) && now - t_en_rose > 0.5 && (now - t_shr_fell > 0.5 || now < t_shr_fell))
         fail("rst1 falls without shr");
-      if (fell(20) && (now - t_shr_fell > 0.5 || now < t_shr_fell)) fail("rst2 falls without shr");
-      if (rose(8) && !((now - t_up_fell >= 0.3 && now - t_up_fell <= 3.0)
+      if (fell(I_RST2) && (now - t_shr_fell > 0.5 || now < t_shr_fell)) fail("rst2 falls without shr");
+      if (strict && rose(I_SHR) && !((now - t_up_fell >= 0.3 && now - t_up_fell <= 3.0)
                        || (now - t_en_rose >= 0.3 && now - t_en_rose <= 3.0)))
         fail("shr does not follow the replica edge");
-      if (fell(8) && (now - t_shr_rose < SHR_WIDTH_MIN || now - t_shr_rose > SHR_WIDTH_MAX))
+      if (fell(I_SHR) && (now - t_shr_rose < SHR_WIDTH_MIN || now - t_shr_rose > SHR_WIDTH_MAX))
         fail($sformatf("shr is %0.1f ns wide", now - t_shr_rose));
-      if (rose(6) && awake && now - t_awake > 2.0 && (now - t_shr_fell < 0.3 || now - t_shr_fell > 3.0))
+      if (rose(I_PRE) && awake && now - t_awake > 2.0 && (now - t_shr_fell < 0.3 || now - t_shr_fell > 3.0))
         fail("pre does not follow the fall of shr");
 
       // Start-up: integrator 1 ramps at once, integrator 2 waits for shr
@@ -376,6 +422,10 @@ module tb_mikosc_logic;
     awake = 1'b1;
     t_awake = $realtime;
     t_regular = $realtime + 2000.0;
+    t_windows = t_regular;
+
+    // The switch from junk to decisions is a hostile order of its own
+    if (t_lenient < t_awake + 5.0) t_lenient = t_awake + 5.0;
   endtask
 
   task automatic disable_for(input int steps);
@@ -383,7 +433,25 @@ module tb_mikosc_logic;
     t_en_fell = $realtime;
     awake = 1'b0;
     t_regular = 1.0e9;
+    t_windows = 1.0e9;
     #(steps * STEP);
+  endtask
+
+  // Rules that tie each edge to its comparator event rest during a hostile
+  // order; two half-periods after it the sequence and its windows must be
+  // regular again. The half-periods are held to their bounds once the
+  // threshold loop, which halves its error at each share, has settled.
+  task automatic hostile_start();
+    t_lenient = 1.0e9;
+    t_windows = 1.0e9;
+    t_regular = 1.0e9;
+  endtask
+
+  task automatic hostile_end();
+    t_lenient = $realtime + 2.0 * HALF_MAX;
+    t_windows = $realtime + 2.0 * HALF_MAX;
+    t_regular = $realtime + LOOP_SETTLE * HALF_MAX;
+    run_for(1500.0);
   endtask
 
   task automatic run_for(input real ns);
@@ -437,6 +505,7 @@ module tb_mikosc_logic;
     awake = 1'b1;
     t_awake = $realtime;
     t_regular = $realtime + 2000.0;
+    t_windows = t_regular;
     run_for(2500.0);
 
     $display("tb_mikosc_logic: unequal comparator delays");
@@ -451,6 +520,41 @@ module tb_mikosc_logic;
     enable(0);
     run_for(3000.0);
 
+    $display("tb_mikosc_logic: replica decided when its window opens");
+    delay_s = 40; delay_r = 45;
+    chatter_s = 0;
+    chatter_r = 0;
+    disable_for(1000);
+    enable(0);
+    run_for(1500.0);
+    repeat (3) begin
+      hostile_start();
+      r_early = 1'b1;
+      run_for(pick(150, 600) * 1.0);
+      r_early = 1'b0;
+      hostile_end();
+    end
+
+    $display("tb_mikosc_logic: replica never deciding");
+    repeat (3) begin
+      hostile_start();
+      r_stuck_value = r_cmp;
+      r_stuck = 1'b1;
+      run_for(pick(150, 600) * 1.0);
+      r_stuck = 1'b0;
+      hostile_end();
+    end
+
+    $display("tb_mikosc_logic: sensing edge during the shr sequence");
+    repeat (3) begin
+      hostile_start();
+      s_in_sequence = 1'b1;
+      @(posedge shr);
+      s_in_sequence = 1'b0;
+      run_for(30.0);
+      hostile_end();
+    end
+
     $display("tb_mikosc_logic: short en pulses");
     delay_s = 40; delay_r = 45;
     chatter_s = 2;
@@ -464,6 +568,7 @@ module tb_mikosc_logic;
       t_en_rose = $realtime;
       t_relax = $realtime + 100.0;
       t_regular = $realtime + 2000.0;
+      t_windows = t_regular;
       stalled = 0;
     end
     run_for(3000.0);
