@@ -2,13 +2,23 @@
 
 source [file join [file dirname [info script]] .. scripts oscsim.tcl]
 
-# the run's length in us and the periods averaged, from the command line
-set length [expr {$argc > 0 ? [lindex $argv 0] : 3}]
-set count [expr {$argc > 1 ? [lindex $argv 1] : 4}]
 set vdd $::env(SIGNOFF_VDD)
-set table [oscsim::run trim64 -segments [list [list $length 64 $vdd 0]] \
-    -keep [oscsim::tap_vectors] -control [oscsim::tap_meas [expr {($length - 0.05) * 1e-6}]]]
-set f64 [dict get [oscsim::clock_figures $table $vdd $count] f_mhz]
+set at [expr {($oscsim::first_us - 0.05) * 1e-6}]
+set table [oscsim::run trim64 -save {v(clk) i(vdd) v(xdut.up)} -keep [oscsim::tap_vectors] \
+    -control [oscsim::tap_meas $at]]
+set f64 [dict get [oscsim::clock_figures $table $vdd] f_mhz]
+
+# measurement windows of the last two periods: each must outlast the blanking
+set data [measure::read_table $table]
+set times [measure::column $data time]
+set up [measure::column $data v(xdut.up)]
+set half [expr {$vdd / 2.0}]
+set windows [lrange [measure::pulse_widths [measure::crossings $times $up $half rise] \
+    [measure::crossings $times $up $half fall]] end-3 end]
+puts "osc_trim: windows [lmap w $windows {format %.2f [expr {1e9 * $w}]}] ns"
+set windows [lsort -real $windows]
 set codes [oscsim::code_table $f64 [oscsim::read_taps [oscsim::log_of $table]]]
+measure::report window_min_ns [expr {1e9 * [lindex $windows 0]}] \
+    window_max_ns [expr {1e9 * [lindex $windows end]}]
 measure::report f_mhz $f64 f_code0_mhz [lindex $codes 0] f_code127_mhz [lindex $codes 127] \
     trim_margin_pct [measure::trim_margin_pct [lindex $codes 0] [lindex $codes 127] 4.0]

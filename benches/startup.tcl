@@ -4,6 +4,7 @@ source [file join [file dirname [info script]] .. scripts oscsim.tcl]
 
 set vdd $::env(SIGNOFF_VDD)
 set cl_pf 0.63
+set length_us 4.0
 set save {v(clk) v(en) v(vref) v(xdut.xv2i.top) v(xdut.xrcc.vth) v(xdut.up) v(xdut.shr)}
 
 # figures of one start-up run
@@ -13,14 +14,21 @@ proc startup_figures {table vdd cl_pf} {
     set half [expr {$vdd / 2.0}]
     set t_en [lindex [measure::crossings $times [measure::column $data v(en)] $half rise] 0]
 
-    # ten good periods
+    # ten good periods against the settled one
     set rises [measure::crossings $times [measure::column $data v(clk)] $half rise]
-    set settled [measure::mean [lrange [measure::periods $rises] end-3 end]]
+    set settled [expr {1e-6 / [dict get [oscsim::clock_figures $table $vdd] f_mhz]}]
     set t10 [measure::settle_time $t_en $rises $settled 0.01 10]
 
-    # reference current through the string top
+    # reference current through the string top, and the top's excursions after enable
     set top [measure::column $data v(xdut.xv2i.top)]
     set iref [expr {[measure::settled_at $times $top [lindex $top end] 0.01] - $t_en}]
+    set after {}
+    foreach t $times v $top {
+        if {$t >= $t_en} {
+            lappend after $v
+        }
+    }
+    set after [lsort -real $after]
 
     # threshold advance at each sensing edge, averaged over whole periods
     set vref [measure::column $data v(vref)]
@@ -49,6 +57,7 @@ proc startup_figures {table vdd cl_pf} {
     set charge [changes $times $vth [measure::crossings $times $shr $half fall] \
         [measure::crossings $times $shr $half rise] 0.5e-9 0.1e-9 [expr {1e3 * $cl_pf}]]
     return [dict create t10_us [expr {1e6 * $t10}] iref_us [expr {1e6 * $iref}] \
+        top_min_v [lindex $after 0] top_max_v [lindex $after end] \
         adv_overshoot_pct $overshoot adv_mv [expr {1e3 * $final}] \
         vth_droop_mv [measure::worst_abs $droop] cl_charge_fc [measure::worst_abs $charge]]
 }
@@ -91,19 +100,26 @@ proc sample {times values at} {
 }
 
 set runs {}
-set table [oscsim::run startup64 -segments [list [list 5.5 64 $vdd 0]] -save $save -keep [oscsim::tap_vectors] -control [oscsim::tap_meas 5.45e-6]]
+set table [oscsim::run startup64 -segments [list [list $length_us 64 $vdd 0]] -save $save \
+    -keep [oscsim::tap_vectors] -control [oscsim::tap_meas [expr {($length_us - 0.05) * 1e-6}]]]
 lappend runs [startup_figures $table $vdd $cl_pf]
 set code [oscsim::trimmed_code $table]
 puts "startup: code in use $code"
-set table [oscsim::run startup_trim -segments [list [list 5.5 $code $vdd 0]] -save $save]
+set table [oscsim::run startup_trim -segments [list [list $length_us $code $vdd 0]] -save $save]
 lappend runs [startup_figures $table $vdd $cl_pf]
 
 # report the worse of the two codes
-foreach name {t10_us iref_us adv_overshoot_pct vth_droop_mv cl_charge_fc} {
+foreach name {t10_us iref_us adv_overshoot_pct vth_droop_mv cl_charge_fc top_max_v} {
     set values {}
     foreach run $runs {
         lappend values [dict get $run $name]
     }
     measure::report $name [lindex [lsort -real $values] end]
 }
+# the lower string top of the two
+set lows {}
+foreach run $runs {
+    lappend lows [dict get $run top_min_v]
+}
+measure::report top_min_v [lindex [lsort -real $lows] 0]
 measure::report trim_code $code adv_mv [dict get [lindex $runs 0] adv_mv]

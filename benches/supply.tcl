@@ -16,20 +16,20 @@ proc spread {name code order {taps {}}} {
     set segments {}
     set first 1
     foreach vdd $order {
-        lappend segments [list [expr {$first ? 3 : 2}] $code $vdd 0]
+        lappend segments [list [expr {$first ? $oscsim::first_us : $oscsim::next_us}] $code $vdd 0]
         set first 0
     }
     set table [oscsim::run $name -segments $segments -keep $keep -control $taps]
     set freqs {}
     foreach vdd $order end [oscsim::segment_ends $segments] {
-        set f [dict get [oscsim::clock_figures $table $vdd 4 $end] f_mhz]
+        set f [dict get [oscsim::clock_figures $table $vdd $end] f_mhz]
         puts "supply: code $code at $vdd V: $f MHz"
         lappend freqs $f
     }
     return [list [measure::spread_pct $freqs] $table [lindex [oscsim::segment_ends $segments] 0]]
 }
 
-lassign [spread supply64 64 $order [oscsim::tap_meas 2.95e-6]] df64 table64 end64
+lassign [spread supply64 64 $order [oscsim::tap_meas [expr {($oscsim::first_us - 0.05) * 1e-6}]]] df64 table64 end64
 set code [oscsim::trimmed_code $table64 4.0 $end64]
 lassign [spread supply_trim $code $order] dftrim
 measure::report df_pct [expr {max($df64, $dftrim)}] df_code64_pct $df64 df_trimmed_pct $dftrim trim_code $code

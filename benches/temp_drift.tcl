@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] .. scripts oscsim.tcl]
 set vdd $::env(SIGNOFF_VDD)
 set freqs {}
 foreach temp {-40 27 105} {
-    set table [oscsim::run drift_$temp -temp $temp -segments [list [list 3 64 $vdd 0]]]
+    set table [oscsim::run drift_$temp -temp $temp]
     set f [dict get [oscsim::clock_figures $table $vdd] f_mhz]
     puts "temp_drift: $f MHz at $temp C"
     lappend freqs $f

@@ -4,7 +4,8 @@ source [file join [file dirname [info script]] .. scripts oscsim.tcl]
 
 set vdd $::env(SIGNOFF_VDD)
 set target 4.0
-set table [oscsim::run search64 -segments [list [list 3 64 $vdd 0]] -keep [oscsim::tap_vectors] -control [oscsim::tap_meas 2.95e-6]]
+set table [oscsim::run search64 -keep [oscsim::tap_vectors] \
+    -control [oscsim::tap_meas [expr {($oscsim::first_us - 0.05) * 1e-6}]]]
 set guess [oscsim::trimmed_code $table $target]
 puts "trim_search: predicted code $guess"
 
@@ -18,13 +19,13 @@ foreach code [list [expr {$guess - 1}] $guess [expr {$guess + 1}]] {
 set segments {}
 set first 1
 foreach code $codes {
-    lappend segments [list [expr {$first ? 3 : 2}] $code $vdd 0]
+    lappend segments [list [expr {$first ? $oscsim::first_us : $oscsim::next_us}] $code $vdd 0]
     set first 0
 }
 set table [oscsim::run search -segments $segments]
 set best {}
 foreach code $codes end [oscsim::segment_ends $segments] {
-    set f [dict get [oscsim::clock_figures $table $vdd 4 $end] f_mhz]
+    set f [dict get [oscsim::clock_figures $table $vdd $end] f_mhz]
     set error [expr {100.0 * abs($f / $target - 1.0)}]
     puts "trim_search: code $code gives $f MHz"
     if {$best eq {} || $error < [lindex $best 1]} {

@@ -26,3 +26,7 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [all_inputs]
 
 # en is a static enable: its release is held by the shr sequence, not by a clock
 set_false_path -from [get_ports en]
+
+# Each latch's data input has settled long before its gate opens and holds still until
+# the latch has moved, so no time is borrowed through it
+set_false_path -to [get_pins {u_phase/D u_rphase/D}]

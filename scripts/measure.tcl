@@ -90,6 +90,23 @@ proc measure::mean {values} {
     return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
 
+# width of each high pulse, from each rise to the first fall after it
+proc measure::pulse_widths {rises falls} {
+    set widths {}
+    foreach start $rises {
+        foreach t $falls {
+            if {$t > $start} {
+                lappend widths [expr {$t - $start}]
+                break
+            }
+        }
+    }
+    if {[llength $widths] == 0} {
+        error "measure: no whole pulse"
+    }
+    return $widths
+}
+
 # frequency in MHz over the last count periods; with an end time, the clock must still run there
 proc measure::frequency_mhz {edges count {end {}}} {
     set all [periods $edges]

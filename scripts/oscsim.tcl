@@ -4,6 +4,15 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval oscsim {
     variable root [file normalize [file join [file dirname [info script]] ..]]
+
+    # Run lengths in us: the first segment from enable, and each later one after a step
+    variable first_us 2.0
+    variable next_us 1.2
+
+    # Periods averaged for a figure, and the drift against as many before them that
+    # still counts as settled, in %
+    variable count 2
+    variable settle_pct 0.05
 }
 
 
@@ -38,7 +47,7 @@ proc oscsim::pwl {levels lengths ramp {delay 0}} {
 proc oscsim::run {name args} {
     variable root
     set options [dict merge [dict create \
-        -segments [list [list 3 64 [env SIGNOFF_VDD] 0]] -step 0.2n \
+        -segments [list [list $oscsim::first_us 64 [env SIGNOFF_VDD] 0]] -step 0.2n \
         -save {v(clk) i(vdd)} -keep {} -temp {} -control {}] $args]
     set dir [env SIGNOFF_DIR]
     set deck [file join $dir $name.sp]
@@ -70,7 +79,9 @@ proc oscsim::run {name args} {
     append text ".include [env SIGNOFF_NETLIST]\n"
     append text ".include $root/spice/mikosc.spice\n"
     append text ".include $root/benches/fixture.spice\n"
-    append text "vdd vdd 0 [pwl $supplies $lengths 300e-9]\n"
+    # supply through 1 Ohm onto 100 pF of decoupling beside the block
+    append text "vdd vdd_src 0 [pwl $supplies $lengths 300e-9]\n"
+    append text "rvdd vdd_src vdd 1\ncvdd vdd 0 100p\n"
     append text "vload vdd_load 0 [pwl $supplies $lengths 300e-9]\n"
     append text "ven en_src 0 [pwl $supplies $lengths 300e-9 20e-9]\n"
     for {set bit 0} {$bit < 7} {incr bit} {
@@ -131,8 +142,10 @@ proc oscsim::segment_ends {segments} {
     return $ends
 }
 
-# clock figures over the last count periods
-proc oscsim::clock_figures {table vdd {count 4} {until {}}} {
+# clock figures over the last count periods, which must have settled
+proc oscsim::clock_figures {table vdd {until {}}} {
+    variable count
+    variable settle_pct
     set data [measure::read_table $table]
     set times [measure::column $data time]
     set clk [measure::column $data v(clk)]
@@ -143,7 +156,7 @@ proc oscsim::clock_figures {table vdd {count 4} {until {}}} {
     }
     set end [expr {$until ne {} ? $until : [lindex $times end]}]
     set result [dict create \
-        f_mhz [measure::frequency_mhz $rises $count $end] \
+        f_mhz [measure::settled_frequency_mhz $rises $count $settle_pct $end] \
         duty_pct [measure::duty_pct $rises $falls $count]]
     if {[dict exists $data i(vdd)]} {
         set current {}
@@ -214,7 +227,7 @@ proc oscsim::tap_node {code} {
 
 # the code that brings this part to 4.00 MHz, from a run at code 64
 proc oscsim::trimmed_code {table64 {target 4.0} {until {}}} {
-    set f64 [dict get [clock_figures $table64 [env SIGNOFF_VDD] 4 $until] f_mhz]
+    set f64 [dict get [clock_figures $table64 [env SIGNOFF_VDD] $until] f_mhz]
     set codes [code_table $f64 [read_taps [log_of $table64]]]
     return [measure::nearest $codes $target]
 }

@@ -96,6 +96,16 @@ test settled-short {fewer than twice the periods fails} -body {
     measure::settled_frequency_mhz [edges_of [lrepeat 6 250]] 4 0.05
 } -returnCodes error -match glob -result {*8 needed*}
 
+test pulse-widths {75 ns pulses every 250 ns read 75 ns, not the 175 ns low time} -body {
+    lassign [square 250e-9 75e-9 4 0.25e-9] t v
+    set widths [measure::pulse_widths [measure::crossings $t $v 0.9 rise] [measure::crossings $t $v 0.9 fall]]
+    lmap w $widths {format %.1f [expr {1e9 * $w}]}
+} -result {75.0 75.0 75.0}
+
+test pulse-widths-none {a rise with no fall after it gives no pulse and fails} -body {
+    measure::pulse_widths {1e-6} {0.5e-6}
+} -returnCodes error -match glob -result {*no whole pulse*}
+
 test duty {30 % high time reads 30 %, not 70 %} -body {
     lassign [square 250e-9 75e-9 12 0.25e-9] t v
     set d [measure::duty_pct [measure::crossings $t $v 0.9 rise] [measure::crossings $t $v 0.9 fall] 8]
