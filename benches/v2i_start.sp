@@ -1,5 +1,6 @@
 v2i start: I_REF from the rising edge of en
-* I_REF is read from the mirror load, 2/28 of its 28 unit copies
+* I_REF is read from the mirror load, 2/28 of its 28 unit copies; the string top (xdut.top)
+* is watched after enable for its lowest and highest voltage
 .param code=64
 vsup vdd 0 {vdd}
 vgnd vss 0 0
@@ -96,7 +97,7 @@ rld rd vss 50k
 
 .control
 set num_threads=1
-save en pg vma#branch vmb#branch vmc#branch vmd#branch
+save en pg xdut.top vma#branch vmb#branch vmc#branch vmd#branch
 tran 1n 6u
 let iref = 2/28*(i(vma)+i(vmb)+i(vmc)+i(vmd))
 meas tran ifin avg iref from=5.5u to=6u
@@ -107,8 +108,12 @@ meas tran imax max iref from=1u to=6u
 let ius = (tset - ten)*1e6
 let ovs = 100*(imax/ifin - 1)
 let ifu = ifin*1e6
+meas tran topmin min v(xdut.top) from=$&ten to=6u
+meas tran topmax max v(xdut.top) from=$&ten to=6u
 echo "iref_us = $&ius"
 echo "iref_overshoot_pct = $&ovs"
 echo "iref_final_ua = $&ifu"
+echo "top_min_v = $&topmin"
+echo "top_max_v = $&topmax"
 .endc
 .end
