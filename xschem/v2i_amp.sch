@@ -137,7 +137,7 @@ C {lab_pin.sym} 620 370 0 1 {name=l83 lab=vdd}
 C {lab_pin.sym} 620 430 0 1 {name=l84 lab=pg}
 T {second-stage load 12 uA} 650 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 900 550 0 0 {name=RZ W=0.69 L=190 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 900 520 0 0 {name=l85 lab=o1}
+C {lab_pin.sym} 900 520 0 0 {name=l85 lab=zr}
 C {lab_pin.sym} 900 580 0 0 {name=l86 lab=z}
 C {lab_pin.sym} 880 550 0 0 {name=l87 lab=vss}
 T {nulling resistor 90 kOhm: zero near the string and tree pole} 940 530 0 0 0.2 0.2 {}
@@ -181,3 +181,15 @@ C {lab_pin.sym} 1520 1000 0 1 {name=l111 lab=vdd}
 C {lab_pin.sym} 1520 970 0 1 {name=l112 lab=pg}
 C {lab_pin.sym} 1520 1030 0 1 {name=l113 lab=z}
 T {en low: Cc shorted, so pg lands near its final value at once} 1550 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1000 0 0 {name=MRS L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8_lvt}
+C {lab_pin.sym} 1780 1000 0 0 {name=l114 lab=en}
+C {lab_pin.sym} 1820 1000 0 1 {name=l115 lab=vss}
+C {lab_pin.sym} 1820 970 0 1 {name=l116 lab=zr}
+C {lab_pin.sym} 1820 1030 0 1 {name=l117 lab=o1}
+T {en low: nulling resistor open, so the shorted Cc at vdd drives no current into o1 and the input pair; lvt and wide: 0.3 kOhm (tt) to 1.2 kOhm (ss_cold) in series with 90 kOhm} 1850 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1000 0 0 {name=MEO L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {lab_pin.sym} 2080 1000 0 0 {name=l118 lab=enb}
+C {lab_pin.sym} 2120 1000 0 1 {name=l119 lab=vss}
+C {lab_pin.sym} 2120 970 0 1 {name=l120 lab=o1}
+C {lab_pin.sym} 2120 1030 0 1 {name=l121 lab=vss}
+T {en low: o1 held at vss, so the second stage starts from off and the input pair carries no current} 2150 980 0 0 0.2 0.2 {}
