@@ -1,7 +1,7 @@
 rcc_loop: threshold-advance loop of rcc with two integrator ramps
 
 * timing: half-period, measurement window, enable
-.param th=122n p=10n ten=20n t1={ten+th} tr=200p
+.param th=122n p=14n ten=20n t1={ten+th} tr=200p
 
 * supplies, reference and bias
 vsup vdd 0 {vdd}
@@ -167,5 +167,43 @@ let td_rep_fall_ns = (tr10 - tcr10)*1e9
 print p_ns isink_ua cs_pf dv_cs_mv dv_formula_mv vth_v dv_th_mv dv_err_mv
 print vth_still_mv vth_still2_mv q_cl_a_fc q_cl_b_fc dt_half_a_pct dt_half_b_pct
 print td_sense_rise_ns td_sense_fall_ns td_rep_rise_ns td_rep_fall_ns
+
+* replica state 3 ns into the windows after edges 11 and 12, and at their ends: it must
+* start undecided and end decided in both phases (4 of 4), also with the replica's input
+* pair shifted by +10 mV and by -10 mV; times and levels are kept as strings across runs
+let t_a0 = ta + 3n
+let t_a1 = ta + 13.5n
+let t_b0 = tb + 3n
+let t_b1 = tb + 13.5n
+set ta0 = "$&t_a0"
+set ta1 = "$&t_a1"
+set tb0 = "$&t_b0"
+set tb1 = "$&t_b1"
+set mid = "$&vmid"
+let vt_pair = @m.xdut.xreplica.xm1.msky130_fd_pr__pfet_01v8_lvt[delvto]
+set vt0 = "$&vt_pair"
+meas tran ra0 find v(r) at=$ta0
+meas tran ra1 find v(r) at=$ta1
+meas tran rb0 find v(r) at=$tb0
+meas tran rb1 find v(r) at=$tb1
+let replica_ok = (ra0 lt $mid) + (ra1 gt $mid) + (rb0 gt $mid) + (rb1 lt $mid)
+print replica_ok
+foreach shift 0.01 -0.01
+  let vt_new = $vt0 + $shift
+  alter @m.xdut.xreplica.xm1.msky130_fd_pr__pfet_01v8_lvt[delvto] = $&vt_new
+  run
+  meas tran ra0 find v(r) at=$ta0
+  meas tran ra1 find v(r) at=$ta1
+  meas tran rb0 find v(r) at=$tb0
+  meas tran rb1 find v(r) at=$tb1
+  let ok = (ra0 lt $mid) + (ra1 gt $mid) + (rb0 gt $mid) + (rb1 lt $mid)
+  if $shift gt 0
+    let replica_ok_pos = ok
+    print replica_ok_pos
+  else
+    let replica_ok_neg = ok
+    print replica_ok_neg
+  end
+end
 .endc
 .end

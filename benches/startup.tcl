@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] .. scripts oscsim.tcl]
 
 set vdd $::env(SIGNOFF_VDD)
 set cl_pf 0.63
-set length_us 4.0
+set length_us 5.5
 set save {v(clk) v(en) v(vref) v(xdut.xv2i.top) v(xdut.xrcc.vth) v(xdut.up) v(xdut.shr)}
 
 # figures of one start-up run
@@ -100,12 +100,12 @@ proc sample {times values at} {
 }
 
 set runs {}
-set table [oscsim::run startup64 -segments [list [list $length_us 64 $vdd 0]] -save $save \
+set table [oscsim::run startup64 -segments [list [list $length_us 64 $vdd 0]] -save $save -preset 0 \
     -keep [oscsim::tap_vectors] -control [oscsim::tap_meas [expr {($length_us - 0.05) * 1e-6}]]]
 lappend runs [startup_figures $table $vdd $cl_pf]
 set code [oscsim::trimmed_code $table]
 puts "startup: code in use $code"
-set table [oscsim::run startup_trim -segments [list [list $length_us $code $vdd 0]] -save $save]
+set table [oscsim::run startup_trim -segments [list [list $length_us $code $vdd 0]] -save $save -preset 0]
 lappend runs [startup_figures $table $vdd $cl_pf]
 
 # report the worse of the two codes

@@ -30,6 +30,11 @@ half period            V_REF*C/I       125 ns
 The unit MIM capacitor is cap_mim_m3_1 with W = L = 17.5 um. C, C_S and C_L are
 all built from it, so C_S/C = 1/4 holds by construction.
 
+In the mirror each group of equal units (8 for each integrator's source, sink and the
+loop's turn-around, 4 for the comparators' bias) is one kit device with mult set to
+the count. The kit scales a device's mismatch by 1/sqrt(mult), so a group draws the
+spread of that many independent units while the simulator evaluates one device.
+
 Blocks and ports
 ----------------
 
@@ -43,10 +48,10 @@ block     ports (order of the subcircuit)
 v2i       vdd vss en vref trim0 trim1 trim2 trim3 trim4 trim5 trim6 pg pc
 mirror    vdd vss en pg pc ich1 ich2 idis1 idis2 icp ibc
 integ     vdd vss ich idis vc chg chgb dis disb rst rstb
-rcc       vdd vss en vc1 vc2 vref ib icp ph phb phq phqb up upb pre preb shr shrb
-          s r
-logic     vdd vss en s r ph phb phq phqb up upb pre preb shr shrb chg1 chg1b
-          dis1 dis1b rst1 rst1b chg2 chg2b dis2 dis2b rst2 rst2b clk
+rcc       vdd vss en vc1 vc2 vref ib icp ph phb rw1 rw1b rw2 rw2b up upb pre preb
+          shr shrb s r
+logic     vdd vss en s r ph phb rw1 rw1b rw2 rw2b up upb pre preb shr shrb chg1
+          chg1b dis1 dis1b rst1 rst1b chg2 chg2b dis2 dis2b rst2 rst2b clk
 mikosc    vdd vss en vref trim0 trim1 trim2 trim3 trim4 trim5 trim6 clk ibc
 ========  ========================================================================
 
@@ -59,23 +64,24 @@ comparator inputs are mapped as follows (sp, sn: sensing; rp, rn: replica).
 =====  ========  ========  ==============================  ==============================
 phase  sp        sn        rp                              rn
 =====  ========  ========  ==============================  ==============================
-A      vc1       V_TH      vc2 while phq low, else held    V_TH
-B      V_TH      vc2       V_TH                            vc1 while phq low, else held
+A      vc1       V_TH      vc2 while rw2 high, else held   V_TH
+B      V_TH      vc2       V_TH                            vc1 while rw1 high, else held
 =====  ========  ========  ==============================  ==============================
 
 Each comparator output is high when its p input is above its n input. The sensing
 output s therefore rises at the end of phase A and falls at the end of phase B, and
 the replica output r falls when vc2 crosses V_TH downwards in phase A and rises when
 vc1 does so in phase B. With the logic's delays, s follows the phase and r follows it
-one measurement window later, so the window is up = s XOR r.
+one measurement window later. The undecided state of the replica in one phase is its
+decided state in the other.
 
-A replica input is held (its switch open) from its own decision until the next
-sensing edge. rcc opens that switch on the replica's own output as well as on phqb, so
-the order of phq and the phases at either edge cannot close it onto an integrator in
-reset. It keeps the voltage it had just below V_TH, so the replica output
-stays in the state that the next phase starts from, and the input then moves onto
-V_TH with a charge of only C_in times the ramp's overshoot. While en is low the held
-inputs are tied to vss and C_S and C_L to vref.
+The replica's ramp input of a phase is connected to its falling ramp by rw1 or rw2
+only inside that phase's window, and only once the old phase has fallen. It is
+therefore on a ramp still above V_TH before the other replica input reaches V_TH, so
+the replica starts every window undecided whatever it held before. The switch opens
+when the logic has taken the replica's decision, and the input keeps the voltage it
+had just below V_TH; it later moves onto V_TH with a charge of only C_in times that
+step. While en is low rp is tied to vss, and C_S and C_L are held at vref.
 
 Switch order
 ------------
@@ -83,24 +89,32 @@ Switch order
 One half-period starts at a sensing edge. Integrator a has just finished its ramp
 and integrator b starts one.
 
-1. Sensing edge (s changes). pre falls, then up rises; chg_a falls and chg_b
-   rises; dis_a rises; phq falls; the old phase falls and, after a gap, the new one
-   rises. The delay from s to chg_b and the delay from r to the fall of up are made
-   of the same cells, and up rises on the same cells as chg_b, because the
-   difference between the window on C_S and the window on the ramps enters the
-   period.
-2. Replica edge (r changes). up falls, dis_a falls, rst_a rises and phq rises.
-3. About 1 ns later shr rises (C_S shares its charge with C_L). shr stays high for
-   about 10 ns; rst_a falls with shr, so integrator a leaves reset with its source
-   on the dump node, long before it is used again.
-4. About 1 ns after shr falls, pre rises and precharges C_S to vref until the next
-   sensing edge.
+1. Sensing edge (s changes). pre falls, then the phase latch opens and up rises;
+   chg_a falls and chg_b rises; dis_a rises; the old phase falls, the ramp switch of
+   the new phase closes (rw), and after a gap the new phase rises. chg_b and dis_a
+   take the phase through the same pin of the same cell, and the sensing and replica
+   events reach up through the same cells, because differences between them enter
+   the period.
+2. For about 2.6 ns (six stages of the window line) the replica output is not
+   listened to: it still shows the old phase for one comparator delay.
+3. Replica edge (r changes). The replica-phase latch opens; up, rw and dis_a fall and
+   rst_a rises.
+4. About 0.4 ns later shr rises (C_S shares its charge with C_L). shr stays high for
+   about 3.5 ns; rst_a falls with shr, so integrator a leaves reset with its source on
+   the dump node, long before it is used again.
+5. About 1 ns after shr falls, pre rises and precharges C_S to vref until the next
+   sensing edge; the phase latch may open again from then on.
+
+Both latches are opened only while their own event stands and close once their output
+has moved, so an event that arrives in any state moves the sequence on. A sensing
+output that returns to the old phase, and holds there for five delay stages (about
+2.6 ns), ends a window that the replica never ended, so no state is a dead end.
 
 Only chg and ph change at the sensing edge on the ramp that starts. While en is low
-every integrator is held in reset with both sources on their dump nodes, up, shr and
-clk are low, pre and phq are high and phase A is selected. After en rises,
-integrator 1 ramps at once and integrator 2 leaves reset with a first shr pulse, which
-shares C_S with C_L while both still sit at vref.
+every integrator is held in reset with both sources on their dump nodes, up, rw, shr
+and clk are low, pre is high and phase A is selected. After en rises, integrator 1
+ramps at once and integrator 2 leaves reset with a first shr pulse, which shares C_S
+with C_L while both still sit at vref.
 
 Error budget
 ------------

@@ -122,11 +122,13 @@ hand with a few nodes saved). The saved nodes show s high and the phase unchange
 event flop missed its clock was not traced. The half-periods were still short then,
 because I_REF was recovering from its start-up overshoot, and the comparator has 7.7 mV
 of offset at ff_hot, so a replica decision can come close to the opening of the window.
-Whatever the missed edge, the edge-driven logic has no way back from it. This is not
-fixed yet. The same stop was seen at tt and -40 C (``temp_drift``, 1.1 us after enable),
-while ss_cold runs. The logic needs a level-driven recovery (re-arm on the state of s and r,
-not only on their edges), and the converter's start-up overshoot should go. The rows at
-ff_hot are listed in ``signoff/pending`` with this reason.
+Whatever the missed edge, the edge-driven logic had no way back from it: each event
+flop's clock pulse ended only when its own output moved, so an event that arrived in the
+state it would have set was lost for good. The same stop was seen at tt and -40 C
+(``temp_drift``, 1.1 us after enable). The logic now takes each event by level: the phase
+and replica-phase latches are open only while their event stands and close once their own
+output has moved, and a sensing output that returns to the old phase ends a window the
+replica never ended, so every state has a way on (see the next entries).
 
 Converter: start-up overshoot
 -----------------------------
@@ -166,3 +168,137 @@ chopper inject (it scales with the gate swing), and supply-dependent logic delay
 do not cancel between the sensing and replica paths. It is listed in
 ``signoff/pending``.
 
+Logic: a replica that had not decided ended every later window at its start
+--------------------------------------------------------------------------
+
+In the logic bench, after a few windows in which the replica output was forced to its
+decided level as the window opened, every later window closed 1 ns after it opened, for
+up to seven half-periods after the forcing ended (``logic_bench``, Icarus). The undecided
+state of the replica in one phase is its decided state in the other, and the comparator
+output still shows the old phase for one comparator delay after the chopper swaps. A
+window cut short left the replica undecided, so at the next swap its output read as
+decided at once, which cut that window short too. Two changes break the loop: the
+logic does not listen to the replica for six stages of the window line (about 2.6 ns)
+after a window opens, and the replica's ramp input of the new phase is connected to its
+ramp (rw1, rw2) before the other input reaches V_TH, so the replica starts each window
+undecided whatever it held.
+
+Logic: sensing chatter ended windows early
+------------------------------------------
+
+The first way out of a window that the replica never ends took the sensing output's
+return to the old phase at once. With the bench's chatter on s (bounces 1.2 ns to 3 ns
+apart, each up to 1.5 ns long), bounces ended windows and moved the phase twice in a few
+nanoseconds (``logic_bench``, Icarus). s must now hold the old phase through five delay
+stages, each of which restarts on a bounce, before it counts; three stages still let a
+1.5 ns bounce through.
+
+Whole oscillator: a closed latch flipped with coarse time steps
+---------------------------------------------------------------
+
+With the level-taken logic and a maximum time step of 0.5 ns to 2 ns, the phase latch
+flipped in one time step of 0.23 ns while its gate was closed, as the replica event
+arrived, and the clock showed 2 ns and 15 ns periods (``osc``, schematic, tt, run by hand
+with the latch's inner nodes saved). The storage node of a kit latch holds about 2 fC,
+below ngspice's default charge tolerance for the truncation error (chgtol = 10 fC), so
+nothing rejected the step in which Newton iteration settled in the other state of the
+keeper. chgtol = 1 fC or trtol = 1 removes the flip at 1 ns steps but costs 81 s to 99 s
+of CPU per simulated microsecond, against 64 s at the 0.2 ns maximum step that every
+whole-oscillator run keeps. At 0.2 ns the periods scatter by about 0.1 % around their
+value at 0.1 ns (251.0 ns against 250.8 ns at tt, run by hand), which bounds the
+resolution of every whole-oscillator figure.
+
+Whole oscillator: frequency runs from enable did not settle
+-----------------------------------------------------------
+
+With the settle check in place, no frequency run that started from enable passed within
+2 us at tt: I_REF takes 1.4 us to 1.9 us to settle within 1 % after enable, and its
+overshoot moves the threshold advance with it (``osc``, schematic, tt). The frequency
+runs now start enabled from the operating point, with both ramps held at 0 V and the
+threshold preset 20 mV below vref while it is solved; without the ramps held the
+oscillator has no operating point and ngspice falls back to a slow transient one. The
+periods are then within 0.1 % of their final value from the third period on
+(``osc``, schematic, tt, run by hand for 3.2 us). Start-up from enable is measured by
+``startup`` alone.
+
+Flow: the latch data paths borrowed a whole half-period
+-------------------------------------------------------
+
+The stock flow on the level-taken logic reported -60 ns of setup slack at both corners:
+the timer let the phase latch borrow through its data input, which comes from the other
+latch, and then timed the path from there to ph against the 5 ns bound (``flow``). The
+data input of each latch is settled long before its gate opens and holds still until the
+latch has moved, so it is a false path in the constraints; the slack is then 1.35 ns at
+the slow corner and 3.85 ns at the fast one (``flow``).
+
+
+Converter: 5 uA drawn while disabled
+------------------------------------
+
+While en was low the Miller capacitor, shorted to pg at vdd, drove current through the
+nulling resistor into o1 and backwards through the input pair into the first stage's
+mirror: 5.1 uA at tt, 2.4 uA at ss_cold and 7.7 uA at ff_hot with the converter disabled
+(``v2i_start``, schematic, supply current before enable, run by hand). The same path left
+o1 at 1.3 V, which turned the second stage hard on at enable. An nfet_01v8_lvt switch
+(W = 4 um) in series with the resistor, gated by en, and a pull-down on o1 while en is low
+remove it: 0.4 nA at tt, 0.09 uA at ff_hot. The string top no longer falls below ground
+after enable (lowest -0.009 V, against -0.15 V to -0.38 V before).
+
+Converter: a switch in the nulling resistor cost the phase margin
+-----------------------------------------------------------------
+
+The first switch in series with the 90 kOhm resistor was an nfet_01v8 of W = 1 um. At
+ss_cold it added about 50 kOhm: the margin at code 127 fell to 6.9 deg and the start-up
+rang at 2 MHz for microseconds (``v2i_loop``, ``v2i_start``, schematic, ss_cold). An
+nfet_01v8_lvt of W = 4 um adds 1.2 kOhm at ss_cold and 0.3 kOhm at tt; the margin is 51.7
+to 63.4 deg.
+
+Converter: the long mirror devices hide current while pg moves
+--------------------------------------------------------------
+
+The pass device and the mirror copies (L = 20 um) take about 100 ns to fill their
+channels. While pg falls their drains give up part of that charge: the nodes between
+main devices and cascodes, and nb, are pulled below ground (nb to -0.5 V), the mirror
+outputs carry no current until pg slows, and a pg step of 5 mV in 5 ns shows as a 15 %
+spike at the mirror outputs. A start-up that stops on a measured current, or hands over
+with a fast step on pg, overshoots by this hidden current (``v2i_start``, schematic, tt,
+run by hand with the inner nodes saved).
+
+Converter: the loop cannot settle in 0.7 us
+-------------------------------------------
+
+With en held high, a vref step from 0.475 V to 0.5 V settles I_REF within 1 % in 0.42 us
+at tt and 0.46 us at ss_cold; a step from 0.4 V takes 0.94 us and 0.97 us with 2.8 % and
+5.4 % overshoot (run by hand on the ``v2i_start`` netlist). The tap lags the string by
+124 ns (the 240 um^2 input gate behind the tap's 44 kOhm and the tree) and the loop's unity
+gain is 0.6 to 1.0 MHz. A 60 kOhm or 45 kOhm nulling resistor, or a 2.0 pF Miller
+capacitor, settled no faster (0.85 us to 1.46 us for the 20 % step at ss_cold) and cost 5
+to 15 deg of margin (``v2i_loop``). The 0.7 us budget needs I_REF within about 5 % of its
+final value 0.25 us after enable.
+
+Converter: replica pre-bias not adopted
+---------------------------------------
+
+A start-up that sets pg from the string was built and dropped. A source follower held
+the tree output at vref, the pass current went into a diode instead of the string, a pg
+replica (pfet_01v8_lvt, L = 4 um) carrying 20 times the follower current set pg, a copy
+of the second stage's load held the Miller node, and the pass current reaching 0.85 of
+the follower current, or a timeout, ended it. Best figures (``v2i_start``, schematic,
+code 64): overshoot 10 %, 6 % and 14 %, within 1 % after 1.33 us, 1.77 us and 1.28 us at
+tt, ss_cold and ff_hot, string top at most 6 % over its final value. It was not adopted:
+the margin fell to 36 deg at ss_cold, code 127 (``v2i_loop``); the landing varied from
+115 % to 128 % of final between corners; and the hand-over still pushed I_REF 10 % to 14 %
+over while the string top settled for 100 to 200 ns.
+
+Converter: nfet of W = 0.42 um, L = 20 um stops the operating point at ss_cold
+-------------------------------------------------------------------------------
+
+A sink of that size in a start-up stopped ngspice's operating point at ss and -40 C
+(gmin and source stepping failed). L = 15 um runs, as for the PMOS of the same size.
+
+Converter: a stronger start-up pull-up latched the converter
+------------------------------------------------------------
+
+With the Miller node preset to vref and the start-up's weak pull-up shortened to
+L = 6 um, the start-up never released and the converter settled at 1.8 times its I_REF
+(``v2i_start``, schematic, tt, run by hand).

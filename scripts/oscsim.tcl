@@ -9,10 +9,15 @@ namespace eval oscsim {
     variable first_us 2.0
     variable next_us 1.2
 
+    # Preset threshold for runs that start enabled, and a guess of the gate line that
+    # keeps the operating point off the converter's zero-current state
+    variable preset_vth 0.48
+    variable preset_pg 1.2
+
     # Periods averaged for a figure, and the drift against as many before them that
     # still counts as settled, in %
     variable count 2
-    variable settle_pct 0.05
+    variable settle_pct 0.1
 }
 
 
@@ -43,12 +48,13 @@ proc oscsim::pwl {levels lengths ramp {delay 0}} {
 
 # write and run one deck; returns the path of its table
 # Each segment is {length_us code vdd half}: the run steps the trim code, the supply and
-# the bias copy at the segment boundaries.
+# the bias copy at the segment boundaries. A run starts enabled from its operating point
+# unless -preset is 0, when en rises 20 ns after the start.
 proc oscsim::run {name args} {
     variable root
     set options [dict merge [dict create \
         -segments [list [list $oscsim::first_us 64 [env SIGNOFF_VDD] 0]] -step 0.2n \
-        -save {v(clk) i(vdd)} -keep {} -temp {} -control {}] $args]
+        -save {v(clk) i(vdd)} -keep {} -temp {} -control {} -preset 1] $args]
     set dir [env SIGNOFF_DIR]
     set deck [file join $dir $name.sp]
     set table [file join $dir $name.txt]
@@ -83,7 +89,16 @@ proc oscsim::run {name args} {
     append text "vdd vdd_src 0 [pwl $supplies $lengths 300e-9]\n"
     append text "rvdd vdd_src vdd 1\ncvdd vdd 0 100p\n"
     append text "vload vdd_load 0 [pwl $supplies $lengths 300e-9]\n"
-    append text "ven en_src 0 [pwl $supplies $lengths 300e-9 20e-9]\n"
+    if {[dict get $options -preset]} {
+        # Enabled from the operating point, with both ramps at 0 V and the threshold preset
+        # 20 mV below vref, so only the threshold loop has to settle. Without the ramps
+        # held the oscillator has no operating point.
+        append text "ven en_src 0 [pwl $supplies $lengths 300e-9]\n"
+        append text ".ic v(xdut.vc1)=0 v(xdut.vc2)=0 v(xdut.xrcc.vth)=$oscsim::preset_vth\n"
+        append text ".nodeset v(xdut.pg)=$oscsim::preset_pg\n"
+    } else {
+        append text "ven en_src 0 [pwl $supplies $lengths 300e-9 20e-9]\n"
+    }
     for {set bit 0} {$bit < 7} {incr bit} {
         set levels {}
         foreach code $codes vdd $supplies {
