@@ -2,10 +2,12 @@
 
 source [file join [file dirname [info script]] .. scripts oscsim.tcl]
 
+# the run's length in us from the command line; the settle check holds it to account
+set length [expr {$argc > 0 ? [lindex $argv 0] : $oscsim::first_us}]
 set vdd $::env(SIGNOFF_VDD)
-set at [expr {($oscsim::first_us - 0.05) * 1e-6}]
-set table [oscsim::run trim64 -save {v(clk) i(vdd) v(xdut.up)} -keep [oscsim::tap_vectors] \
-    -control [oscsim::tap_meas $at]]
+set at [expr {($length - 0.05) * 1e-6}]
+set table [oscsim::run trim64 -segments [list [list $length 64 $vdd 0]] \
+    -save {v(clk) i(vdd) v(xdut.up)} -keep [oscsim::tap_vectors] -control [oscsim::tap_meas $at]]
 set f64 [dict get [oscsim::clock_figures $table $vdd] f_mhz]
 
 # measurement windows of the last two periods: each must outlast the blanking

@@ -1,4 +1,4 @@
-# startup: start-up from enable at code 64 and at the code in use
+# startup: start-up from enable at the code in use
 
 source [file join [file dirname [info script]] .. scripts oscsim.tcl]
 
@@ -99,27 +99,10 @@ proc sample {times values at} {
     return $result
 }
 
-set runs {}
-set table [oscsim::run startup64 -segments [list [list $length_us 64 $vdd 0]] -save $save -preset 0 \
-    -keep [oscsim::tap_vectors] -control [oscsim::tap_meas [expr {($length_us - 0.05) * 1e-6}]]]
-lappend runs [startup_figures $table $vdd $cl_pf]
-set code [oscsim::trimmed_code $table]
-puts "startup: code in use $code"
-set table [oscsim::run startup_trim -segments [list [list $length_us $code $vdd 0]] -save $save -preset 0]
-lappend runs [startup_figures $table $vdd $cl_pf]
-
-# report the worse of the two codes
-foreach name {t10_us iref_us adv_overshoot_pct vth_droop_mv cl_charge_fc top_max_v} {
-    set values {}
-    foreach run $runs {
-        lappend values [dict get $run $name]
-    }
-    measure::report $name [lindex [lsort -real $values] end]
+set code [oscsim::code_in_use]
+set table [oscsim::run startup -segments [list [list $length_us $code $vdd 0]] -save $save -preset 0]
+set figures [startup_figures $table $vdd $cl_pf]
+foreach name {t10_us iref_us adv_overshoot_pct vth_droop_mv cl_charge_fc top_min_v top_max_v adv_mv} {
+    measure::report $name [dict get $figures $name]
 }
-# the lower string top of the two
-set lows {}
-foreach run $runs {
-    lappend lows [dict get $run top_min_v]
-}
-measure::report top_min_v [lindex [lsort -real $lows] 0]
-measure::report trim_code $code adv_mv [dict get [lindex $runs 0] adv_mv]
+measure::report trim_code $code

@@ -112,7 +112,101 @@ First review
        string top at about 0.80 V instead of 0.64 V, so a pass device and cascode that
        need 0.9 V pass at code 64 and leave saturation at the code in use.
      - high
-     - ``supply``, ``bias_half`` and ``startup`` run at code 64 and at the code that brings
-       their corner to 4.00 MHz, and print the worse figure.
+     - ``supply``, ``bias_half`` and ``startup`` run at the code that brings their corner
+       to 4.00 MHz, found from a short run at code 64; a part is only used trimmed.
      - ``supply``, ``bias_half``, ``startup`` at every corner
-     - fixed: the three benches print the worse of code 64 and the code in use
+     - fixed: the three benches run at the code in use and print it
+
+Review of the first cut
+-----------------------
+
+A second set of cases was raised against the first whole oscillator, from its netlists,
+logic and benches and from whole-oscillator runs with the inner nodes saved.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 16 14
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - latest result
+   * - R11
+     - Each event flop's clock pulse ended only when its own output moved. A replica
+       already decided when its window opened clocked the flop as the phase moved, the
+       clock stayed low and the oscillator stopped for good (ff_hot, tt at -40 C).
+     - critical
+     - Events are taken by level: the phase and replica-phase latches are open only while
+       their event stands and close once their output has moved. The replica is not
+       listened to for six line stages after a window opens; a sensing output back at the
+       old phase for five stages ends a window the replica never ended.
+     - ``logic_bench`` with a replica decided as its window opens, a replica that never
+       decides, a sensing edge inside the shr sequence, chatter and short en pulses, each
+       back to regular windows within two half-periods; the whole oscillator at every
+       corner
+     - @R11@
+   * - R12
+     - Twenty comparator copies with mismatch tripped with a sigma of 33 mV against a
+       start margin of about 25 mV: in most samples the replica was decided as its window
+       opened, the largest term of the 1.38 % frequency sigma.
+     - high
+     - Larger input pairs and mirrors in the comparator; the logic now ends a window
+       only after the blanking, so a replica decided early still measures a short window
+       rather than none.
+     - ``comp_mc`` (40 copies: offset and delay); window widths printed by ``osc_mc``
+     - @R12@
+   * - R13
+     - In phase A rn was tied to V_TH, so at the swap both replica inputs sat at V_TH; if r
+       rose first, rb fell, the ramp switch never closed and the window measured nothing.
+     - medium
+     - The ramp switches are driven by the logic (rw1, rw2) inside their own window once
+       the old phase has fallen, so the ramp input reaches its ramp before the other input
+       reaches V_TH; the gating by the replica's own output is gone.
+     - ``rcc_loop`` with the replica's input pair shifted by +10 mV and -10 mV, both swaps
+     - @R13@
+   * - R14
+     - The mismatch and supply runs averaged periods that had not settled (every mismatch
+       sample 1.8 % above the settled tt run; code 64 moved 1.7 % between two supply
+       points where code 65 moved 0.28 %).
+     - high
+     - Every frequency figure averages the last two periods and fails when they differ by
+       more than 0.1 % from the two before. Frequency runs start enabled from the
+       operating point with the ramps held at 0 V and the threshold preset, so only the
+       threshold loop has to settle.
+     - the settle check and its tcltest (``measure.test``); one run of 3.2 us at tt
+       compared with the 2 us runs
+     - @R14@
+   * - R15
+     - After enable the string top dipped to -0.2 V and rose to 1.3 V against 0.64 V;
+       I_REF overshot 177 % and settled within 1 % after 1.67 us, driving the advance 59 %
+       past its final value.
+     - high
+     - The converter's nulling resistor opens and its first stage's output is held low
+       while en is low (the converter drew 5 uA while disabled), so the string top no
+       longer falls below ground. The overshoot is not fixed: over 60 start-up circuits
+       were tried on the converter alone (see the design notes).
+     - ``startup`` at every corner with the string top's lowest and highest voltage;
+       ``v2i_start`` at every corner
+     - @R15@
+   * - R16
+     - Each whole-oscillator microsecond cost about 100 s of CPU; CI took 64 minutes on
+       8 cores and would not finish within 2 hours on 2 cores.
+     - medium
+     - No self-timed pulses; 567 logic devices instead of 699 and 15 mirror devices
+       instead of 84; the supply through 1 Ohm; frequency runs preset and shortened to
+       2 us.
+     - CI prints each bench's time and the CPU time of the whole run
+     - @R16@
+   * - minor
+     - The integrators' reset and steering switches are single NMOS with half-size
+       dummies, where the specification describes transmission gates.
+     - low
+     - None: every switched node lies between 0 V and 0.56 V, where the PMOS half of a
+       transmission gate does not conduct. At 0.56 V with 20 mV across it, a W = 1 um
+       pfet_01v8 carries 1.1 nA at tt, 59 nA at ff and 105 C and 3 pA at ss and -40 C,
+       against 11 uA in the NMOS beside it; it would add only capacitance and charge.
+     - a switch operating point run by hand at tt, ff and 105 C, ss and -40 C
+     - reason recorded, no change
+

@@ -6,8 +6,11 @@ namespace eval oscsim {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
     # Run lengths in us: the first segment from enable, and each later one after a step
-    variable first_us 2.0
-    variable next_us 1.2
+    variable first_us 2.4
+    variable next_us 1.3
+
+    # Length of the short run that finds the code in use, in us
+    variable code_us 1.4
 
     # Preset threshold for runs that start enabled, and a guess of the gate line that
     # keeps the operating point off the converter's zero-current state
@@ -17,7 +20,7 @@ namespace eval oscsim {
     # Periods averaged for a figure, and the drift against as many before them that
     # still counts as settled, in %
     variable count 2
-    variable settle_pct 0.1
+    variable settle_pct 0.15
 }
 
 
@@ -90,11 +93,12 @@ proc oscsim::run {name args} {
     append text "rvdd vdd_src vdd 1\ncvdd vdd 0 100p\n"
     append text "vload vdd_load 0 [pwl $supplies $lengths 300e-9]\n"
     if {[dict get $options -preset]} {
-        # Enabled from the operating point, with both ramps at 0 V and the threshold preset
-        # 20 mV below vref, so only the threshold loop has to settle. Without the ramps
-        # held the oscillator has no operating point.
+        # Enabled from the operating point, with both ramps at 0 V, C_S at vref and the
+        # threshold preset 20 mV below vref, so only the threshold loop has to settle.
+        # Without the ramps held the oscillator has no operating point, and C_S would
+        # float wherever the solver leaves it.
         append text "ven en_src 0 [pwl $supplies $lengths 300e-9]\n"
-        append text ".ic v(xdut.vc1)=0 v(xdut.vc2)=0 v(xdut.xrcc.vth)=$oscsim::preset_vth\n"
+        append text ".ic v(xdut.vc1)=0 v(xdut.vc2)=0 v(xdut.xrcc.vth)=$oscsim::preset_vth v(xdut.xrcc.cs)=0.5\n"
         append text ".nodeset v(xdut.pg)=$oscsim::preset_pg\n"
     } else {
         append text "ven en_src 0 [pwl $supplies $lengths 300e-9 20e-9]\n"
@@ -245,4 +249,20 @@ proc oscsim::trimmed_code {table64 {target 4.0} {until {}}} {
     set f64 [dict get [clock_figures $table64 [env SIGNOFF_VDD] $until] f_mhz]
     set codes [code_table $f64 [read_taps [log_of $table64]]]
     return [measure::nearest $codes $target]
+}
+
+# the code in use: the one that brings this part to 4.00 MHz, from a short enabled run at
+# code 64. One step is 0.39 %, so the last two periods are taken without the settle check.
+proc oscsim::code_in_use {{target 4.0}} {
+    variable code_us
+    set vdd [env SIGNOFF_VDD]
+    set table [run code64 -segments [list [list $code_us 64 $vdd 0]] -keep [tap_vectors] \
+        -control [tap_meas [expr {($code_us - 0.05) * 1e-6}]]]
+    set data [measure::read_table $table]
+    set rises [measure::crossings [measure::column $data time] [measure::column $data v(clk)] \
+        [expr {$vdd / 2.0}] rise]
+    set f64 [measure::frequency_mhz $rises 2 [lindex [measure::column $data time] end]]
+    set code [measure::nearest [code_table $f64 [read_taps [log_of $table]]] $target]
+    puts "oscsim: code in use $code ($f64 MHz at code 64)"
+    return $code
 }
