@@ -33,6 +33,23 @@ vr4 r4 0 pwl(0 0.5 200n 0.5 200.2n 0.505 300.2n 0.105)
 vr2 r2 0 pwl(0 0.5 200n 0.5 200.2n 0.505 400.2n 0.105)
 vr8 r8 0 pwl(0 0.5 200n 0.5 200.2n 0.505 250.2n 0.105)
 
+* input common mode at both ends of its range, inputs 5 mV apart: headroom
+vc6 c6 0 0.6
+vc6d c6d 0 0.595
+vc4 c4 0 0.4
+vc4d c4d 0 0.395
+xcm6 vdd en c6 c6d ocm6 nbcm6 case
+xcm4 vdd en c4 c4d ocm4 nbcm4 case
+
+* input capacitance: one input moves 0.47 V to 0.53 V at 1 mV/ns through 0.5 V,
+* the other sits at 0.5 V; the charge drawn over 60 mV, as the chopper moves it
+vci0 ci0 0 pwl(0 0.47 100n 0.47 160n 0.53)
+vci5 ci5 0 0.5
+vcip ci0 cip 0
+vcin ci0 cin 0
+xcinp vdd en cip ci5 ocip nbcip case
+xcinn vdd en ci5 cin ocin nbcin case
+
 * ramp on the p input
 xsp4 vdd en s4 th osp4 nbsp4 case
 xsp2 vdd en s2 th osp2 nbsp2 case
@@ -61,6 +78,7 @@ xhalf4 nbrn4h half
 .save v(osp4) v(osp2) v(osp8) v(osp4h) v(orp4) v(orp2) v(orp8) v(orp4h)
 .save v(osn4) v(osn2) v(osn8) v(osn4h) v(orn4) v(orn2) v(orn8) v(orn4h)
 .save i(v.xsp4.vmeas) i(v.xrp4.vmeas) i(v.xsp4h.vmeas) i(v.xrp4h.vmeas)
+.save v(xcm6.xdut.tail) v(xcm4.xdut.tail) v(xcm4.xdut.d1) v(xcm4.xdut.x) i(vcip) i(vcin)
 .tran 10p 270n
 
 .control
@@ -130,5 +148,21 @@ print td_ns td_rep_ns td_half_ns td_rep_half_ns dtd_half_ns dtd_rep_half_ns
 print dtd_sens_rep_ns ddtd_half_ns td_p_ns td_n_ns td_rep_p_ns td_rep_n_ns
 print td_2mvns_ns td_8mvns_ns td_rep_2mvns_ns td_rep_8mvns_ns
 print vos_mv idd_comp_ua idd_comp_half_ua
+
+* headroom: tail source's V_SD at 0.6 V, input pair's V_SD at 0.4 V
+meas tran vtail6 avg v(xcm6.xdut.tail) from=100n to=120n
+meas tran vtail4 avg v(xcm4.xdut.tail) from=100n to=120n
+meas tran vd4 avg v(xcm4.xdut.d1) from=100n to=120n
+meas tran vx4 avg v(xcm4.xdut.x) from=100n to=120n
+let tail_vsd_cm06_mv = 1000*(vsupply - vtail6)
+let pair_vsd_cm04_mv = 1000*(vtail4 - vd4*(vd4 gt vx4) - vx4*(vd4 le vx4))
+print tail_vsd_cm06_mv pair_vsd_cm04_mv
+
+* input capacitance at 0.5 V, from the charge over the 60 mV ramp
+meas tran qcip integ i(vcip) from=95n to=170n
+meas tran qcin integ i(vcin) from=95n to=170n
+let cin_p_ff = abs(qcip)/0.06*1e15
+let cin_n_ff = abs(qcin)/0.06*1e15
+print cin_p_ff cin_n_ff
 .endc
 .end
