@@ -33,6 +33,7 @@ module mikosc_logic (
 
   // Taps of the window line, in clkdlybuf4s50 stages of about 0.4 ns
   localparam int BLANK_TAP = 6;
+  localparam int MARGIN_TAP = 6;
   localparam int SHR_TAP = 1;
   localparam int END_TAP = 10;
   localparam int ARM_TAP = 12;
@@ -40,7 +41,7 @@ module mikosc_logic (
   // Stages a sensing output must hold before it can end an open window
   localparam int BACK_STAGES = 5;
 
-  logic phase, rphase, phase_buf, rphase_buf, rphase_n;
+  logic phase, rphase, phase_buf, rphase_buf, rphase_n, phase_ramp;
   logic sense_x, replica_x, sense_gate_n, replica_gate_n;
   logic window, listen, armed, idle, taken, taken_clear_n;
   logic back_now, back;
@@ -70,9 +71,9 @@ module mikosc_logic (
   sky130_fd_sc_hd__buf_1   u_phase_buf  (.A(phase), .X(phase_buf));
   sky130_fd_sc_hd__buf_1   u_rphase_buf (.A(rphase), .X(rphase_buf));
 
-  // Load match: phase drives five decode inputs, rphase three
+  // Load match: rphase drives five decode inputs besides its buffer, phase three
   (* keep *)
-  sky130_fd_sc_hd__nand2_1 u_rphase_load (.A(rphase), .B(rphase), .Y());
+  sky130_fd_sc_hd__nand2_1 u_phase_load (.A(phase), .B(phase), .Y());
 
   assign rphase_n = ~rphase_buf;
   assign window = phase_buf ^ rphase_buf;
@@ -105,15 +106,22 @@ module mikosc_logic (
   end
   assign back = back_held[BACK_STAGES];
 
+  // Integrators follow the phase a margin later
+  // The finished ramp goes on rising for MARGIN_TAP stages after the sensing
+  // edge, so the replica's falling ramp starts that much further above V_TH
+  // (4 mV a ns) than the comparators' offsets. The ramp that starts waits as
+  // long, so the margin cancels in the period.
+  sky130_fd_sc_hd__mux2_1 u_phase_ramp (.A0(rphase), .A1(phase), .S(window_dly[MARGIN_TAP]), .X(phase_ramp));
+
   // Switch decode on the matched paths, active low
   // xnor2 into inv_1 rises and falls with nearly equal delays, so up opens
   // and closes the window alike; chg of the ramp that starts and dis of the
-  // ramp that ended take phase through the same pin of the same cell.
+  // ramp that ended take the ramp phase through the same pin of the same cell.
   sky130_fd_sc_hd__xnor2_1  u_up_n   (.A(phase), .B(rphase), .Y(up_n));
-  sky130_fd_sc_hd__nand2b_1 u_chg1_n (.A_N(phase), .B(en_late), .Y(chg1_n));
-  sky130_fd_sc_hd__nand2b_1 u_chg2_n (.A_N(1'b0), .B(phase), .Y(chg2_n));
-  sky130_fd_sc_hd__nand2b_1 u_dis1_n (.A_N(rphase), .B(phase), .Y(dis1_n));
-  sky130_fd_sc_hd__nand2b_1 u_dis2_n (.A_N(phase), .B(rphase), .Y(dis2_n));
+  sky130_fd_sc_hd__nand2b_1 u_chg1_n (.A_N(phase_ramp), .B(en_late), .Y(chg1_n));
+  sky130_fd_sc_hd__nand2b_1 u_chg2_n (.A_N(1'b0), .B(phase_ramp), .Y(chg2_n));
+  sky130_fd_sc_hd__nand2b_1 u_dis1_n (.A_N(rphase), .B(phase_ramp), .Y(dis1_n));
+  sky130_fd_sc_hd__nand2b_1 u_dis2_n (.A_N(phase_ramp), .B(rphase), .Y(dis2_n));
 
   // Late enable: rises 1 ns after en, falls with it
   sky130_fd_sc_hd__clkdlybuf4s50_1 u_en_dly0 (.A(en), .X(en_dly0));

@@ -22,6 +22,11 @@ module tb_mikosc_logic;
   localparam real WINDOW_MAX = 60.0;
   localparam real BACK_MIN = 1.0;
   localparam real LOOP_SETTLE = 8.0;
+
+  // Margin between the window opening and the integrators' switching: six line
+  // stages of 0.4 ns and the unit delay of the selecting cell
+  localparam real MARGIN_NS = 3.4;
+  localparam real MARGIN_TOL = 1.2;
   localparam real HALF_MIN = 115.0;
   localparam real HALF_MAX = 140.0;
   localparam real STALL_MAX = 400.0;
@@ -245,7 +250,8 @@ module tb_mikosc_logic;
 
   task automatic check();
     real now, half;
-    bit running, strict;
+    bit running, strict, in_margin, near_margin;
+    logic ramp_phase;
     now = $realtime;
     running = en === 1'b1 && now > t_relax;
     strict = now > t_lenient;
@@ -332,12 +338,18 @@ module tb_mikosc_logic;
                 ? skew_rw + 1 : 0;
       if (skew_rw * STEP > SKEW_MAX && skew_rw * STEP <= SKEW_MAX + STEP)
         fail("a replica ramp switch does not follow its window");
+      // The integrators follow the phase a margin after the window opens
+      in_margin = up === 1'b1 && now - t_up_rose < MARGIN_NS;
+      near_margin = up === 1'b1 && now - t_up_rose > MARGIN_NS - MARGIN_TOL
+                    && now - t_up_rose < MARGIN_NS + MARGIN_TOL;
+      ramp_phase = in_margin ? ~clk : clk;
       if (now - t_en_rose > 2.0) begin
-        skew_chg = (chg1 === clk || chg2 !== clk) ? skew_chg + 1 : 0;
+        skew_chg = (!near_margin && (chg1 === ramp_phase || chg2 !== ramp_phase)) ? skew_chg + 1 : 0;
         if (skew_chg * STEP > SKEW_MAX && skew_chg * STEP <= SKEW_MAX + STEP)
           fail("chg1 and chg2 do not follow the phase");
       end
-      skew_dis = (dis1 !== (up & clk) || dis2 !== (up & ~clk)) ? skew_dis + 1 : 0;
+      skew_dis = (!near_margin && (dis1 !== (up & ~in_margin & clk) || dis2 !== (up & ~in_margin & ~clk)))
+                 ? skew_dis + 1 : 0;
       if (skew_dis * STEP > SKEW_MAX && skew_dis * STEP <= SKEW_MAX + STEP)
         fail("dis1 or dis2 is not the window of the finished integrator");
 
