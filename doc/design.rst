@@ -90,13 +90,17 @@ One half-period starts at a sensing edge. Integrator a has just finished its ram
 and integrator b starts one.
 
 1. Sensing edge (s changes). pre falls, then the phase latch opens and up rises;
-   chg_a falls and chg_b rises; dis_a rises; the old phase falls, the ramp switch of
-   the new phase closes (rw), and after a gap the new phase rises. chg_b and dis_a
-   take the phase through the same pin of the same cell, and the sensing and replica
-   events reach up through the same cells, because differences between them enter
-   the period.
-2. For about 2.6 ns (six stages of the window line) the replica output is not
-   listened to: it still shows the old phase for one comparator delay.
+   the old phase falls, the ramp switch of the new phase closes (rw), and after a gap
+   the new phase rises. chg_a falls, chg_b rises and dis_a rises after the margin
+   below. chg_b and dis_a take the phase through the same pin of the same cell, and
+   the sensing and replica events reach up through the same cells, because
+   differences between them enter the period.
+2. For about 6 ns (fourteen stages of the window line) the replica output is not
+   listened to: it still shows the old phase for one comparator delay after its ramp
+   input is connected. Six stages (about 2.6 ns) after the sensing edge the
+   integrators switch: the finished ramp goes on rising until then, which raises the
+   replica's start margin by about 10 mV, and the new ramp starts as late, so the
+   margin cancels in the period.
 3. Replica edge (r changes). The replica-phase latch opens; up, rw and dis_a fall and
    rst_a rises.
 4. About 0.4 ns later shr rises (C_S shares its charge with C_L). shr stays high for

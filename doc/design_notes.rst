@@ -302,3 +302,77 @@ Converter: a stronger start-up pull-up latched the converter
 With the Miller node preset to vref and the start-up's weak pull-up shortened to
 L = 6 um, the start-up never released and the converter settled at 1.8 times its I_REF
 (``v2i_start``, schematic, tt, run by hand).
+
+Comparator: offset of 33 mV
+---------------------------
+
+The 2/0.35 lvt input pair and the 0.84/0.25 mirror gave an offset sigma of about 33 mV
+(twenty copies with mismatch, tt), more than the replica's 25 mV start margin. Both
+were too small, and the mirror, in weak inversion, entered at more than full weight.
+The pair is now 24/1 (bulk on vdd) and the mirror 1.5/2.5; sigma is 4.3 mV to 5.4 mV
+over 80 draws (``comp_mc``, schematic, three corners, two samples of 40 copies each).
+
+Comparator: the large input pair slowed it to 4 ns to 5 ns
+-----------------------------------------------------------
+
+With a 16/1 pair the delay rose from 2.9 ns to 4.1 ns (5.2 ns with a 2/2 mirror) at
+tt. The high-gain first stage drove x to 0 V while the input was far from the
+threshold, and x then had to slew about 0.6 V after the crossing. A res_high_po of
+about 160 kOhm from x to d1, which carries no current at balance, holds the gain near
+8; the delay fell to 2.6 ns to 3.3 ns at tt (run by hand, schematic).
+
+Comparator: a long mirror needs a long second stage
+---------------------------------------------------
+
+A single-ended second stage trips where its device matches the mirror diode. With the
+mirror at L = 2 um to 4 um, a matched second stage put 10 fF to 60 fF on x (8.4 ns at
+tt); a short one left a systematic offset of 5 mV to 12 mV. Source degeneration of a
+short mirror slowed the second stage to 7.7 ns, and an NMOS differential second stage
+had only 66 mV to 100 mV across its tail source. The second stage is now a
+pseudo-differential pair that compares x with d1 through two small matched devices
+(run by hand, schematic, three corners).
+
+Comparator: input pair in triode at ff_hot
+------------------------------------------
+
+With the 2/4 mirror, d1 sat at 0.71 V at ff_hot, while the pair's tail was at 0.78 V at
+0.4 V common mode: 67 mV across the pair. The pair's bulk moved from the tail to vdd,
+which raises its V_SG by the body effect where the tail is low. The pair keeps 146 mV
+to 394 mV at 0.4 V, and the tail source keeps 233 mV at 0.6 V and ss_cold
+(``comp_delay``, schematic; crossings run by hand).
+
+Comparator: current of the second stage follows d1
+--------------------------------------------------
+
+The pseudo-differential stage's current is set by d1 through short devices, so it
+tracks the mirror's size, the tail current and the corner: 36 uA to 49 uA at tt in
+early sizes. The reference device is now 0.42/0.9, the bias branch is four stacked
+copies of the bias diode (about 1.1 uA), and the comparator draws 29.0 uA at tt
+(``comp_delay``, schematic).
+
+Comparator: delay differs between input orders
+----------------------------------------------
+
+The two input orders differ by up to 0.8 ns at ss_cold and 1 ns at ff_hot, with
+opposite signs: a systematic offset of -1.5 mV to +2 mV. The pseudo-differential stage
+balances at the PMOS diode level y2 (0.5 V at ss_cold, 1.1 V at ff_hot), which the
+output inverter's threshold does not follow. Shifting the threshold, a threshold
+matched to the load device, a longer load and a cascode on the second stage did not
+remove it. The worst order is 3.90 ns at ss_cold and 4.10 ns at ss, 1.62 V and 105 C,
+against the 4 ns target. This is not fixed yet.
+
+Comparator: hand runs disagreed with signoff
+--------------------------------------------
+
+A plain ngspice run of the comp_delay deck gave 2.86 ns and 32.2 uA where signoff gave
+2.97 ns and 30.3 uA. signoff starts ngspice with ngbehavior=hsa; hand runs now use the
+same start-up file.
+
+Comparator: the larger input pair moves more charge onto C_L
+------------------------------------------------------------
+
+The 24/1 input pair puts about 47 fF on inp and 55 fF on inn at 0.5 V (up to 63 fF at
+ff, 1.62 V and 105 C), against about 10 fF to 20 fF before (``comp_delay``, schematic).
+A replica input held just below V_TH moves onto V_TH at the next swap with C_in times
+that step, so the charge that reaches C_L grows in proportion; the figure is measured
+by ``startup.cl_charge_fc`` against the budget's 0.625 fC line.

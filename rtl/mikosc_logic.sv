@@ -32,11 +32,11 @@ module mikosc_logic (
 );
 
   // Taps of the window line, in clkdlybuf4s50 stages of about 0.4 ns
-  localparam int BLANK_TAP = 6;
   localparam int MARGIN_TAP = 6;
   localparam int SHR_TAP = 1;
   localparam int END_TAP = 10;
-  localparam int ARM_TAP = 12;
+  localparam int BLANK_TAP = 14;
+  localparam int ARM_TAP = 16;
 
   // Stages a sensing output must hold before it can end an open window
   localparam int BACK_STAGES = 5;
@@ -90,8 +90,10 @@ module mikosc_logic (
 
   // Listen to the replica only after the blanking
   // At the swap the replica output still shows the old phase for one
-  // comparator delay; taken at once, a replica that had not decided in the
-  // old phase would end every later window at its start.
+  // comparator delay after its ramp input is connected, up to 4.5 ns at half
+  // bias; taken earlier, a replica that had not decided in the old phase
+  // would end every later window at its start. About 6 ns cover it with the
+  // margin below.
   assign listen = window & window_dly[BLANK_TAP];
 
   // Sensing again before the replica decided: close the window anyway

@@ -14,7 +14,7 @@ namespace eval oscsim {
 
     # Preset threshold for runs that start enabled, and a guess of the gate line that
     # keeps the operating point off the converter's zero-current state
-    variable preset_vth 0.48
+    variable preset_vth 0.462
     variable preset_pg 1.2
 
     # Periods averaged for a figure, and the drift against as many before them that
@@ -94,7 +94,8 @@ proc oscsim::run {name args} {
     append text "vload vdd_load 0 [pwl $supplies $lengths 300e-9]\n"
     if {[dict get $options -preset]} {
         # Enabled from the operating point, with both ramps at 0 V, C_S at vref and the
-        # threshold preset 20 mV below vref, so only the threshold loop has to settle.
+        # threshold preset near its advance (38 mV below vref at tt), so only the
+        # threshold loop has to settle.
         # Without the ramps held the oscillator has no operating point, and C_S would
         # float wherever the solver leaves it.
         append text "ven en_src 0 [pwl $supplies $lengths 300e-9]\n"
