@@ -97,9 +97,14 @@ proc oscsim::run {name args} {
         # threshold preset near its advance (38 mV below vref at tt), so only the
         # threshold loop has to settle.
         # Without the ramps held the oscillator has no operating point, and C_S would
-        # float wherever the solver leaves it.
+        # float wherever the solver leaves it. Both phase latches start low, in the
+        # state that these ramps and the threshold hold: left free, the latches with
+        # the comparators form a loop with no stable point, and at ff_hot the solver
+        # then gives up every stepping method and falls back to ten microseconds of
+        # pseudo-transient, which cost four times the run itself.
         append text "ven en_src 0 [pwl $supplies $lengths 300e-9]\n"
-        append text ".ic v(xdut.vc1)=0 v(xdut.vc2)=0 v(xdut.xrcc.vth)=$oscsim::preset_vth v(xdut.xrcc.cs)=0.5\n"
+        append text ".ic v(xdut.vc1)=0 v(xdut.vc2)=0 v(xdut.xrcc.vth)=$oscsim::preset_vth v(xdut.xrcc.cs)=0.5"
+        append text " v(xdut.xlogic.phase)=0 v(xdut.xlogic.rphase)=0\n"
         append text ".nodeset v(xdut.pg)=$oscsim::preset_pg\n"
     } else {
         append text "ven en_src 0 [pwl $supplies $lengths 300e-9 20e-9]\n"
@@ -119,6 +124,8 @@ proc oscsim::run {name args} {
         append text "xhalf_switch ibc half_gate half_diode vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58\n"
         append text "xhalf_diode half_diode half_diode vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0\n"
     }
+    # KLU: ngspice here defaults to Sparse 1.3, which took 40 % more time on this deck
+    append text ".option klu\n"
     append text ".tran [dict get $options -step] [format %.6g $tstop]\n"
     append text ".control\nset num_threads=1\n"
     append text "save [join [concat [dict get $options -save] [dict get $options -keep]]]\n"
