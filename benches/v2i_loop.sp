@@ -3,7 +3,9 @@ v2i loop: phase margin of the converter loop at codes 0, 64 and 127
 * cannot be opened at a port: the bench builds v2i from the sub-circuits that v2i
 * uses (the instances and wire estimates of xschem/v2i.sch) and opens it between
 * the tree output vst and the op-amp input vsa with Tian's probe (vi, ii), which
-* is a measurement element only. pg and pc carry the mirror's 28 unit pairs.
+* is a measurement element only. pg and pc drive the netlisted mirror. The lines from
+* xie to c4 must equal the body of v2i in build/spice/v2i.spice with vst and vsa read as
+* vs; tests/netcmp.test fails when they differ.
 .param code=64 ai=1 bi=0
 vsup vdd 0 {vdd}
 vgnd vss 0 0
@@ -47,75 +49,16 @@ c4 vst vss 10f
 vi vsa vst dc 0 ac {ai}
 ii 0 vst dc 0 ac {bi}
 
-* mirror load: 28 unit pairs into nodes held near 0.5 V
-* integrator 1 source: 8 units
-XLa1 sa1 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667
-XLa1c oa pc sa1 vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
-XLa2 sa2 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667
-XLa2c oa pc sa2 vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
-XLa3 sa3 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667
-XLa3c oa pc sa3 vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
-XLa4 sa4 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667
-XLa4c oa pc sa4 vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
-XLa5 sa5 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667
-XLa5c oa pc sa5 vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
-XLa6 sa6 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667
-XLa6c oa pc sa6 vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
-XLa7 sa7 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667
-XLa7c oa pc sa7 vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
-XLa8 sa8 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667
-XLa8c oa pc sa8 vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
-vma oa ra 0
-rla ra vss 50k
-* integrator 2 source: 8 units
-XLb1 sb1 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667
-XLb1c ob pc sb1 vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
-XLb2 sb2 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667
-XLb2c ob pc sb2 vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
-XLb3 sb3 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667
-XLb3c ob pc sb3 vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
-XLb4 sb4 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667
-XLb4c ob pc sb4 vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
-XLb5 sb5 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667
-XLb5c ob pc sb5 vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
-XLb6 sb6 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667
-XLb6c ob pc sb6 vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
-XLb7 sb7 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667
-XLb7c ob pc sb7 vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
-XLb8 sb8 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667
-XLb8c ob pc sb8 vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
-vmb ob rb 0
-rlb rb vss 50k
-* comparator bias: 4 units
-XLc1 sc1 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667
-XLc1c oc pc sc1 vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
-XLc2 sc2 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667
-XLc2c oc pc sc2 vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
-XLc3 sc3 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667
-XLc3c oc pc sc3 vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
-XLc4 sc4 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667
-XLc4c oc pc sc4 vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
-vmc oc rc 0
-rlc rc vss 100k
-* NMOS turn-around: 8 units
-XLd1 sd1 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667
-XLd1c od pc sd1 vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
-XLd2 sd2 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667
-XLd2c od pc sd2 vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
-XLd3 sd3 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667
-XLd3c od pc sd3 vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
-XLd4 sd4 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667
-XLd4c od pc sd4 vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
-XLd5 sd5 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667
-XLd5c od pc sd5 vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
-XLd6 sd6 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667
-XLd6c od pc sd6 vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
-XLd7 sd7 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667
-XLd7c od pc sd7 vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
-XLd8 sd8 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667
-XLd8c od pc sd8 vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
-vmd od rd 0
-rld rd vss 50k
+* mirror load: the netlisted mirror, each output into a resistor that holds it near
+* 0.5 V as the integrators and comparators do
+xmirror vdd vss en pg pc ich1 ich2 idis1 idis2 icp ibc mirror
+rlich1 ich1 vss 50k
+rlich2 ich2 vss 50k
+rlibc ibc vss 100k
+vsink vsinks 0 1.0
+rlidis1 vsinks idis1 50k
+rlidis2 vsinks idis2 50k
+rlicp vsinks icp 400k
 
 .control
 set num_threads=1
