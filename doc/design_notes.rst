@@ -376,3 +376,43 @@ ff, 1.62 V and 105 C), against about 10 fF to 20 fF before (``comp_delay``, sche
 A replica input held just below V_TH moves onto V_TH at the next swap with C_in times
 that step, so the charge that reaches C_L grows in proportion; the figure is measured
 by ``startup.cl_charge_fc`` against the budget's 0.625 fC line.
+
+Whole oscillator: the operating point failed at ff_hot
+------------------------------------------------------
+
+At ff_hot every stepping method failed on the preset start and ngspice fell back to its
+default pseudo-transient of 10 us, so each whole-oscillator run at ff_hot took about
+four times as long as at tt (1,976 s against 435 s for the same 2.2 us in CI). The
+phase latches were left free: with the comparators they form a loop that has no
+stable solution for the solver to find. Both latch outputs now start low, the state
+that the held ramps and the preset threshold agree with, and the operating point
+converges by dynamic gmin stepping in about 2 s at ff_hot (the same deck with and
+without the latch states, 2 ns runs by hand).
+
+Whole oscillator: ngspice used Sparse 1.3
+-----------------------------------------
+
+ngspice 45 here starts with Sparse 1.3 as its linear solver. With ``.option klu`` the
+same 1 us at tt took 58.6 s instead of 98.3 s, both matrix load and factor time
+falling (by hand, one run alone).
+
+Whole oscillator: a latch fell back at ff_hot
+---------------------------------------------
+
+At ff_hot the replica phase latch, opened by the replica's edge, moved its output to
+0 V and back to 1.98 V within 0.4 ns, then took the event again 1 ns later (``osc`` at
+ff_hot with the inner nodes saved). Its gate closed through its own output (rphase to
+the window and listen terms) faster than its storage node flipped. The window closed
+twice, the finished ramp's reset started and stopped, and the threshold took a step of
+about 15 mV, so the last periods moved by 1.8 % and the settle check failed. Every
+event and window term now reads the phases through one delay stage, so a latch stays
+open about 0.3 ns after its output has moved while its data input holds still.
+
+Whole oscillator: larger time steps broke the sequence
+------------------------------------------------------
+
+A maximum step of 0.4 ns or 1 ns at tt gave half-periods of 27 ns and 143 ns after a
+few good ones: at 1 ns the finished ramp was not reset after a window, and the next
+window opened on a ramp already near V_TH. 0.3 ns ran and saved 3 %, 0.5 ns ran and
+saved 27 %; with 0.4 ns failing between them, the runs keep the 0.2 ns maximum step
+(2.4 us runs by hand at tt, with KLU).
