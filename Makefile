@@ -5,7 +5,7 @@ PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 BUILD := build
-LEAVES := v2i mirror integ rcc
+LEAVES := v2i mirror integ rcc mikosc_timer
 SCHEMATICS := $(wildcard xschem/*.sch)
 
 export TMPDIR := /tmp
