@@ -14,7 +14,12 @@ rs s_drv s 1k
 rr r_drv r 1k
 
 xdut vdd vss en s r ph phb rw1 rw1b rw2 rw2b up upb pre preb shr shrb chg1 chg1b dis1 dis1b
-+ rst1 rst1b chg2 chg2b dis2 dis2b rst2 rst2b clk mikosc_logic
++ rst1 rst1b chg2 chg2b dis2 dis2b rst2 rst2b clk
++ line tap_shr tap_margin tap_end tap_blank tap_arm en_dly back_now back ph_fb_n phb_fb_n mikosc_logic
+xtimer vdd vss line tap_shr tap_margin tap_end tap_blank tap_arm en en_dly back_now back
++ ph phb ph_fb_n phb_fb_n mikosc_timer
+cw_line line 0 3f
+cw_back_now back_now 0 3f
 
 * Switch gate loads
 cph ph 0 5f

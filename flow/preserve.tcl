@@ -6,8 +6,7 @@ set matched {
     u_sense_x u_replica_x u_sense_g u_replica_g
     u_phase u_rphase u_phase_buf u_rphase_buf u_phase_load u_phase_ramp
     u_up_n u_chg1_n u_chg2_n u_dis1_n u_dis2_n
-    u_up.u_true u_up.u_comp u_chg1.u_true u_chg1.u_comp u_chg2.u_true u_chg2.u_comp
-    u_dis1.u_true u_dis1.u_comp u_dis2.u_true u_dis2.u_comp
+    u_up.u_true u_chg1.u_true u_chg2.u_true u_dis1.u_true u_dis2.u_true
 }
 foreach name $matched {
     set_dont_touch [get_cells $name]

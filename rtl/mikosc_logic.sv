@@ -28,30 +28,27 @@ module mikosc_logic (
   output logic dis2b,
   output logic rst2,
   output logic rst2b,
-  output logic clk
+  output logic clk,
+  output logic line,
+  input  logic tap_shr,
+  input  logic tap_margin,
+  input  logic tap_end,
+  input  logic tap_blank,
+  input  logic tap_arm,
+  input  logic en_dly,
+  output logic back_now,
+  input  logic back,
+  input  logic ph_fb_n,
+  input  logic phb_fb_n
 );
-
-  // Taps of the window line, in clkdlybuf4s50 stages of about 0.4 ns
-  localparam int MARGIN_TAP = 6;
-  localparam int SHR_TAP = 1;
-  localparam int END_TAP = 10;
-  localparam int BLANK_TAP = 14;
-  localparam int ARM_TAP = 16;
-
-  // Stages a sensing output must hold before it can end an open window
-  localparam int BACK_STAGES = 5;
 
   logic phase, rphase, phase_buf, rphase_buf, rphase_n, phase_ramp;
   logic sense_x, replica_x, sense_gate_n, replica_gate_n;
   logic window, listen, armed, idle, taken, taken_clear_n;
-  logic back_now, back;
-  logic [BACK_STAGES:0] back_held;
-  logic [BACK_STAGES-1:0] back_dly;
-  logic en_dly0, en_dly, en_late;
-  logic [ARM_TAP:0] window_dly;
+  logic en_late;
   logic shr_d, rst1_d, rst2_d, pre_d, rw1_d, rw2_d;
   logic up_n, chg1_n, chg2_n, dis1_n, dis2_n;
-  logic ph_d, phb_d, ph_fb0, ph_fb, phb_fb0, phb_fb;
+  logic ph_d, phb_d;
 
   // Events, taken by level
   // The sensing event is s away from the settled phase, the replica event is
@@ -79,41 +76,33 @@ module mikosc_logic (
   assign window = phase_buf ^ rphase_buf;
 
   // Window line
-  // Its taps time the blanking at the start of each window and the sequence
-  // after it: shr, the reset of the finished integrator and the re-arming.
-  // While en is low the line is full, so enable starts a sequence of its own
-  // and the phase ignores the comparators until they are biased.
-  assign window_dly[0] = window | ~en;
-  for (genvar i = 0; i < ARM_TAP; i++) begin : g_line
-    sky130_fd_sc_hd__clkdlybuf4s50_1 u_dly (.A(window_dly[i]), .X(window_dly[i+1]));
-  end
+  // The RC stages of mikosc_timer delay the line by about 0.9, 2.5, 4.2, 6.3
+  // and 6.9 ns at tt (taps shr, margin, end, blank, arm). The taps time the
+  // blanking at the start of each window and the sequence after it: shr, the
+  // reset of the finished integrator and the re-arming. While en is low the
+  // line is full, so enable starts a sequence of its own and the phase
+  // ignores the comparators until they are biased.
+  assign line = window | ~en;
 
   // Listen to the replica only after the blanking
   // At the swap the replica output still shows the old phase for one
   // comparator delay after its ramp input is connected, up to 4.5 ns at half
   // bias; taken earlier, a replica that had not decided in the old phase
-  // would end every later window at its start. About 6 ns cover it with the
-  // margin below.
-  assign listen = window & window_dly[BLANK_TAP];
+  // would end every later window at its start.
+  assign listen = window & tap_blank;
 
   // Sensing again before the replica decided: close the window anyway
   // A bounce of s right after its edge must not close the window, so s has
-  // to stay back at the old phase through five delay stages (about 2.6 ns)
-  // before it counts. A bounce resets the count.
+  // to stay back at the old phase for about 3 ns (the timer's hold stage)
+  // before it counts. A bounce restarts the hold.
   assign back_now = ~(s ^ rphase_buf);
-  assign back_held[0] = back_now;
-  for (genvar i = 0; i < BACK_STAGES; i++) begin : g_back
-    sky130_fd_sc_hd__clkdlybuf4s50_1 u_dly (.A(back_held[i]), .X(back_dly[i]));
-    assign back_held[i+1] = back_now & back_dly[i];
-  end
-  assign back = back_held[BACK_STAGES];
 
   // Integrators follow the phase a margin later
-  // The finished ramp goes on rising for MARGIN_TAP stages after the sensing
+  // The finished ramp goes on rising until the margin tap after the sensing
   // edge, so the replica's falling ramp starts that much further above V_TH
   // (4 mV a ns) than the comparators' offsets. The ramp that starts waits as
   // long, so the margin cancels in the period.
-  sky130_fd_sc_hd__mux2_1 u_phase_ramp (.A0(rphase), .A1(phase), .S(window_dly[MARGIN_TAP]), .X(phase_ramp));
+  sky130_fd_sc_hd__mux2_1 u_phase_ramp (.A0(rphase), .A1(phase), .S(tap_margin), .X(phase_ramp));
 
   // Switch decode on the matched paths, active low
   // xnor2 into inv_1 rises and falls with nearly equal delays, so up opens
@@ -126,26 +115,24 @@ module mikosc_logic (
   sky130_fd_sc_hd__nand2b_1 u_dis2_n (.A_N(phase_ramp), .B(rphase), .Y(dis2_n));
 
   // Late enable: rises 1 ns after en, falls with it
-  sky130_fd_sc_hd__clkdlybuf4s50_1 u_en_dly0 (.A(en), .X(en_dly0));
-  sky130_fd_sc_hd__clkdlybuf4s50_1 u_en_dly1 (.A(en_dly0), .X(en_dly));
   assign en_late = en & en_dly;
 
   // Share from the shr tap to the end tap after a window
   // A window lasts at least the blanking, so shr and the reset below last at
   // least that long too.
-  assign shr_d = en & ~window_dly[SHR_TAP] & window_dly[END_TAP];
+  assign shr_d = en & ~tap_shr & tap_end;
 
   // Re-arm once the line has emptied
   // Taps no further apart than the blanking cover every place that a window
   // can occupy in the line.
-  assign idle = ~(window | window_dly[BLANK_TAP] | window_dly[ARM_TAP]);
+  assign idle = ~(window | tap_blank | tap_arm);
   assign armed = idle & en_late;
 
   // Reset the finished integrator until the end tap
   // While en is low both are held in reset; after enable integrator 1 ramps
   // and integrator 2 leaves reset as the first shr ends.
-  assign rst1_d = ~en | (phase_buf & ~window & window_dly[END_TAP]);
-  assign rst2_d = ~en | (~phase_buf & ~window & window_dly[END_TAP]);
+  assign rst1_d = ~en | (phase_buf & ~window & tap_end);
+  assign rst2_d = ~en | (~phase_buf & ~window & tap_end);
 
   // Replica ramp switches
   // The ramp input of the new phase is connected to its falling ramp once the
@@ -162,16 +149,13 @@ module mikosc_logic (
   assign pre_d = (armed & ~sense_x & ~taken) | ~en;
 
   // Non-overlapping chopper phases
-  // Two delay stages in each feedback keep both phases low for more than
-  // 0.5 ns at the fastest corner.
-  assign ph_d = phase_buf & ~phb_fb;
-  assign phb_d = ~(phase_buf | ph_fb);
-  sky130_fd_sc_hd__buf_2           u_ph      (.A(ph_d), .X(ph));
-  sky130_fd_sc_hd__buf_2           u_phb     (.A(phb_d), .X(phb));
-  sky130_fd_sc_hd__clkdlybuf4s50_1 u_ph_fb0  (.A(ph), .X(ph_fb0));
-  sky130_fd_sc_hd__clkdlybuf4s50_1 u_ph_fb1  (.A(ph_fb0), .X(ph_fb));
-  sky130_fd_sc_hd__clkdlybuf4s50_1 u_phb_fb0 (.A(phb), .X(phb_fb0));
-  sky130_fd_sc_hd__clkdlybuf4s50_1 u_phb_fb1 (.A(phb_fb0), .X(phb_fb));
+  // Each phase rises only once the timer's RC stage has seen the other one
+  // low, which keeps both phases low for more than 0.5 ns at the fastest
+  // corner.
+  assign ph_d = phase_buf & phb_fb_n;
+  assign phb_d = ~phase_buf & ph_fb_n;
+  sky130_fd_sc_hd__buf_2 u_ph  (.A(ph_d), .X(ph));
+  sky130_fd_sc_hd__buf_2 u_phb (.A(phb_d), .X(phb));
 
   // Output drivers
   sky130_fd_sc_hd__buf_2 u_clk (.A(phase_buf), .X(clk));
@@ -190,9 +174,10 @@ module mikosc_logic (
 endmodule
 
 // Switch control pair from an active-low node
-// x comes through one stage and leads xb by about 60 ps. Near the 0.5 V of
-// the switched nodes the NMOS carries the current of each transmission gate,
-// so x sets the switching instant. Each gate it drives is a few fF.
+// xb is the node itself and x comes through one inverter, about 40 ps later.
+// Near the 0.5 V of the switched nodes the NMOS carries the current of each
+// transmission gate, so x sets the switching instant. Each gate it drives is
+// a few fF.
 module mikosc_logic_pair (
   input  logic n,
   output logic x,
@@ -200,6 +185,6 @@ module mikosc_logic_pair (
 );
 
   sky130_fd_sc_hd__inv_1 u_true (.A(n), .Y(x));
-  sky130_fd_sc_hd__buf_1 u_comp (.A(n), .X(xb));
+  assign xb = n;
 
 endmodule

@@ -10,7 +10,8 @@ lassign $argv netlist_file out_file
 
 set top mikosc_logic
 set ports {vdd vss en s r ph phb rw1 rw1b rw2 rw2b up upb pre preb shr shrb chg1 chg1b
-    dis1 dis1b rst1 rst1b chg2 chg2b dis2 dis2b rst2 rst2b clk}
+    dis1 dis1b rst1 rst1b chg2 chg2b dis2 dis2b rst2 rst2b clk line tap_shr tap_margin tap_end
+    tap_blank tap_arm en_dly back_now back ph_fb_n phb_fb_n}
 set kit_spice $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 set supply_pins {VPWR vdd VPB vdd VGND vss VNB vss}
 

@@ -12,7 +12,7 @@ module tb_mikosc_logic;
   localparam real TAU_SWITCH = 1.0;
   localparam real VMAX = 1.8;
 
-  // Rule limits, in ns of this simulation (flops 1 ns, delay cells 0.4 ns)
+  // Rule limits, in ns of this simulation (kit cells 1 ns, timer as at tt)
   localparam real GAP_MIN = 0.2;
   localparam real SKEW_MAX = 0.25;
   localparam real SETTLE = 3.0;
@@ -23,9 +23,9 @@ module tb_mikosc_logic;
   localparam real BACK_MIN = 1.0;
   localparam real LOOP_SETTLE = 8.0;
 
-  // Margin between the window opening and the integrators' switching: six line
-  // stages of 0.4 ns and the unit delay of the selecting cell
-  localparam real MARGIN_NS = 3.4;
+  // Margin between the window opening and the integrators' switching: the
+  // margin tap at 2.47 ns and the unit delay of the selecting cell
+  localparam real MARGIN_NS = 3.5;
   localparam real MARGIN_TOL = 1.2;
   localparam real HALF_MIN = 115.0;
   localparam real HALF_MAX = 140.0;
@@ -44,6 +44,8 @@ module tb_mikosc_logic;
   wire  chg1, chg1b, dis1, dis1b, rst1, rst1b;
   wire  chg2, chg2b, dis2, dis2b, rst2, rst2b;
   wire  clk;
+  wire  line, tap_shr, tap_margin, tap_end, tap_blank, tap_arm;
+  wire  en_dly, back_now, back, ph_fb_n, phb_fb_n;
 
   mikosc_logic dut (
     .en(en), .s(s), .r(r),
@@ -51,7 +53,16 @@ module tb_mikosc_logic;
     .pre(pre), .preb(preb), .shr(shr), .shrb(shrb),
     .chg1(chg1), .chg1b(chg1b), .dis1(dis1), .dis1b(dis1b), .rst1(rst1), .rst1b(rst1b),
     .chg2(chg2), .chg2b(chg2b), .dis2(dis2), .dis2b(dis2b), .rst2(rst2), .rst2b(rst2b),
-    .clk(clk)
+    .clk(clk),
+    .line(line), .tap_shr(tap_shr), .tap_margin(tap_margin), .tap_end(tap_end),
+    .tap_blank(tap_blank), .tap_arm(tap_arm), .en_dly(en_dly), .back_now(back_now), .back(back),
+    .ph_fb_n(ph_fb_n), .phb_fb_n(phb_fb_n)
+  );
+
+  mikosc_timer timer (
+    .line(line), .tap_shr(tap_shr), .tap_margin(tap_margin), .tap_end(tap_end),
+    .tap_blank(tap_blank), .tap_arm(tap_arm), .en(en), .en_dly(en_dly),
+    .back_now(back_now), .back(back), .ph(ph), .phb(phb), .ph_fb_n(ph_fb_n), .phb_fb_n(phb_fb_n)
   );
 
   // Outputs in port order, with their levels while en is low
