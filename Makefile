@@ -29,7 +29,7 @@ clean:
 	rm -rf $(BUILD)
 
 # project tests
-test:
+test: logic
 	tclsh tests/all.tcl
 
 # logic: synthesis to kit cells and their SPICE
