@@ -319,6 +319,7 @@ module tb_mikosc_logic;
     // Edge times
     if (fell(I_PH)) t_ph_fell = now;
     if (fell(I_PHB)) t_phb_fell = now;
+    if (rose(I_UP)) t_up_rose = now;
     if (fell(I_UP)) t_up_fell = now;
     if (rose(I_SHR)) t_shr_rose = now;
     if (fell(I_SHR)) t_shr_fell = now;
@@ -387,7 +388,6 @@ module tb_mikosc_logic;
         end
         t_clk = now;
       end
-      if (rose(I_UP)) t_up_rose = now;
       if (strict && rose(I_UP) && now - t_s_at[clk === 1'b1] > 2.0) fail("up rises with no sensing event");
       if (rose(I_UP) && awake && now - t_awake > 2.0 && now - t_pre_rose > 2.0 && last_outs[N_OUT-1-I_PRE] !== 1'b0)
         fail("up rises before pre has fallen");
