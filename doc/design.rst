@@ -51,7 +51,11 @@ integ     vdd vss ich idis vc chg chgb dis disb rst rstb
 rcc       vdd vss en vc1 vc2 vref ib icp ph phb rw1 rw1b rw2 rw2b up upb pre preb
           shr shrb s r
 logic     vdd vss en s r ph phb rw1 rw1b rw2 rw2b up upb pre preb shr shrb chg1
-          chg1b dis1 dis1b rst1 rst1b chg2 chg2b dis2 dis2b rst2 rst2b clk
+          chg1b dis1 dis1b rst1 rst1b chg2 chg2b dis2 dis2b rst2 rst2b clk line
+          tap_shr tap_margin tap_end tap_blank tap_arm en_dly back_now back ph_fb_n
+          phb_fb_n
+timer     vdd vss line tap_shr tap_margin tap_end tap_blank tap_arm en en_dly
+          back_now back ph phb ph_fb_n phb_fb_n
 mikosc    vdd vss en vref trim0 trim1 trim2 trim3 trim4 trim5 trim6 clk ibc
 ========  ========================================================================
 
@@ -95,30 +99,68 @@ and integrator b starts one.
    below. chg_b and dis_a take the phase through the same pin of the same cell, and
    the sensing and replica events reach up through the same cells, because
    differences between them enter the period.
-2. For about 6 ns (fourteen stages of the window line) the replica output is not
-   listened to: it still shows the old phase for one comparator delay after its ramp
-   input is connected. Six stages (about 2.6 ns) after the sensing edge the
-   integrators switch: the finished ramp goes on rising until then, which raises the
+2. Until the blank tap of the window line (about 6.3 ns at tt) the replica output is
+   not listened to: it still shows the old phase for one comparator delay after its
+   ramp input is connected. At the margin tap (about 2.5 ns) the integrators switch: the finished ramp goes on rising until then, which raises the
    replica's start margin by about 10 mV, and the new ramp starts as late, so the
    margin cancels in the period.
 3. Replica edge (r changes). The replica-phase latch opens; up, rw and dis_a fall and
    rst_a rises.
-4. About 0.4 ns later shr rises (C_S shares its charge with C_L). shr stays high for
-   about 3.5 ns; rst_a falls with shr, so integrator a leaves reset with its source on
+4. At the shr tap, about 0.9 ns later, shr rises (C_S shares its charge with C_L). shr
+   stays high until the end tap, about 3.4 ns; rst_a falls with shr, so integrator a leaves reset with its source on
    the dump node, long before it is used again.
-5. About 1 ns after shr falls, pre rises and precharges C_S to vref until the next
+5. At the arm tap, about 2.7 ns after shr falls, pre rises and precharges C_S to vref until the next
    sensing edge; the phase latch may open again from then on.
 
 Both latches are opened only while their own event stands and close once their output
 has moved, so an event that arrives in any state moves the sequence on. A sensing
-output that returns to the old phase, and holds there for five delay stages (about
-2.6 ns), ends a window that the replica never ended, so no state is a dead end.
+output that returns to the old phase, and holds there for about 3 ns (the timer's
+back filter), ends a window that the replica never ended, so no state is a dead end.
 
 Only chg and ph change at the sensing edge on the ramp that starts. While en is low
 every integrator is held in reset with both sources on their dump nodes, up, rw, shr
 and clk are low, pre is high and phase A is selected. After en rises, integrator 1
 ramps at once and integrator 2 leaves reset with a first shr pulse, which shares C_S
 with C_L while both still sit at vref.
+
+The timer
+---------
+
+The logic's intervals are timed by ``mikosc_timer``, a block of RC stages on the kit's
+devices (32 MOS, res_high_po resistors of 18 kOhm to 82 kOhm and MIM capacitors of
+3 um x 3 um and 4 um x 4 um). A kit delay cell costs 8 MOS for about 0.35 ns, so the
+27 that timed the logic before were 216 of its 601 MOS; the mapped logic now has 313.
+
+The window line is five stages in a chain. The logic drives its input, line, with
+window | ~en. Each stage is a resistor into a MIM capacitor, sensed by an inverter whose
+threshold sits at half the supply and restored by a second inverter that drives the
+next resistor, so rising and falling edges take the same time and every tap is a sharp
+logic level. Two hold stages delay only a rising edge and reset at once on a falling
+one (the back filter, and the late enable en_dly). Each chopper phase feeds the logic
+back through one RC stage and one inverter, which sets the non-overlap gap.
+
+The delays below are from the schematic (``timer_tran``, each tap loaded by a kit gate
+input). The line's falling edges differ from its rising ones by at most 0.5 ns at
+ss_cold and 0.17 ns at the other corners.
+
+==================  =======  =======  =======  =====================================
+rising edge, ns     tt       ss_cold  ff_hot   use
+==================  =======  =======  =======  =====================================
+tap_shr             0.86     1.32     0.66     shr rises after the window closes
+tap_margin          2.46     3.72     1.89     the integrators switch
+tap_end             4.24     6.39     3.28     shr and the finished reset end
+tap_blank           6.32     9.49     4.90     the replica is listened to
+tap_arm             6.89     10.39    5.33     the phase latch is armed again
+back                3.01     4.67     2.29     s back at the old phase ends a window
+en_dly              1.08     1.74     0.80     integrator 1 ramps after enable
+ph, phb feedback    0.83     1.36     0.61     non-overlap of the chopper phases
+==================  =======  =======  =======  =====================================
+
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and
+ff_hot (ff, 1.98 V, 105 C, res and cap low). The RC product alone spreads from 0.78 to
+1.25 of its typical value over them; the inverters add the rest at ss_cold. The
+blanking stays above the replica's 4.5 ns at half bias at every corner, and each
+window lasts at least the blanking, because the replica is not listened to before it.
 
 Error budget
 ------------

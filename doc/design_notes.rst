@@ -376,3 +376,43 @@ ff, 1.62 V and 105 C), against about 10 fF to 20 fF before (``comp_delay``, sche
 A replica input held just below V_TH moves onto V_TH at the next swap with C_in times
 that step, so the charge that reaches C_L grows in proportion; the figure is measured
 by ``startup.cl_charge_fc`` against the budget's 0.625 fC line.
+
+Timer: one inverter a stage was slow at ss_cold
+-----------------------------------------------
+
+The first window line had one inverter a stage, which both sensed the RC node and drove
+the next resistor. Its taps came 68 % later at ss_cold than at tt, while the resistor and
+capacitor alone are only 25 % slower there, and each tap rose over more than 1 ns
+(``timer_tran`` prototype, run by hand at three corners). Near its threshold the inverter
+had little gain left against the resistor that it drove, so the slow RC node gave a slow
+tap, and the next stage added the slow edge to its own delay. Each stage now has a sense
+inverter that sees only the gate of a second, driving inverter. The taps are now 50 %
+later at ss_cold and 22 % earlier at ff_hot than at tt, with sharp edges and rising and
+falling delays within 0.5 ns (``timer_tran``, schematic).
+
+Logic bench: a window that opened as the rules resumed
+------------------------------------------------------
+
+With the timer's model in place, seed 6 of ``logic_bench`` reported that chg and dis did
+not follow the phase, 0.45 ns after a window opened (Icarus, RTL and netlist). The window
+had opened a few steps before the rules resumed after a short en pulse, and the bench
+recorded the rise of up only while its rules were active, so it judged the margin from
+an older window. The logic had switched the integrators at the margin tap as it should.
+The bench now records the rise of up with the other edge times, whatever state its
+rules are in.
+
+Whole oscillator: the start at ss_cold outlasts the run with the timer
+---------------------------------------------------------------------
+
+With the RC timer, ``osc`` and ``osc_trim`` at ss_cold fail their settle check: the
+periods run 294.7, 294.8, 304.7, 308.5, 310.0, 310.5 and 310.9 ns, still rising at the
+end of the 2.4 us run, where the kit delay cells gave 319.6 ns falling to 311.5 ns
+(``osc``, schematic, ss_cold, both run by hand). The settled value is the same. In a run
+with the inner nodes saved, the run opens a window 0.5 ns after it starts, before any
+ramp has crossed, and the next window lasts 48 ns; V_TH falls from 0.462 V to 0.399 V
+during the swap that opens it, which is about 38 fC taken from C_L, and the loop then
+needs more periods than the run holds. The same first window, and a 39 ns second one,
+are seen at tt with the kit delay cells too (``osc_trim``, tt). The likely path is a
+replica input held near 0 V after the first window and moved onto V_TH at the swap.
+This is not fixed yet.
+

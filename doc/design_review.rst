@@ -194,10 +194,11 @@ logic and benches and from whole-oscillator runs with the inner nodes saved.
      - Each whole-oscillator microsecond cost about 100 s of CPU; CI took 64 minutes on
        8 cores and would not finish within 2 hours on 2 cores.
      - medium
-     - No self-timed pulses; 567 logic devices instead of 699 and 15 mirror devices
-       instead of 84; the supply through 1 Ohm; frequency runs preset and shortened to
-       2 us.
-     - CI prints each bench's time and the CPU time of the whole run
+     - No self-timed pulses; the logic's delays in an RC timer of 32 MOS, so the logic
+       has 313 MOS instead of 699; 15 mirror devices instead of 84; the supply through
+       1 Ohm; frequency runs preset and shortened to 2 us.
+     - CI prints each bench's time and the CPU time of the whole run; ``make test``
+       fails when the mapped logic has more than 349 MOS
      - @R16@
    * - minor
      - The integrators' reset and steering switches are single NMOS with half-size
