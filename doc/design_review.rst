@@ -139,9 +139,10 @@ logic and benches and from whole-oscillator runs with the inner nodes saved.
        clock stayed low and the oscillator stopped for good (ff_hot, tt at -40 C).
      - critical
      - Events are taken by level: the phase and replica-phase latches are open only while
-       their event stands and close once their output has moved. The replica is not
-       listened to for six line stages after a window opens; a sensing output back at the
-       old phase for five stages ends a window the replica never ended.
+       their event stands and close one delay stage after their output has moved. The
+       replica is not listened to until the timer's blanking tap (6.3 ns at tt) after a
+       window opens; a sensing output back at the old phase for the timer's hold stage
+       (3 ns at tt) ends a window the replica never ended.
      - ``logic_bench`` with a replica decided as its window opens, a replica that never
        decides, a sensing edge inside the shr sequence, chatter and short en pulses, each
        back to regular windows within two half-periods; the whole oscillator at every
@@ -172,7 +173,7 @@ logic and benches and from whole-oscillator runs with the inner nodes saved.
        points where code 65 moved 0.28 %).
      - high
      - Every frequency figure averages the last two periods and fails when they differ by
-       more than 0.1 % from the two before. Frequency runs start enabled from the
+       more than 0.15 % from the two before. Frequency runs start enabled from the
        operating point with the ramps held at 0 V and the threshold preset, so only the
        threshold loop has to settle.
      - the settle check and its tcltest (``measure.test``); one run of 3.2 us at tt
@@ -194,10 +195,13 @@ logic and benches and from whole-oscillator runs with the inner nodes saved.
      - Each whole-oscillator microsecond cost about 100 s of CPU; CI took 64 minutes on
        8 cores and would not finish within 2 hours on 2 cores.
      - medium
-     - No self-timed pulses; 567 logic devices instead of 699 and 15 mirror devices
-       instead of 84; the supply through 1 Ohm; frequency runs preset and shortened to
-       2 us.
-     - CI prints each bench's time and the CPU time of the whole run
+     - No self-timed pulses; the long intervals are timed by the RC stages of
+       ``mikosc_timer`` (32 MOS), so the logic maps to 337 MOS instead of 699; 15 mirror
+       devices instead of 84; the supply through 1 Ohm; KLU as the solver; the latches
+       start in a defined state, so the operating point converges at every corner;
+       frequency runs start preset and last 2.4 us.
+     - CI prints each bench's time and the CPU time of the whole run; ``make test``
+       fails when the mapped logic has more than 349 MOS
      - @R16@
    * - minor
      - The integrators' reset and steering switches are single NMOS with half-size

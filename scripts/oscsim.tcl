@@ -97,14 +97,22 @@ proc oscsim::run {name args} {
         # threshold preset near its advance (38 mV below vref at tt), so only the
         # threshold loop has to settle.
         # Without the ramps held the oscillator has no operating point, and C_S would
-        # float wherever the solver leaves it. Both phase latches start low, in the
-        # state that these ramps and the threshold hold: left free, the latches with
-        # the comparators form a loop with no stable point, and at ff_hot the solver
-        # then gives up every stepping method and falls back to ten microseconds of
-        # pseudo-transient, which cost four times the run itself.
+        # float wherever the solver leaves it. Both phase latches and the taken latch
+        # start low, in the state that these ramps and the threshold hold: left free,
+        # the latches with the comparators form a loop with no stable point, and at
+        # ff_hot the solver then gave up every stepping method and fell back to ten
+        # microseconds of pseudo-transient, which cost four times the run itself.
+        # Each latch is held at its output and at its storage nodes (the kit cell's
+        # own node names): held at the output alone, a latch whose storage had settled
+        # high flipped at the first step and opened a false first window.
+        set high [lindex $supplies 0]
         append text "ven en_src 0 [pwl $supplies $lengths 300e-9]\n"
-        append text ".ic v(xdut.vc1)=0 v(xdut.vc2)=0 v(xdut.xrcc.vth)=$oscsim::preset_vth v(xdut.xrcc.cs)=0.5"
-        append text " v(xdut.xlogic.phase)=0 v(xdut.xlogic.rphase)=0\n"
+        append text ".ic v(xdut.vc1)=0 v(xdut.vc2)=0 v(xdut.xrcc.vth)=$oscsim::preset_vth v(xdut.xrcc.cs)=0.5\n"
+        foreach latch {phase rphase} {
+            append text "+ v(xdut.xlogic.$latch)=0 v(xdut.xlogic.xu_$latch.a_561_413#)=0"
+            append text " v(xdut.xlogic.xu_$latch.a_724_21#)=$high\n"
+        }
+        append text "+ v(xdut.xlogic.taken)=0 v(xdut.xlogic.xu_taken.a_711_21#)=$high\n"
         append text ".nodeset v(xdut.pg)=$oscsim::preset_pg\n"
     } else {
         append text "ven en_src 0 [pwl $supplies $lengths 300e-9 20e-9]\n"

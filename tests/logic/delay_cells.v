@@ -1,8 +1,8 @@
 // Timed models of the kit delay cells in mikosc_logic
 
-// The kit's functional models give these cells no delay, which would collapse
-// the shr, reset and re-arm sequence to zero width. Defining the kit's guard
-// first makes the kit file skip its own model of each cell listed here.
+// The kit's functional models give these cells no delay, which would close each
+// phase latch as soon as its output moved. Defining the kit's guard first makes
+// the kit file skip its own model of each cell listed here.
 
 `timescale 1ns/1ps
 
