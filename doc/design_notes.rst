@@ -404,9 +404,14 @@ At ff_hot the replica phase latch, opened by the replica's edge, moved its outpu
 ff_hot with the inner nodes saved). Its gate closed through its own output (rphase to
 the window and listen terms) faster than its storage node flipped. The window closed
 twice, the finished ramp's reset started and stopped, and the threshold took a step of
-about 15 mV, so the last periods moved by 1.8 % and the settle check failed. Every
-event and window term now reads the phases through one delay stage, so a latch stays
-open about 0.3 ns after its output has moved while its data input holds still.
+about 15 mV, so the last periods moved by 1.8 % and the settle check failed. This was
+with the kit's delay line. Every event and window term was then made to read the
+phases through one kit delay stage, to hold a latch open about 0.3 ns after its output
+had moved; with the RC timer that change made the threshold wander by up to 30 mV at
+ff_hot (V_TH at the opening of 24 windows: 0.417 V to 0.460 V), where the same run
+without it settles at 0.460 V and 0.462 V in turn. The stage was taken out again. The
+fall-back has not been seen with the RC timer (24 windows at ff_hot, 2.4 us, inner
+nodes saved); it stays a risk for the logic's next review.
 
 Whole oscillator: larger time steps broke the sequence
 ------------------------------------------------------

@@ -43,7 +43,6 @@ module mikosc_logic (
 );
 
   logic phase, rphase, phase_buf, rphase_buf, rphase_n, phase_ramp;
-  logic phase_seen, rphase_seen;
   logic sense_x, replica_x, sense_gate_n, replica_gate_n;
   logic window, listen, armed, idle, taken, taken_clear_n;
   logic en_late;
@@ -55,8 +54,8 @@ module mikosc_logic (
   // The sensing event is s away from the settled phase, the replica event is
   // r away from it too. Both go through the same cells to the same latch, so
   // the sensing path (s to up and chg) and the replica path (r to up) match.
-  sky130_fd_sc_hd__xor2_1  u_sense_x   (.A(s), .B(rphase_seen), .X(sense_x));
-  sky130_fd_sc_hd__xor2_1  u_replica_x (.A(r), .B(rphase_seen), .X(replica_x));
+  sky130_fd_sc_hd__xor2_1  u_sense_x   (.A(s), .B(rphase_buf), .X(sense_x));
+  sky130_fd_sc_hd__xor2_1  u_replica_x (.A(r), .B(rphase_buf), .X(replica_x));
   sky130_fd_sc_hd__o21ai_1 u_sense_g   (.A1(sense_x), .A2(1'b0), .B1(armed), .Y(sense_gate_n));
   sky130_fd_sc_hd__o21ai_1 u_replica_g (.A1(replica_x), .A2(back), .B1(listen), .Y(replica_gate_n));
 
@@ -69,21 +68,12 @@ module mikosc_logic (
   sky130_fd_sc_hd__buf_1   u_phase_buf  (.A(phase), .X(phase_buf));
   sky130_fd_sc_hd__buf_1   u_rphase_buf (.A(rphase), .X(rphase_buf));
 
-  // A latch closes one delay stage after its output has moved
-  // Closed as soon as Q moved, a latch at ff_hot was seen to fall back to its old
-  // state (its storage node had not yet flipped) and to take the event again 1 ns
-  // later; the window then closed twice and the threshold loop took a false step.
-  // Every event and window term reads the phases through this stage, so each gate
-  // stays open about 0.3 ns longer while D holds still.
-  sky130_fd_sc_hd__clkdlybuf4s50_1 u_phase_seen  (.A(phase_buf), .X(phase_seen));
-  sky130_fd_sc_hd__clkdlybuf4s50_1 u_rphase_seen (.A(rphase_buf), .X(rphase_seen));
-
   // Load match: rphase drives five decode inputs besides its buffer, phase three
   (* keep *)
   sky130_fd_sc_hd__nand2_1 u_phase_load (.A(phase), .B(phase), .Y());
 
   assign rphase_n = ~rphase_buf;
-  assign window = phase_seen ^ rphase_seen;
+  assign window = phase_buf ^ rphase_buf;
 
   // Window line
   // The RC stages of mikosc_timer delay the line by about 0.9, 2.5, 4.2, 6.3
@@ -105,7 +95,7 @@ module mikosc_logic (
   // A bounce of s right after its edge must not close the window, so s has
   // to stay back at the old phase for about 3 ns (the timer's hold stage)
   // before it counts. A bounce restarts the hold.
-  assign back_now = ~(s ^ rphase_seen);
+  assign back_now = ~(s ^ rphase_buf);
 
   // Integrators follow the phase a margin later
   // The finished ramp goes on rising until the margin tap after the sensing
