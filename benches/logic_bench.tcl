@@ -30,7 +30,7 @@ foreach {view source} [list rtl $root/rtl/mikosc_logic.sv netlist $netlist] {
     set image $work/tb_$view.vvp
     run "iverilog on the $view" iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 \
         -s tb_mikosc_logic -o $image \
-        $root/tests/logic/timer_model.v $cells/primitives.v $cells/sky130_fd_sc_hd.v \
+        $root/tests/logic/timer_model.v $root/tests/logic/delay_cells.v $cells/primitives.v $cells/sky130_fd_sc_hd.v \
         $source $root/tests/logic/tb_mikosc_logic.sv
 
     # Run it and read its counts

@@ -129,8 +129,10 @@ The timer
 The logic's intervals are timed by ``mikosc_timer``, a block of RC stages on the kit's
 devices (32 MOS, res_high_po resistors of 18 kOhm to 82 kOhm and MIM capacitors of
 3 um x 3 um and 4 um x 4 um). A kit delay cell costs 8 MOS for about 0.35 ns, so the
-27 that timed the logic before were 216 of its 601 MOS; the mapped logic now has 313
-(``scripts/count_mos.tcl`` on ``build/spice/mikosc_logic.spice``).
+27 that timed the logic before were 216 of its 601 MOS; the mapped logic now has 341
+(``scripts/count_mos.tcl`` on ``build/spice/mikosc_logic.spice``), of which 28 stretch
+each phase latch's gate by one kit delay stage (see the design notes: a latch that
+fell back at ff_hot).
 
 The window line is five stages in a chain. The logic drives its input, line, with
 window | ~en. Each stage is a resistor into a MIM capacitor, sensed by an inverter whose

@@ -409,9 +409,14 @@ with the kit's delay line. Every event and window term was then made to read the
 phases through one kit delay stage, to hold a latch open about 0.3 ns after its output
 had moved; with the RC timer that change made the threshold wander by up to 30 mV at
 ff_hot (V_TH at the opening of 24 windows: 0.417 V to 0.460 V), where the same run
-without it settles at 0.460 V and 0.462 V in turn. The stage was taken out again. The
-fall-back has not been seen with the RC timer (24 windows at ff_hot, 2.4 us, inner
-nodes saved); it stays a risk for the logic's next review.
+without it settles at 0.460 V and 0.462 V in turn. The stage was taken out again, and
+the fall-back came back with the RC timer: a second window of 0.78 ns right after a
+regular one at ff_hot, which broke the start-up's run of ten good periods and a
+supply point's settle check (CI run, ``startup`` and ``supply`` at ff_hot, code 4).
+Each latch's gate is now stretched instead: the gate opens at once through an and2
+and closes only when a delayed copy of the event gate has followed, one kit delay
+stage later. The events, the window and every decode term read the latches
+directly, as before.
 
 Whole oscillator: larger time steps broke the sequence
 ------------------------------------------------------

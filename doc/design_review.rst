@@ -139,7 +139,7 @@ logic and benches and from whole-oscillator runs with the inner nodes saved.
        clock stayed low and the oscillator stopped for good (ff_hot, tt at -40 C).
      - critical
      - Events are taken by level: the phase and replica-phase latches are open only while
-       their event stands and close once their output has moved. The
+       their event stands and close one delay stage after their output has moved. The
        replica is not listened to until the timer's blanking tap (6.3 ns at tt) after a
        window opens; a sensing output back at the old phase for the timer's hold stage
        (3 ns at tt) ends a window the replica never ended.
@@ -196,7 +196,7 @@ logic and benches and from whole-oscillator runs with the inner nodes saved.
        8 cores and would not finish within 2 hours on 2 cores.
      - medium
      - No self-timed pulses; the long intervals are timed by the RC stages of
-       ``mikosc_timer`` (32 MOS), so the logic maps to 313 MOS instead of 699; 15 mirror
+       ``mikosc_timer`` (32 MOS), so the logic maps to 341 MOS instead of 699; 15 mirror
        devices instead of 84; the supply through 1 Ohm; KLU as the solver; the latches
        start in a defined state, so the operating point converges at every corner;
        frequency runs start preset and last 2.4 us.

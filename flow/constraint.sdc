@@ -1,7 +1,7 @@
 # mikosc_logic constraints
 
 # The block has no clock. Each latch is opened by its own event net, once a
-# half-period. The sensing event comes first and the replica event follows
+# half-period, through the stretch that holds its gate open one stage longer. The sensing event comes first and the replica event follows
 # after the measurement window, at least 3 ns later; the next sensing event
 # waits for the whole shr sequence. Inputs and outputs are combinational
 # paths to the matched switch controls, bounded by a maximum delay.
@@ -11,10 +11,10 @@ set path_max 5.0
 
 create_clock -name sense -period $half_period \
     -waveform [list [expr {$half_period / 2}] $half_period] \
-    [get_pins u_sense_g/Y]
+    [get_pins u_sense_gate/X]
 create_clock -name replica -period $half_period \
     -waveform [list [expr {$half_period / 2 + $window_min}] [expr {$half_period + $window_min}]] \
-    [get_pins u_replica_g/Y]
+    [get_pins u_replica_gate/X]
 
 # Matched paths from the comparators to the switch controls
 set_input_delay 0 -clock sense [get_ports {en s r}]

@@ -44,6 +44,7 @@ module mikosc_logic (
 
   logic phase, rphase, phase_buf, rphase_buf, rphase_n, phase_ramp;
   logic sense_x, replica_x, sense_gate_n, replica_gate_n;
+  logic sense_open_n, replica_open_n, sense_held_n, replica_held_n;
   logic window, listen, armed, idle, taken, taken_clear_n;
   logic en_late;
   logic shr_d, rst1_d, rst2_d, pre_d, rw1_d, rw2_d;
@@ -56,8 +57,20 @@ module mikosc_logic (
   // the sensing path (s to up and chg) and the replica path (r to up) match.
   sky130_fd_sc_hd__xor2_1  u_sense_x   (.A(s), .B(rphase_buf), .X(sense_x));
   sky130_fd_sc_hd__xor2_1  u_replica_x (.A(r), .B(rphase_buf), .X(replica_x));
-  sky130_fd_sc_hd__o21ai_1 u_sense_g   (.A1(sense_x), .A2(1'b0), .B1(armed), .Y(sense_gate_n));
-  sky130_fd_sc_hd__o21ai_1 u_replica_g (.A1(replica_x), .A2(back), .B1(listen), .Y(replica_gate_n));
+  sky130_fd_sc_hd__o21ai_1 u_sense_g   (.A1(sense_x), .A2(1'b0), .B1(armed), .Y(sense_open_n));
+  sky130_fd_sc_hd__o21ai_1 u_replica_g (.A1(replica_x), .A2(back), .B1(listen), .Y(replica_open_n));
+
+  // Each latch gate stays open one delay stage after its event has gone
+  // The event goes as soon as the latch's output moves; closed then, the replica
+  // latch at ff_hot fell back to its old state (its storage node had not yet
+  // flipped) and took the event again 0.8 ns later, so the window closed twice and
+  // the threshold loop took a false step. The gate opens at once through the and2
+  // and closes only when the delayed copy has followed; both latches have the same
+  // stretch, so the matched paths keep equal cells.
+  sky130_fd_sc_hd__clkdlybuf4s50_1 u_sense_hold   (.A(sense_open_n), .X(sense_held_n));
+  sky130_fd_sc_hd__clkdlybuf4s50_1 u_replica_hold (.A(replica_open_n), .X(replica_held_n));
+  sky130_fd_sc_hd__and2_1 u_sense_gate   (.A(sense_open_n), .B(sense_held_n), .X(sense_gate_n));
+  sky130_fd_sc_hd__and2_1 u_replica_gate (.A(replica_open_n), .B(replica_held_n), .X(replica_gate_n));
 
   // Phase and replica phase
   // Each latch is open only while its event stands, and closes once its own
