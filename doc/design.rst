@@ -184,18 +184,20 @@ residual delay t_d1 - t_d2      0.20      0.11      0.10      change at half bia
                                                               (``comp_delay``, tt)
 sink ratio and C_S/C            0.10      0.02      0.02      C_S/C = 1/4 by unit capacitors
 resistor and MIM mismatch       0.13      -         -         string body about 830 um^2
-charge reaching C_L and ramps   -         0.03      0.05      0.67 fC a half-period
-                                                              (``startup``, tt)
+charge reaching C_L and ramps   -         0.03      0.05      2.49 fC a half-period
+                                                              (``startup``, tt; 3.62 fC
+                                                              at ff_hot)
 vref loading                    -         0.03      0.03      icp dumps into vref: 1.25 uA static
-total                           0.47      0.19      0.30      whole oscillator: 0.088 % at half
-                                                              bias (``bias_half``, tt); sigma
-                                                              1.38 % (``osc_mc``); supply 3.1 %
-                                                              (``supply``, tt)
+total                           0.47      0.19      0.30      whole oscillator: at most 0.018 %
+                                                              at half bias (``bias_half``,
+                                                              ss_cold); sigma 0.391 %
+                                                              (``osc_mc``, tt); supply 0.448 %
+                                                              (``supply``, ss_cold), all CI
 ==============================  ========  ========  ========  ==================================
 
 Row 1 needs half a trim step plus the residuals: with steps of at most 0.386 %
 (``trim_steps``, tt) the half step is at most 0.193 %; the best code at tt came within
-0.087 % (``trim_search``).
+0.157 % (``trim_search``, CI).
 
 The tap tree is built of NMOS pass gates. The selected tap and every node on its path
 sit at V_REF, where the PMOS half of a transmission gate never conducts, and the tree

@@ -470,3 +470,12 @@ storage nodes too, and the first window opens on the first crossing: at ss_cold 
 periods run 318.6, 314.5, 312.5, 311.7, 311.2, 311.2 and 311.0 ns and the run settles
 (``osc_trim``, ss_cold, by hand).
 
+
+Replica: a -10 mV offset in phase B
+-----------------------------------
+
+With the replica's input pair shifted by -10 mV, ``rcc_loop`` at tt found its output
+still high at the phase-B check, where it should have fallen; as drawn and with +10 mV
+all four checks hold (``signoff sim``, tt). The offset sigma is 4.45 mV to 4.65 mV
+(``comp_mc``, tt, two samples of 40 copies), so -10 mV is a little over two sigma: the replica's start margin is
+not yet four sigma of both comparators' offsets together. This is not fixed yet.

@@ -29,7 +29,7 @@ First review
        with C_L afterwards, so V_TH is still while any comparator decides.
      - ``startup.vth_droop_mv``, printed against the review's 0.1 mV; an unmet figure is
        listed in ``signoff/pending``
-     - 0.38 mV at tt and 0.28 mV at ss_cold, open (``startup``, schematic)
+     - 2.48 mV at tt, 2.02 mV at ss_cold, 3.68 mV at ff_hot, open (``startup``, CI)
    * - R2
      - The replica sees a common-mode step 13 ns before its crossing while the sensing
        comparator approaches over 100 ns; at 12 ns of delay, halving the bias moved f by
@@ -38,7 +38,8 @@ First review
      - Comparator delay at most 4 ns on the 4 mV/ns ramp and at most 2 ns change when the
        bias halves.
      - ``comp_delay`` bench (delay against bias, slope and history)
-     - 2.86 ns, 1.04 ns more at half bias, tt (``comp_delay``, schematic)
+     - 3.20 ns, 1.08 ns more at half bias, tt (``comp_delay``, ``signoff sim``); the
+       whole oscillator moves 0.018 % at most when the bias halves (``bias_half``, CI)
    * - R3
      - Each chopper swap moved a comparator input from 0 V onto V_TH, taking 4.5 fC to
        9 fC from C_L each half-period (0.35 % to 0.7 % of f).
@@ -48,7 +49,7 @@ First review
        C_in times the ramp overshoot (see the chopper section of the design document).
      - ``startup.cl_charge_fc``, printed against the budget's 0.625 fC a half-period (the
        0.05 % line); an unmet figure is listed in ``signoff/pending``
-     - 0.67 fC at tt and 0.60 fC at ss_cold, open (``startup``, schematic)
+     - 2.49 fC at tt, 1.61 fC at ss_cold, 3.62 fC at ff_hot, open (``startup``, CI)
    * - R4
      - An integrator still in reset when the chopper moves a comparator input onto it
        sinks C_in*V_TH to vss; a skew change of 0.1 ns moved f by 0.5 % to 1.5 %.
@@ -56,7 +57,8 @@ First review
      - The idle integrator leaves reset at shr with its source on the dump node; only chg
        and ph change at the sensing edge; chopper phases do not overlap.
      - ``supply`` at every corner; the logic bench's order checks
-     - logic bench: 0 failures; ``supply`` 3.1 % at tt and 1.5 % at ss_cold, open
+     - logic bench: 0 failures; ``supply`` 0.424 % at tt and 0.448 % at ss_cold, open,
+       0.252 % at ff_hot (CI)
    * - R5
      - pfet_01v8 input pairs had no headroom at ss_cold (tail above a 1.62 V supply).
      - high
@@ -69,7 +71,7 @@ First review
      - high
      - pg's load in the compensation and the start-up budget.
      - ``startup.iref_us`` at every corner; ``v2i_loop`` with pg's load
-     - 1.67 us at tt and 1.53 us at ss_cold, open (``startup``, schematic)
+     - 1.52 us at tt and 1.86 us at ss_cold, open; 1.43 us at ff_hot (``startup``, CI)
    * - R7
      - Start-up was budgeted at 4 MHz; at ss_cold (3.2 MHz) it came to 4.9 us to 5.7 us
        against 5 us.
@@ -77,14 +79,14 @@ First review
      - alpha = 0.5 (C_L = C_S), both held at vref while en is low, I_REF settled within
        0.7 us at ss_cold.
      - ``startup`` at every corner
-     - 3.84 us at tt and 4.31 us at ss_cold; ff_hot stops, open (``startup``, schematic)
+     - 3.68 us at tt, 3.77 us at ss_cold, 3.80 us at ff_hot, met (``startup``, CI)
    * - R8
      - One shift column served rows 2 and 5 and came to 133 % of row 2's limit.
      - medium
      - Separate columns of 0.19 % (row 2) and 0.30 % (row 5) in the error budget.
      - ``bias_half`` and ``supply`` at every corner
-     - ``bias_half`` 0.088 % at tt and 0.048 % at ss_cold (met); ``supply`` 3.1 % at tt
-       (open); ff_hot stops
+     - ``bias_half`` 0.017 % at tt, 0.018 % at ss_cold, 0.012 % at ff_hot (met);
+       ``supply`` as R4 (CI)
    * - R9
      - The C_S precharge drew about 1 uA from vref through 1 kOhm, a 45 mV dip at the V2I
        input each half-period (0.2 % of f).
@@ -99,8 +101,8 @@ First review
      - Time one run first; at most 2 core-minutes a run; trim steps and code ends from the
        string's tap voltages in the same run.
      - CI's elapsed time and each bench's time in its log
-     - about 110 s of CPU per simulated microsecond alone, 230 s with eight runs side by
-       side; CI took 91 minutes on 8 cores, over its budget, open
+     - 38.0 s of CPU per simulated microsecond at tt alone (a 1 us run by hand); CI
+       took 140.7 core-minutes, 19 min 50 s on 8 cores, within its budget (see R16)
    * - id
      - failing case
      - severity
@@ -147,7 +149,9 @@ logic and benches and from whole-oscillator runs with the inner nodes saved.
        decides, a sensing edge inside the shr sequence, chatter and short en pulses, each
        back to regular windows within two half-periods; the whole oscillator at every
        corner
-     - @R11@
+     - ``logic_bench``: 0 failures and 0 unknowns on the RTL and the netlist for seeds 1
+       to 8 (by hand) and seed 1 in CI. The whole oscillator runs without stopping at tt,
+       ss_cold, ff_hot and tt at -40 C (CI: ``osc``, ``temp_drift``); fixed
    * - R12
      - Twenty comparator copies with mismatch tripped with a sigma of 33 mV against a
        start margin of about 25 mV: in most samples the replica was decided as its window
@@ -157,7 +161,10 @@ logic and benches and from whole-oscillator runs with the inner nodes saved.
        only after the blanking, so a replica decided early still measures a short window
        rather than none.
      - ``comp_mc`` (40 copies: offset and delay); window widths printed by ``osc_mc``
-     - @R12@
+     - Windows of the 40 ``osc_mc`` samples: 15.97 ns to 24.10 ns against a blanking of
+       6.3 ns (CI, tt); comparator offset sigma 4.45 mV and 4.65 mV, delay sigma 0.14 ns
+       and 0.16 ns (``comp_mc``, tt, two samples of 40 copies, ``signoff sim``). Sizing the start margin against four sigma at every corner is
+       the next part of the work.
    * - R13
      - In phase A rn was tied to V_TH, so at the swap both replica inputs sat at V_TH; if r
        rose first, rb fell, the ramp switch never closed and the window measured nothing.
@@ -166,7 +173,10 @@ logic and benches and from whole-oscillator runs with the inner nodes saved.
        the old phase has fallen, so the ramp input reaches its ramp before the other input
        reaches V_TH; the gating by the replica's own output is gone.
      - ``rcc_loop`` with the replica's input pair shifted by +10 mV and -10 mV, both swaps
-     - @R13@
+     - ``rcc_loop`` at tt (``signoff sim``): the replica's output is right at all
+       four checks with its pair as drawn and with +10 mV, at three of four with
+       -10 mV (in phase B it still stood high at the check); open, with the start
+       margin of R12
    * - R14
      - The mismatch and supply runs averaged periods that had not settled (every mismatch
        sample 1.8 % above the settled tt run; code 64 moved 1.7 % between two supply
@@ -176,9 +186,11 @@ logic and benches and from whole-oscillator runs with the inner nodes saved.
        more than 0.15 % from the two before. Frequency runs start enabled from the
        operating point with the ramps held at 0 V and the threshold preset, so only the
        threshold loop has to settle.
-     - the settle check and its tcltest (``measure.test``); one run of 3.2 us at tt
-       compared with the 2 us runs
-     - @R14@
+     - the settle check and its tcltests (``measure.test``); every frequency run in CI
+     - Every frequency figure in CI passed the settle check; sigma/mean 0.391 % over 40
+       samples, supply spread 0.424 % (tt), 0.448 % (ss_cold), 0.252 % (ff_hot), each
+       point its own run; the settle check's tcltests pass. Fixed; row 5 stays open
+       (``signoff/pending``)
    * - R15
      - After enable the string top dipped to -0.2 V and rose to 1.3 V against 0.64 V;
        I_REF overshot 177 % and settled within 1 % after 1.67 us, driving the advance 59 %
@@ -190,7 +202,10 @@ logic and benches and from whole-oscillator runs with the inner nodes saved.
        were tried on the converter alone (see the design notes).
      - ``startup`` at every corner with the string top's lowest and highest voltage;
        ``v2i_start`` at every corner
-     - @R15@
+     - ``startup`` (CI): string top -0.03 mV to 1.10 V at tt, -5.7 mV to 0.87 V at
+       ss_cold, 0.1 mV to 1.33 V at ff_hot; I_REF within 1 % after 1.52 us, 1.86 us and
+       1.43 us; advance overshoot 52.6 %, 0.83 % and 180 %. The string top is fixed; the
+       overshoot is open
    * - R16
      - Each whole-oscillator microsecond cost about 100 s of CPU; CI took 64 minutes on
        8 cores and would not finish within 2 hours on 2 cores.
@@ -202,7 +217,9 @@ logic and benches and from whole-oscillator runs with the inner nodes saved.
        frequency runs start preset and last 2.4 us.
      - CI prints each bench's time and the CPU time of the whole run; ``make test``
        fails when the mapped logic has more than 349 MOS
-     - @R16@
+     - One whole-oscillator microsecond at tt costs 38.0 s of CPU run alone (a 1 us run
+       by hand; 31.0 s of it the analysis); CI took 140.7 core-minutes (19 min 50 s on 8
+       cores); the logic maps to 341 MOS (``tests/count_mos.test`` fails over 349); fixed
    * - minor
      - The integrators' reset and steering switches are single NMOS with half-size
        dummies, where the specification describes transmission gates.

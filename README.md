@@ -23,32 +23,39 @@ is set by R and C alone. A 7-bit segment trim on the reference resistor sets it 
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet) and comes from the CI
-run of `signoff run signoff/mikosc.toml` unless another run is named. Rows marked open
-are listed, with their reasons, in `signoff/pending`.
+run of `signoff run signoff/mikosc.toml` unless another run is named. Corners: tt (1.8 V, 27 C), ss_cold (ss,
+1.62 V, -40 C, res and cap high), ff_hot (ff, 1.98 V, 105 C, res and cap low). Rows
+marked open are listed, with their reasons, in `signoff/pending`.
 
 | specification row | limit | figure | run |
 |---|---|---|---|
-| 1. frequency at the best trim code | within 0.25 % | 0.087 % (code 65, 4.0035 MHz) | `trim_search`, tt |
-| 2. comparator bias halved | at most 0.3 % | 0.088 % (tt), 0.048 % (ss_cold); open at ff_hot | `bias_half` |
-| 3. mismatch sigma before trim | at most 0.6 % | 1.38 %, open | `osc_mc`, tt, 40 samples |
-| 4. trim range covers 4.00 MHz | margin at least 0 % | 22.0 % (tt), 2.7 % (ss_cold), at least 18 % over 40 samples; open at ff_hot | `osc_trim`, `osc_mc` |
-| 4. trim step at typical | at most 0.4 % | 0.386 % | `trim_steps`, tt |
-| 5. supply range at fixed trim | at most 0.4 % | 3.1 % (tt), 1.5 % (ss_cold), open; settling after each supply step is not yet separated out | `supply`, code 64 |
-| 6. start-up, ten good periods | at most 5 us | 3.84 us (tt), 4.31 us (ss_cold); open at ff_hot | `startup`, worse of two codes |
-| 7. supply current at typical | at most 200 uA | 131.6 uA | `osc`, tt |
-| untrimmed frequency at typical | 3.8 to 4.2 MHz | 3.991 MHz | `osc`, tt |
-| duty cycle | 40 to 60 % | 50.10 % (tt), 50.00 % (ss_cold); open at ff_hot | `osc` |
-| I_REF within 1 % after enable | at most 1.5 us | 1.67 us (tt), 1.53 us (ss_cold), open | `startup` |
-| threshold-advance overshoot | at most 10 % | 59 % (tt), 2.5 % (ss_cold), open | `startup` |
-| converter phase margin, worst code | at least 45 deg | 52.4 deg (ss_cold, code 127) | `v2i_loop` |
-| logic bench failures, unknowns after reset | 0 and 0 | 0 and 0 | `logic_bench`, Icarus |
-| stock flow violations and slack (slow, fast) | 0; at least 0 ns | 0; 0.62 ns, 2.50 ns | `flow`, sky130hd |
+| 1. frequency at the best trim code | within 0.25 % | 0.157 % (code 66, 4.0063 MHz), tt | `trim_search` |
+| 2. comparator bias halved | at most 0.3 % | 0.017 % (tt), 0.018 % (ss_cold), 0.012 % (ff_hot), at the code in use | `bias_half` |
+| 3. mismatch sigma before trim | at most 0.6 % | 0.391 % (40 samples, 3.943 to 4.007 MHz), tt | `osc_mc` |
+| 4. trim range covers 4.00 MHz | margin at least 0 % | 22.3 % (tt), 2.54 % (ss_cold), 1.50 % (ff_hot); at least 21.6 % over 40 samples | `osc_trim`, `osc_mc` |
+| 4. trim step at typical | at most 0.4 % | 0.386 %, tt | `trim_steps` |
+| 5. supply range at fixed trim | at most 0.4 % | 0.424 % (tt, code 66) and 0.448 % (ss_cold, code 122), open; 0.252 % (ff_hot, code 4) | `supply`, code in use |
+| 6. start-up, ten good periods | at most 5 us | 3.68 us (tt), 3.77 us (ss_cold), 3.80 us (ff_hot) | `startup`, code in use |
+| 7. supply current at typical | at most 200 uA | 135.3 uA | `osc`, tt |
+| untrimmed frequency at typical | 3.8 to 4.2 MHz | 3.975 MHz (3.213 MHz at ss_cold, 5.033 MHz at ff_hot) | `osc` |
+| duty cycle | 40 to 60 % | 49.96 % (tt), 50.08 % (ss_cold), 49.73 % (ff_hot) | `osc` |
+| I_REF within 1 % after enable | at most 1.5 us | 1.52 us (tt), 1.86 us (ss_cold), open; 1.43 us (ff_hot) | `startup` |
+| threshold-advance overshoot | at most 10 % | 52.6 % (tt), 180 % (ff_hot), open; 0.83 % (ss_cold) | `startup` |
+| converter phase margin, worst code | at least 45 deg | 51.7 deg (ss_cold, code 127) | `v2i_loop` |
+| logic bench failures, unknowns after reset | 0 and 0 | 0 and 0 (seed 1; seeds 1 to 8 by hand) | `logic_bench`, Icarus |
+| stock flow violations and slack (slow, fast) | 0; at least 0 ns | 0; 1.77 ns, 3.98 ns | `flow`, sky130hd |
 | model agreement | at most 0.5 % | not built, open | |
-| stretch: drift from -40 C to 105 C | at most 1 % | not measured (stops at -40 C), open | `temp_drift`, tt |
+| stretch: drift from -40 C to 105 C | at most 1 % | 6.71 %, missed | `temp_drift`, tt |
 
-The comparator itself takes 2.86 ns on the 4 mV/ns ramp and 1.04 ns more at half bias
-(`comp_delay`, tt, a run by hand). The whole set of figures at every corner is written by `signoff run` to
-`build/signoff/mikosc/spec/table.md`.
+The whole oscillator runs at every corner and at tt and -40 C (`temp_drift`) without
+stopping. The logic maps to 341 MOS and its timer has 32. One simulated microsecond of
+the whole oscillator at tt costs 38.0 s of CPU run alone (31.0 s of it the analysis; a
+1 us run of the `osc` deck by hand), and CI took 140.7 core-minutes (19 minutes 50
+seconds on 8 cores).
+
+The comparator itself takes 3.20 ns on the 4 mV/ns ramp and 1.08 ns more at half bias
+(`comp_delay`, tt, `signoff sim`). The whole set of figures at every corner is written
+by `signoff run` to `build/signoff/mikosc/spec/table.md`.
 
 ## Use
 
@@ -88,7 +95,7 @@ each configuration in `signoff/` and prints `signoff/pending`.
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf schematics: v2i, mirror, integ, rcc and their sub-cells |
+| `xschem/` | leaf schematics: v2i, mirror, integ, rcc, mikosc_timer and their sub-cells |
 | `spice/` | the top level `mikosc` |
 | `rtl/` | the sequencing logic |
 | `benches/` | signoff benches (decks and Tcl command benches) |
