@@ -1,9 +1,10 @@
 # mikosc_logic constraints
 
 # The block has no clock. Each latch is opened by its own event net, once a
-# half-period, through the stretch that holds its gate open one stage longer. The sensing event comes first and the replica event follows
-# after the measurement window, at least 3 ns later; the next sensing event
-# waits for the whole shr sequence. Inputs and outputs are combinational
+# half-period, through the stretch that holds its gate open one stage longer.
+# The sensing event comes first and the replica event follows after the
+# measurement window, at least 3 ns later; the next sensing event waits for
+# the whole shr sequence. Inputs and outputs are combinational
 # paths to the matched switch controls, bounded by a maximum delay.
 set half_period 125.0
 set window_min 3.0

@@ -73,8 +73,8 @@ module mikosc_logic (
   sky130_fd_sc_hd__and2_1 u_replica_gate (.A(replica_open_n), .B(replica_held_n), .X(replica_gate_n));
 
   // Phase and replica phase
-  // Each latch is open only while its event stands, and closes once its own
-  // output has moved: the data input does not change meanwhile, so no event
+  // Each latch is open while its event stands and one stretch stage after its
+  // own output has moved: the data input does not change meanwhile, so no event
   // is lost to a short gate and every state has a way on.
   sky130_fd_sc_hd__dlrtn_1 u_phase  (.D(rphase_n), .GATE_N(sense_gate_n), .RESET_B(en), .Q(phase));
   sky130_fd_sc_hd__dlrtn_1 u_rphase (.D(phase_buf), .GATE_N(replica_gate_n), .RESET_B(en), .Q(rphase));
