@@ -23,9 +23,10 @@ is set by R and C alone. A 7-bit segment trim on the reference resistor sets it 
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet) and comes from the CI
-run of `signoff run signoff/mikosc.toml` unless another run is named. Corners: tt (1.8 V, 27 C), ss_cold (ss,
-1.62 V, -40 C, res and cap high), ff_hot (ff, 1.98 V, 105 C, res and cap low). Rows
-marked open are listed, with their reasons, in `signoff/pending`.
+run of `signoff run signoff/mikosc.toml` unless another run is named. Corners: tt
+(1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ff_hot (ff, 1.98 V,
+105 C, res and cap low). Rows marked open are listed, with their reasons, in
+`signoff/pending`.
 
 | specification row | limit | figure | run |
 |---|---|---|---|
