@@ -51,8 +51,8 @@ run of `signoff run signoff/mikosc.toml` unless another run is named. Corners: t
 The whole oscillator runs at every corner and at tt and -40 C (`temp_drift`) without
 stopping. The logic maps to 341 MOS and its timer has 32. One simulated microsecond of
 the whole oscillator at tt costs 38.0 s of CPU run alone (31.0 s of it the analysis; a
-1 us run of the `osc` deck by hand), and CI took 140.7 core-minutes (19 minutes 50
-seconds on 8 cores).
+1 us run of the `osc` deck by hand), and CI took 140.7 and 135.4 core-minutes in its
+last two runs (19 min 50 s and 18 min 8 s on 8 cores).
 
 The comparator itself takes 3.20 ns on the 4 mV/ns ramp and 1.08 ns more at half bias
 (`comp_delay`, tt, `signoff sim`). The whole set of figures at every corner is written
