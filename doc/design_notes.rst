@@ -97,7 +97,7 @@ Converter: PMOS half of the tap tree
 
 The tap tree was first built of transmission gates, 508 devices. The selected tap and
 every node on its path sit at V_REF = 0.5 V, where the PMOS of a gate never conducts
-(V_SG = 0.5 V against |V_T| near 1 V), so the PMOS devices added only capacitance and a
+(V_SG = 0.5 V against magnitude of V_T near 1 V), so the PMOS devices added only capacitance and a
 quarter of the whole oscillator's devices to every transient. The tree is now NMOS pass
 gates driven from trim0..6 and their inverses. The converter's phase margin rose from
 56 to 58 degrees to 60.3 to 60.9 degrees at tt (``v2i_loop``, schematic).
@@ -169,7 +169,7 @@ do not cancel between the sensing and replica paths. It is listed in
 ``signoff/pending``.
 
 Logic: a replica that had not decided ended every later window at its start
---------------------------------------------------------------------------
+---------------------------------------------------------------------------
 
 In the logic bench, after a few windows in which the replica output was forced to its
 decided level as the window opened, every later window closed 1 ns after it opened, for
@@ -291,7 +291,7 @@ the margin fell to 36 deg at ss_cold, code 127 (``v2i_loop``); the landing varie
 over while the string top settled for 100 to 200 ns.
 
 Converter: nfet of W = 0.42 um, L = 20 um stops the operating point at ss_cold
--------------------------------------------------------------------------------
+------------------------------------------------------------------------------
 
 A sink of that size in a start-up stopped ngspice's operating point at ss and -40 C
 (gmin and source stepping failed). L = 15 um runs, as for the PMOS of the same size.
@@ -313,7 +313,7 @@ The pair is now 24/1 (bulk on vdd) and the mirror 1.5/2.5; sigma is 4.3 mV to 5.
 over 80 draws (``comp_mc``, schematic, three corners, two samples of 40 copies each).
 
 Comparator: the large input pair slowed it to 4 ns to 5 ns
------------------------------------------------------------
+----------------------------------------------------------
 
 With a 16/1 pair the delay rose from 2.9 ns to 4.1 ns (5.2 ns with a 2/2 mirror) at
 tt. The high-gain first stage drove x to 0 V while the input was far from the
@@ -416,7 +416,9 @@ supply point's settle check (CI run, ``startup`` and ``supply`` at ff_hot, code 
 Each latch's gate is now stretched instead: the gate opens at once through an and2
 and closes only when a delayed copy of the event gate has followed, one kit delay
 stage later. The events, the window and every decode term read the latches
-directly, as before.
+directly, as before. With the stretch the start-up run at ff_hot shows no second
+window (its 50 windows last 10.8 ns to 18.5 ns) and settles, and the supply points at
+ff_hot settle (CI run: ``startup`` 3.80 us, ``supply`` 0.252 % at ff_hot).
 
 Whole oscillator: larger time steps broke the sequence
 ------------------------------------------------------
@@ -426,6 +428,7 @@ few good ones: at 1 ns the finished ramp was not reset after a window, and the n
 window opened on a ramp already near V_TH. 0.3 ns ran and saved 3 %, 0.5 ns ran and
 saved 27 %; with 0.4 ns failing between them, the runs keep the 0.2 ns maximum step
 (2.4 us runs by hand at tt, with KLU).
+
 Timer: one inverter a stage was slow at ss_cold
 -----------------------------------------------
 
@@ -451,7 +454,7 @@ The bench now records the rise of up with the other edge times, whatever state i
 rules are in.
 
 Whole oscillator: the start at ss_cold outlasts the run with the timer
----------------------------------------------------------------------
+----------------------------------------------------------------------
 
 With the RC timer, ``osc`` and ``osc_trim`` at ss_cold fail their settle check: the
 periods run 294.7, 294.8, 304.7, 308.5, 310.0, 310.5 and 310.9 ns, still rising at the
