@@ -97,7 +97,7 @@ Converter: PMOS half of the tap tree
 
 The tap tree was first built of transmission gates, 508 devices. The selected tap and
 every node on its path sit at V_REF = 0.5 V, where the PMOS of a gate never conducts
-(V_SG = 0.5 V against magnitude of V_T near 1 V), so the PMOS devices added only capacitance and a
+(V_SG = 0.5 V against a threshold of about 1 V), so the PMOS devices added only capacitance and a
 quarter of the whole oscillator's devices to every transient. The tree is now NMOS pass
 gates driven from trim0..6 and their inverses. The converter's phase margin rose from
 56 to 58 degrees to 60.3 to 60.9 degrees at tt (``v2i_loop``, schematic).
