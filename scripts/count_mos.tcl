@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # MOS count of a netlist of kit cells
 
+source [file join [file dirname [file normalize [info script]]] netcmp.tcl]
+
 namespace eval count_mos {
     variable kit_spice [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] \
         sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
@@ -43,39 +45,20 @@ proc count_mos::count {netlist top {kit {}}} {
     if {[dict size $kit_counts] == 0} {
         error "count_mos: no cells in $kit"
     }
-    set text [read_text $netlist]
+    if {![file readable $netlist]} {
+        error "count_mos: cannot read $netlist"
+    }
 
-    # Take the body of the top subcircuit
-    set body {}
-    set inside 0
-    set closed 0
-    foreach line [split $text \n] {
-        if {!$inside && [regexp -nocase "^\\.subckt\\s+[string map {. \\.} $top]\\s" $line]} {
-            set inside 1
-        } elseif {$inside && [regexp -nocase {^\.ends} $line]} {
-            set closed 1
-            break
-        } elseif {$inside} {
-            lappend body $line
-        }
-    }
-    if {!$inside} {
-        error "count_mos: no subcircuit $top in $netlist"
-    }
-    if {!$closed} {
-        error "count_mos: subcircuit $top in $netlist has no .ends"
+    # The body of the top subcircuit, continuations joined and comments dropped
+    if {[catch {netcmp::subckt $netlist $top} body]} {
+        error "count_mos: $body"
     }
 
     # Count each instance by its kit cell
     set total 0
     set cells [dict create]
     foreach line $body {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} continue
-        if {[string index $line 0] eq "+"} {
-            error "count_mos: continuation lines are not read: $line"
-        }
-        switch -regexp -- [string tolower [string index $line 0]] {
+        switch -regexp -- [string index $line 0] {
             {x} {
                 set cell [lindex $line end]
                 if {[llength $line] < 3 || ![dict exists $kit_counts $cell]} {

@@ -37,12 +37,18 @@ proc netcmp::subckt {file name} {
     set inside 0
     foreach line [lines $file] {
         if {[regexp {^\.subckt\s+(\S+)} $line -> found]} {
+            if {$inside} {
+                break
+            }
             set inside [expr {$found eq $name}]
             set seen($found) 1
             continue
         }
         if {[string match .ends* $line]} {
-            set inside 0
+            if {$inside} {
+                set closed 1
+                break
+            }
             continue
         }
         if {$inside} {
@@ -51,6 +57,9 @@ proc netcmp::subckt {file name} {
     }
     if {![info exists seen($name)]} {
         error "netcmp: no subcircuit $name in $file"
+    }
+    if {![info exists closed]} {
+        error "netcmp: subcircuit $name in $file has no .ends"
     }
     if {$body eq {}} {
         error "netcmp: subcircuit $name in $file is empty"

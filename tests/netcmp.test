@@ -32,6 +32,10 @@ test missing-subckt {a subcircuit that is not in the netlist fails} -body {
     netcmp::subckt [case netcmp_block.spice] nokit_block
 } -returnCodes error -match glob -result {*no subcircuit nokit_block*}
 
+test cut-off {a subcircuit without its .ends fails} -body {
+    netcmp::subckt [case logic_garbled.spice] small
+} -returnCodes error -match glob -result {*small*has no .ends*}
+
 test missing-range {a bench without the named instances fails} -body {
     netcmp::bench [case netcmp_bench_same.sp] xi1 c9 {}
 } -returnCodes error -match glob -result {*no lines from xi1 to c9*}
