@@ -51,7 +51,7 @@ ii 0 vst dc 0 ac {bi}
 
 * mirror load: the netlisted mirror, each output into a resistor that holds it near
 * 0.5 V as the integrators and comparators do
-xmirror vdd vss en pg pc ich1 ich2 idis1 idis2 icp ibc mirror
+xmirror vdd vss en pg pc ich1 ich2 idis1 idis2 icp ibc park mirror
 rlich1 ich1 vss 50k
 rlich2 ich2 vss 50k
 rlibc ibc vss 100k
@@ -59,6 +59,8 @@ vsink vsinks 0 1.0
 rlidis1 vsinks idis1 50k
 rlidis2 vsinks idis2 50k
 rlicp vsinks icp 400k
+* park feeds both idle sinks
+rlpark park vss 25k
 
 .control
 set num_threads=1

@@ -16,6 +16,7 @@ C {ipin.sym} 0 -220 0 0 {name=p8 lab=dis}
 C {ipin.sym} 0 -200 0 0 {name=p9 lab=disb}
 C {ipin.sym} 0 -180 0 0 {name=p10 lab=rst}
 C {ipin.sym} 0 -160 0 0 {name=p11 lab=rstb}
+C {ipin.sym} 0 -140 0 0 {name=p12 lab=park}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 0 0 0 {name=C1 model=cap_mim_m3_1 W=17.5 L=17.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 -30 0 0 {name=l12 lab=vc}
 C {lab_pin.sym} 100 30 0 0 {name=l13 lab=vss}
@@ -62,12 +63,12 @@ C {lab_pin.sym} 880 100 0 0 {name=l37 lab=disb}
 C {lab_pin.sym} 920 130 0 0 {name=l38 lab=vc}
 C {lab_pin.sym} 920 100 0 0 {name=l39 lab=vss}
 T {half-size dummy of the discharge switch} 960 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 250 0 0 {name=MSP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 280 0 0 {name=l40 lab=idis}
-C {lab_pin.sym} 580 250 0 0 {name=l41 lab=dis}
-C {lab_pin.sym} 620 220 0 0 {name=l42 lab=vdd}
-C {lab_pin.sym} 620 250 0 0 {name=l43 lab=vdd}
-T {sink dump to vdd through the cascode's small drain} 660 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 250 0 0 {name=MSP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 220 0 0 {name=l40 lab=idis}
+C {lab_pin.sym} 580 250 0 0 {name=l41 lab=disb}
+C {lab_pin.sym} 620 280 0 0 {name=l42 lab=park}
+C {lab_pin.sym} 620 250 0 0 {name=l43 lab=vss}
+T {idle sink fed from park, near the ramp's top: the sink line meets vc with little charge, whatever the supply} 660 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MR L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 370 0 0 {name=l44 lab=vc}
 C {lab_pin.sym} 580 400 0 0 {name=l45 lab=rst}

@@ -16,6 +16,7 @@ C {opin.sym} 0 -320 0 0 {name=p8 lab=idis1}
 C {opin.sym} 0 -300 0 0 {name=p9 lab=idis2}
 C {opin.sym} 0 -280 0 0 {name=p10 lab=icp}
 C {opin.sym} 0 -260 0 0 {name=p11 lab=ibc}
+C {opin.sym} 0 -240 0 0 {name=p12 lab=park}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=Ma L=20 W=3 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 30 0 0 {name=l12 lab=n_a}
 C {lab_pin.sym} 180 0 0 0 {name=l13 lab=pg}
@@ -104,3 +105,27 @@ C {capa.sym} 800 650 0 0 {name=CW1 m=1 value=5f footprint=1206 device="ceramic c
 C {lab_pin.sym} 800 620 0 0 {name=l348 lab=ng}
 C {lab_pin.sym} 800 680 0 0 {name=l349 lab=vss}
 T {wire estimate: NMOS gate line across 25 units of layout} 840 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 900 0 0 {name=Mpk L=20 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 870 0 0 {name=l400 lab=vdd}
+C {lab_pin.sym} 180 900 0 0 {name=l401 lab=pg}
+C {lab_pin.sym} 220 930 0 0 {name=l402 lab=vb}
+C {lab_pin.sym} 220 900 0 0 {name=l403 lab=vdd}
+T {one unit of 1.25 uA biases the park follower; no cascode, its current sets vb only weakly} 260 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 900 0 0 {name=MPD2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 870 0 0 {name=l410 lab=vb}
+C {lab_pin.sym} 580 900 0 0 {name=l411 lab=vb}
+C {lab_pin.sym} 620 930 0 0 {name=l412 lab=nd}
+C {lab_pin.sym} 620 900 0 0 {name=l413 lab=vss}
+T {upper diode: vb about two V_GS above vss, 1.05 V at tt, 1.19 V at ss_cold, under the unit PMOS headroom} 660 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 900 0 0 {name=MPD1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 870 0 0 {name=l420 lab=nd}
+C {lab_pin.sym} 980 900 0 0 {name=l421 lab=nd}
+C {lab_pin.sym} 1020 930 0 0 {name=l422 lab=vss}
+C {lab_pin.sym} 1020 900 0 0 {name=l423 lab=vss}
+T {lower diode: one V_GS, which park repeats} 1060 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 900 0 0 {name=MPF L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 870 0 0 {name=l430 lab=vdd}
+C {lab_pin.sym} 1380 900 0 0 {name=l431 lab=vb}
+C {lab_pin.sym} 1420 930 0 0 {name=l432 lab=park}
+C {lab_pin.sym} 1420 900 0 0 {name=l433 lab=vss}
+T {park follower: 20 uA for both idle sinks at about the upper diode's current density, so park sits near one V_GS (0.46 V at tt, 0.53 V at ss_cold, 0.39 V at ff_hot) close to the ramp's top, and does not follow vdd} 1460 890 0 0 0.2 0.2 {}
