@@ -229,6 +229,46 @@ proc measure::average {times values from to} {
     return [expr {$area / ($to - $from)}]
 }
 
+# highest ramp above the threshold inside each window (rise to fall of the window
+# signal): the replica's start margin, in V, one for each whole window
+proc measure::window_margins {times window level vth ramps} {
+    set opens [crossings $times $window $level rise]
+    set closes [crossings $times $window $level fall]
+    set margins {}
+    foreach open $opens {
+        set close {}
+        foreach t $closes {
+            if {$t > $open} {
+                set close $t
+                break
+            }
+        }
+        if {$close eq {}} {
+            continue
+        }
+        set best {}
+        set index 0
+        foreach t $times {
+            if {$t >= $open && $t <= $close} {
+                foreach ramp $ramps {
+                    set above [expr {[lindex $ramp $index] - [lindex $vth $index]}]
+                    if {$best eq {} || $above > $best} {
+                        set best $above
+                    }
+                }
+            }
+            incr index
+        }
+        if {$best ne {}} {
+            lappend margins $best
+        }
+    }
+    if {[llength $margins] == 0} {
+        error "measure: no whole window"
+    }
+    return $margins
+}
+
 # largest magnitude
 proc measure::worst_abs {values} {
     if {[llength $values] == 0} {

@@ -210,4 +210,60 @@ test report-nan {a figure that is no number fails} -body {
     measure::report f_mhz nan
 } -returnCodes error -match glob -result {*not a number*}
 
+# a window of 20 ns from each start, a threshold at 0.46 V and one ramp that peaks
+# each given margin above it 4 ns into its window, at 4 mV/ns
+proc windows {starts peaks {ramp_index 0}} {
+    set times {}
+    set window {}
+    set vth {}
+    set ramp_a {}
+    set ramp_b {}
+    for {set i 0} {$i <= 800} {incr i} {
+        set t [expr {$i * 0.25e-9}]
+        set w 0.0
+        set v 0.0
+        foreach start $starts peak $peaks {
+            if {$t >= $start && $t < $start + 20e-9} {
+                set w 1.8
+                set v [expr {0.46 + $peak - 4e6 * abs($t - $start - 4e-9)}]
+            }
+        }
+        lappend times $t
+        lappend window $w
+        lappend vth 0.46
+        lappend ramp_a [expr {$ramp_index == 0 ? $v : 0.0}]
+        lappend ramp_b [expr {$ramp_index == 1 ? $v : 0.0}]
+    }
+    return [list $times $window $vth [list $ramp_a $ramp_b]]
+}
+
+test margin-known {a ramp 40 mV over the threshold gives 40 mV, not 20 or 80} -body {
+    lassign [windows {10e-9} {0.04}] t w vth ramps
+    format %.4f [lindex [measure::window_margins $t $w 0.9 $vth $ramps] 0]
+} -result 0.0400
+
+test margin-either-ramp {the ramp may be either integrator's} -body {
+    lassign [windows {10e-9} {0.04} 1] t w vth ramps
+    format %.4f [lindex [measure::window_margins $t $w 0.9 $vth $ramps] 0]
+} -result 0.0400
+
+test margin-order {two windows keep their order, and the least is the same either way} -body {
+    lassign [windows {10e-9 100e-9} {0.03 0.045}] t w vth ramps
+    set a [measure::window_margins $t $w 0.9 $vth $ramps]
+    lassign [windows {10e-9 100e-9} {0.045 0.03}] t w vth ramps
+    set b [measure::window_margins $t $w 0.9 $vth $ramps]
+    list [lmap m $a {format %.3f $m}] [lmap m $b {format %.3f $m}] \
+        [format %.3f [lindex [lsort -real $a] 0]] [format %.3f [lindex [lsort -real $b] 0]]
+} -result {{0.030 0.045} {0.045 0.030} 0.030 0.030}
+
+test margin-below {a ramp that never reaches the threshold gives a negative margin} -body {
+    lassign [windows {10e-9} {-0.005}] t w vth ramps
+    format %.4f [lindex [measure::window_margins $t $w 0.9 $vth $ramps] 0]
+} -result -0.0050
+
+test margin-open {a window that never closes fails} -body {
+    lassign [windows {190e-9} {0.04}] t w vth ramps
+    measure::window_margins $t $w 0.9 $vth $ramps
+} -returnCodes error -match glob -result {*no whole window*}
+
 cleanupTests

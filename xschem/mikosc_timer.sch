@@ -59,12 +59,12 @@ C {lab_pin.sym} 320 650 0 0 {name=l23 lab=vss}
 C {capa.sym} 500 600 0 0 {name=CW2 m=1 value=3f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 500 570 0 0 {name=l24 lab=tap_shr}
 C {lab_pin.sym} 500 630 0 0 {name=l25 lab=vss}
-T {stage 2, margin: 2.4 ns at tt} 1100 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1100 0 0 0 {name=R2 W=0.35 L=44.08 model=res_high_po spiceprefix=X mult=1}
+T {stage 2, margin: 3.7 ns at tt; the finished ramp goes on rising until then, which gives the replica its start margin} 1100 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1100 0 0 0 {name=R2 W=0.35 L=88.16 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1100 -30 0 0 {name=l26 lab=tap_shr}
 C {lab_pin.sym} 1100 30 0 0 {name=l27 lab=l2}
 C {lab_pin.sym} 1080 0 0 0 {name=l28 lab=vss}
-T {R2 about 41 kOhm, 40 to 70 times the driver's on-resistance} 1140 -10 0 0 0.2 0.2 {}
+T {R2 about 82 kOhm, 80 to 140 times the driver's on-resistance} 1140 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 150 0 0 {name=C2 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1100 120 0 0 {name=l29 lab=l2}
 C {lab_pin.sym} 1100 180 0 0 {name=l30 lab=vss}
