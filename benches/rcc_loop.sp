@@ -1,7 +1,8 @@
 rcc_loop: threshold-advance loop of rcc with two integrator ramps
 
-* timing: half-period, measurement window, enable
-.param th=122n p=14n ten=20n t1={ten+th} tr=200p
+* timing: half-period, measurement window, enable, and the margin tap after a sensing edge,
+* where the integrators switch (the logic's order at tt)
+.param th=119n p=36n ten=20n t1={ten+th} tr=200p tm=4.8n
 
 * supplies, reference and bias
 vsup vdd 0 {vdd}
@@ -68,16 +69,16 @@ rin10 ph_s ph 1k
 rin11 phb_s phb 1k
 
 * integrator controls: 1 ramps in phase A, 2 in phase B; reset from the replica edge to shr's end
-vchg1 chg1 0 pulse(0 {vdd} {ten} {tr} {tr} {th} {2*th})
-vchg1b chg1b 0 pulse({vdd} 0 {ten} {tr} {tr} {th} {2*th})
-vdis1 dis1 0 pulse(0 {vdd} {t1+0.5n} {tr} {tr} {p-0.2n} {2*th})
-vdis1b dis1b 0 pulse({vdd} 0 {t1+0.5n} {tr} {tr} {p-0.2n} {2*th})
+vchg1 chg1 0 pulse(0 {vdd} {ten+tm} {tr} {tr} {th} {2*th})
+vchg1b chg1b 0 pulse({vdd} 0 {ten+tm} {tr} {tr} {th} {2*th})
+vdis1 dis1 0 pulse(0 {vdd} {t1+tm} {tr} {tr} {p+0.1n-tm} {2*th})
+vdis1b dis1b 0 pulse({vdd} 0 {t1+tm} {tr} {tr} {p+0.1n-tm} {2*th})
 vrst1a rst1 rst1x pulse(0 {vdd} {t1+p+0.3n} {tr} {tr} 11n {2*th})
 vrst1b rst1x 0 pwl(0 {vdd} {ten} {vdd} {ten+tr} 0)
-vchg2 chg2 0 pulse(0 {vdd} {t1} {tr} {tr} {th} {2*th})
-vchg2b chg2b 0 pulse({vdd} 0 {t1} {tr} {tr} {th} {2*th})
-vdis2 dis2 0 pulse(0 {vdd} {t1+th+0.5n} {tr} {tr} {p-0.2n} {2*th})
-vdis2b dis2b 0 pulse({vdd} 0 {t1+th+0.5n} {tr} {tr} {p-0.2n} {2*th})
+vchg2 chg2 0 pulse(0 {vdd} {t1+tm} {tr} {tr} {th} {2*th})
+vchg2b chg2b 0 pulse({vdd} 0 {t1+tm} {tr} {tr} {th} {2*th})
+vdis2 dis2 0 pulse(0 {vdd} {t1+th+tm} {tr} {tr} {p+0.1n-tm} {2*th})
+vdis2b dis2b 0 pulse({vdd} 0 {t1+th+tm} {tr} {tr} {p+0.1n-tm} {2*th})
 vrst2a rst2 rst2x pulse(0 {vdd} {t1+th+p+0.3n} {tr} {tr} 11n {2*th})
 vrst2b rst2x 0 pwl(0 {vdd} {ten+12n} {vdd} {ten+12n+tr} 0)
 
@@ -89,15 +90,27 @@ xlr_n lr r 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.19 as=0.19 pd=1.8
 xlr_p lr r vdd vdd sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 
 .save v(vdd) v(vref) v(xdut.vth) v(xdut.cs) v(vc1) v(vc2) v(s) v(r) v(up) v(shr) i(vicp)
-.tran 20p {ten+13.5*th}
+.tran 20p 1.8u
 
 .control
 set num_threads=1
+
+* place the sensing edges on the ramps: the capacitor corner moves the ramps, so a first
+* run finds the half-period that puts edge 12 4.5 ns after its ramp crosses V_TH, as the
+* sensing comparator and the logic do at tt
 run
+let tw0 = 20n + 12*119n - 40n
+meas tran tcross0 when v(vc2)=v(xdut.vth) rise=1 td=tw0
+let lead0 = 20n + 12*119n - tcross0
+let th_new = 119n - lead0 + 4.5n
+set th_kept = "$&th_new"
+alterparam th = $th_kept
+reset
+run
+let thalf = $th_kept
 let vmid = 0.5*v(vdd)[0]
 
 * sensing edges 11 (ta, end of a vc1 ramp) and 12 (tb, vc2)
-let thalf = 122n
 let ta = 20n + 11*thalf
 let tb = ta + thalf
 let tc = tb + thalf
@@ -158,23 +171,26 @@ let vth_still_mv = 1e3*(pp1*(pp1 ge pp2) + pp2*(pp1 lt pp2))
 let vth_still2_mv = 1e3*(pp3*(pp3 ge pp4) + pp4*(pp3 lt pp4))
 let q_cl_a_fc = (vth_b2 - vth_b1)*cs_pf*1e3
 let q_cl_b_fc = (vth_b4 - vth_b3)*cs_pf*1e3
+let th_ns = thalf*1e9
 let dt_half_a_pct = 100*q_cl_a_fc*1e-15/10u/thalf
 let dt_half_b_pct = 100*q_cl_b_fc*1e-15/10u/thalf
 let td_sense_rise_ns = (ts9 - tcs9)*1e9
 let td_sense_fall_ns = (ts10 - tcs10)*1e9
 let td_rep_rise_ns = (tr9 - tcr9)*1e9
 let td_rep_fall_ns = (tr10 - tcr10)*1e9
-print p_ns isink_ua cs_pf dv_cs_mv dv_formula_mv vth_v dv_th_mv dv_err_mv
+print th_ns p_ns isink_ua cs_pf dv_cs_mv dv_formula_mv vth_v dv_th_mv dv_err_mv
 print vth_still_mv vth_still2_mv q_cl_a_fc q_cl_b_fc dt_half_a_pct dt_half_b_pct
 print td_sense_rise_ns td_sense_fall_ns td_rep_rise_ns td_rep_fall_ns
 
-* replica state 3 ns into the windows after edges 11 and 12, and at their ends: it must
-* start undecided and end decided in both phases (4 of 4), also with the replica's input
-* pair shifted by +10 mV and by -10 mV; times and levels are kept as strings across runs
-let t_a0 = ta + 3n
-let t_a1 = ta + 13.5n
-let t_b0 = tb + 3n
-let t_b1 = tb + 13.5n
+* replica state at the end of the blanking (7.9 ns into the windows after edges 11 and
+* 12) and just before their ends: it must start undecided and end decided in both phases
+* (4 of 4), as drawn, with the replica's input pair shifted by 10 mV either way, and by
+* 26 mV either way (four sigma of both comparators' offsets together at tt, comp_mc);
+* times and levels are kept as strings across runs
+let t_a0 = ta + 7.9n
+let t_a1 = ta + 35.8n
+let t_b0 = tb + 7.9n
+let t_b1 = tb + 35.8n
 set ta0 = "$&t_a0"
 set ta1 = "$&t_a1"
 set tb0 = "$&t_b0"
@@ -188,7 +204,7 @@ meas tran rb0 find v(r) at=$tb0
 meas tran rb1 find v(r) at=$tb1
 let replica_ok = (ra0 lt $mid) + (ra1 gt $mid) + (rb0 gt $mid) + (rb1 lt $mid)
 print replica_ok
-foreach shift 0.01 -0.01
+foreach shift 0.01 -0.01 0.026 -0.026
   let vt_new = $vt0 + $shift
   alter @m.xdut.xreplica.xm1.msky130_fd_pr__pfet_01v8_lvt[delvto] = $&vt_new
   run
@@ -197,12 +213,21 @@ foreach shift 0.01 -0.01
   meas tran rb0 find v(r) at=$tb0
   meas tran rb1 find v(r) at=$tb1
   let ok = (ra0 lt $mid) + (ra1 gt $mid) + (rb0 gt $mid) + (rb1 lt $mid)
-  if $shift gt 0
+  if $shift eq 0.01
     let replica_ok_pos = ok
     print replica_ok_pos
-  else
+  end
+  if $shift eq -0.01
     let replica_ok_neg = ok
     print replica_ok_neg
+  end
+  if $shift eq 0.026
+    let replica_ok_pos4 = ok
+    print replica_ok_pos4
+  end
+  if $shift eq -0.026
+    let replica_ok_neg4 = ok
+    print replica_ok_neg4
   end
 end
 .endc
