@@ -10,7 +10,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 
 export TMPDIR := /tmp
 
-.PHONY: all netlist logic test clean
+.PHONY: all netlist logic test clean crossings
 
 all: netlist logic
 
@@ -41,3 +41,8 @@ $(BUILD)/logic/mikosc_logic.v: rtl/mikosc_logic.sv scripts/synth_logic.tcl
 
 $(BUILD)/spice/mikosc_logic.spice: $(BUILD)/logic/mikosc_logic.v scripts/logic_spice.tcl | $(BUILD)/spice
 	tclsh scripts/logic_spice.tcl $< $@
+
+# crossings of the specification's ranges: each block's shortest bench once at each corner
+# that crossings/mikosc.toml adds, outside CI; logs in build/crossings/
+crossings: netlist logic
+	tclsh scripts/crossings.tcl
