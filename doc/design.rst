@@ -30,6 +30,13 @@ half period            V_REF*C/I       125 ns
 The unit MIM capacitor is cap_mim_m3_1 with W = L = 17.5 um. C, C_S and C_L are
 all built from it, so C_S/C = 1/4 holds by construction.
 
+While a sink is not discharging its integrator, its current comes from park, a node
+that a follower in the mirror holds about one V_GS above vss (0.46 V at tt, 0.53 V at
+ss_cold, 0.39 V at ff_hot), close to the top of the ramp. The sink line therefore
+meets the ramp at nearly its own voltage when the sink switch closes, whatever the
+supply. Fed from vdd instead, it put about 30 fF times (vdd - 0.5 V) onto the ramp at
+each closing, which made the frequency follow the supply (see the design notes).
+
 In the mirror each group of equal units (8 for each integrator's source, sink and the
 loop's turn-around, 4 for the comparators' bias) is one kit device with mult set to
 the count. The kit scales a device's mismatch by 1/sqrt(mult), so a group draws the
@@ -46,8 +53,8 @@ active-high phases.
 block     ports (order of the subcircuit)
 ========  ========================================================================
 v2i       vdd vss en vref trim0 trim1 trim2 trim3 trim4 trim5 trim6 pg pc
-mirror    vdd vss en pg pc ich1 ich2 idis1 idis2 icp ibc
-integ     vdd vss ich idis vc chg chgb dis disb rst rstb
+mirror    vdd vss en pg pc ich1 ich2 idis1 idis2 icp ibc park
+integ     vdd vss ich idis vc chg chgb dis disb rst rstb park
 rcc       vdd vss en vc1 vc2 vref ib icp ph phb rw1 rw1b rw2 rw2b up upb pre preb
           shr shrb s r
 logic     vdd vss en s r ph phb rw1 rw1b rw2 rw2b up upb pre preb shr shrb chg1
@@ -99,18 +106,20 @@ and integrator b starts one.
    below. chg_b and dis_a take the phase through the same pin of the same cell, and
    the sensing and replica events reach up through the same cells, because
    differences between them enter the period.
-2. Until the blank tap of the window line (about 6.3 ns at tt) the replica output is
+2. Until the blank tap of the window line (about 7.6 ns at tt) the replica output is
    not listened to: it still shows the old phase for one comparator delay after its
-   ramp input is connected. At the margin tap (about 2.5 ns) the integrators switch: the finished ramp goes on rising until then, which raises the
-   replica's start margin by about 10 mV, and the new ramp starts as late, so the
-   margin cancels in the period.
+   ramp input is connected. At the margin tap (about 3.7 ns) the integrators switch.
+   The finished ramp goes on rising until then, which sets the replica's start margin
+   (the falling ramp starts about 37 mV above V_TH at tt), and the new ramp starts as
+   late, so the margin cancels in the period.
 3. Replica edge (r changes). The replica-phase latch opens; up, rw and dis_a fall and
    rst_a rises.
 4. At the shr tap, about 0.9 ns later, shr rises (C_S shares its charge with C_L). shr
-   stays high until the end tap, about 3.4 ns; rst_a falls with shr, so integrator a leaves reset with its source on
-   the dump node, long before it is used again.
-5. At the arm tap, about 2.7 ns after shr falls, pre rises and precharges C_S to vref until the next
-   sensing edge; the phase latch may open again from then on.
+   stays high until the end tap, about 4.7 ns; rst_a falls with shr, so integrator a
+   leaves reset with its source on the dump node and its sink on park, long before it
+   is used again.
+5. At the arm tap, about 2.7 ns after shr falls, pre rises and precharges C_S to vref
+   until the next sensing edge; the phase latch may open again from then on.
 
 Both latches are opened only while their own event stands and close once their output
 has moved, so an event that arrives in any state moves the sequence on. A sensing
@@ -118,7 +127,7 @@ output that returns to the old phase, and holds there for about 3 ns (the timer'
 back filter), ends a window that the replica never ended, so no state is a dead end.
 
 Only chg and ph change at the sensing edge on the ramp that starts. While en is low
-every integrator is held in reset with both sources on their dump nodes, up, rw, shr
+every integrator is held in reset with its source on the dump node, up, rw, shr
 and clk are low, pre is high and phase A is selected. After en rises, integrator 1
 ramps at once and integrator 2 leaves reset with a first shr pulse, which shares C_S
 with C_L while both still sit at vref.
@@ -143,17 +152,17 @@ one (the back filter, and the late enable en_dly). Each chopper phase feeds the 
 back through one RC stage and one inverter, which sets the non-overlap gap.
 
 The delays below are from the schematic (``timer_tran``, each tap loaded by a kit gate
-input). The line's falling edges differ from its rising ones by at most 0.5 ns at
-ss_cold and 0.17 ns at the other corners.
+input, ``signoff sim`` at each corner). The line's falling edges differ from its rising
+ones by at most 0.46 ns at ss_cold and 0.21 ns at the other corners.
 
 ==================  =======  =======  =======  =====================================
 rising edge, ns     tt       ss_cold  ff_hot   use
 ==================  =======  =======  =======  =====================================
 tap_shr             0.86     1.32     0.66     shr rises after the window closes
-tap_margin          2.46     3.72     1.89     the integrators switch
-tap_end             4.24     6.39     3.28     shr and the finished reset end
-tap_blank           6.32     9.49     4.90     the replica is listened to
-tap_arm             6.89     10.39    5.33     the phase latch is armed again
+tap_margin          3.75     5.53     2.93     the integrators switch
+tap_end             5.52     8.19     4.30     shr and the finished reset end
+tap_blank           7.61     11.29    5.93     the replica is listened to
+tap_arm             8.18     12.19    6.36     the phase latch is armed again
 back                3.01     4.67     2.29     s back at the old phase ends a window
 en_dly              1.08     1.74     0.80     integrator 1 ramps after enable
 ph, phb feedback    0.83     1.36     0.61     non-overlap of the chopper phases
@@ -168,32 +177,51 @@ window lasts at least the blanking, because the replica is not listened to befor
 Error budget
 ------------
 
-Each source is given a share of rows 1 to 5 before sizing; the figure measured so far
-stands beside it. Shares of row 3 add as root-sum-square, shifts of rows 2 and 5 as a
-sum. Every measured figure is from the schematic.
+Each source was given a share of rows 1 to 5 before sizing. Shares of row 3 add as
+root-sum-square, shifts of rows 2 and 5 as a sum. The measured column gives each
+source's sigma of frequency from the block mismatch benches, ``budget_mc`` (v2i with
+its mirror, and capacitor pairs, 80 copies at tt in four draws of 20) and ``comp_mc``
+(the comparator, 80 copies at tt in two draws of 40), both ``signoff sim`` on the
+schematic, and the whole oscillator's figures from CI.
 
 ==============================  ========  ========  ========  ==================================
-source                          row 3     row 2     row 5     measured
+source                          row 3     row 2     row 5     measured, sigma of f
                                 sigma %   shift %   shift %
 ==============================  ========  ========  ========  ==================================
-V2I op-amp offset, PSRR         0.25      -         0.05      sigma(V_os) 1.08 mV estimated from
-                                                              the matching constants
-PMOS mirror ratio               0.30      -         0.05      sigma 0.41 % estimated (16 units
-                                                              against 2, L = 20 um)
-residual delay t_d1 - t_d2      0.20      0.11      0.10      change at half bias 0.003 ns
-                                                              (``comp_delay``, tt)
-sink ratio and C_S/C            0.10      0.02      0.02      C_S/C = 1/4 by unit capacitors
-resistor and MIM mismatch       0.13      -         -         string body about 830 um^2
-charge reaching C_L and ramps   -         0.03      0.05      2.49 fC a half-period
-                                                              (``startup``, tt; 3.62 fC
-                                                              at ff_hot)
-vref loading                    -         0.03      0.03      icp dumps into vref: 1.25 uA static
-total                           0.47      0.19      0.30      whole oscillator: at most 0.018 %
-                                                              at half bias (``bias_half``,
-                                                              ss_cold); sigma 0.391 %
-                                                              (``osc_mc``, tt); supply 0.448 %
-                                                              (``supply``, ss_cold), all CI
+V2I op-amp offset, PSRR         0.25      -         0.05      0.197 % (sigma(V_os) 0.98 mV)
+PMOS mirror ratio               0.30      -         0.05      0.294 % (both integrators'
+                                                              mean against I_REF)
+residual delay t_d1 - t_d2      0.20      0.11      0.10      0.085 % (delay sigma 0.15 ns a
+                                                              comparator, half of the
+                                                              difference enters)
+sink ratio and C_S/C            0.10      0.02      0.02      0.073 % (icp/I 0.92 % times
+                                                              0.08), 0.018 % falling slope
+resistor and MIM mismatch       0.13      -         -         0.097 % (string 0.096 %, C
+                                                              0.010 %)
+charge reaching C_L and ramps   -         0.03      0.05      see R1 and R3 of the review
+vref loading                    -         0.03      0.03      icp dumps into vref: 1.25 uA
+total                           0.47      0.19      0.30      0.378 % by root-sum-square;
+                                                              whole oscillator 0.391 %
+                                                              (``osc_mc``, CI), at most
+                                                              0.018 % at half bias, supply
+                                                              0.184 % (``supply``, tt)
 ==============================  ========  ========  ========  ==================================
+
+The current terms enter one for one, because f = I/(2 C V_REF). Both comparators'
+offsets cancel over a full period: the chopper moves the sensing trip point up in one
+phase and down in the other, and the replica's trip point and the finished ramp's peak
+move the two windows in opposite directions, so the loop, which integrates both
+windows, keeps their mean. A relative error e of the loop sink against C_S/C moves the
+threshold by e times the advance, about 40 mV at tt, so it enters f as
+e (V_REF - V_TH)/V_REF, 0.08 e; a falling slope off by d enters as 0.04 d. The largest
+term is the mirror's two-unit reference inside the converter, which both integrators
+share (ich1 - ich2 has a sigma of only 0.19 %). Its cause is the reference's
+size: two units of 3/20 against sixteen. Halving the term needs four times the
+reference units at the same unit current, so every copy would double as well and pg
+would carry 62 units instead of 31, which moves the converter's pg pole down by half
+against a phase margin of 51.7 deg at ss_cold; a longer unit (L = 40 um) would need
+about 0.2 V more of V_SG, which the pass device does not have at ss_cold and code 127.
+The term is therefore not reduced; row 3 is met with 0.21 % to spare.
 
 Row 1 needs half a trim step plus the residuals: with steps of at most 0.386 %
 (``trim_steps``, tt) the half step is at most 0.193 %; the best code at tt came within
@@ -202,3 +230,265 @@ Row 1 needs half a trim step plus the residuals: with steps of at most 0.386 %
 The tap tree is built of NMOS pass gates. The selected tap and every node on its path
 sit at V_REF, where the PMOS half of a transmission gate never conducts, and the tree
 carries no current.
+
+Crossings of the ranges
+-----------------------
+
+The specification's three corners pair slow transistors with a cold, low supply and high
+passives, and fast transistors with a hot, high supply and low passives. The ranges allow
+other crossings too, so each block's shortest bench is run once at five more corners
+before the corners count as closed. ``crossings/mikosc.toml`` includes
+``signoff/mikosc.toml`` and adds these corners, and ``make crossings`` runs the six block
+benches at each of them with ``signoff sim`` on the schematic, three runs at a time and one
+core each. Every run keeps what signoff printed, its figures and the rows they bear on, in
+``build/crossings/BENCH.CORNER.log``, and its deck and ngspice log in
+``build/signoff/crossings.sim.BENCH.CORNER/``. The target fails only when a run fails to
+run. CI does not run this configuration, because it lies outside ``signoff/``. The whole
+target takes about 28 minutes of CPU time, or 10 minutes on three cores.
+
+=============  =======  ======  ======  ==================
+corner         process  supply  temp    resistors and caps
+=============  =======  ======  ======  ==================
+x_ss_cold      ss       1.62 V  -40 C   nominal
+x_ss_hot       ss       1.62 V  105 C   nominal
+x_ff_hot_low   ff       1.62 V  105 C   low
+x_ss_rc_low    ss       1.62 V  -40 C   low
+x_ff_rc_high   ff       1.98 V  105 C   high
+=============  =======  ======  ======  ==================
+
+A corner that names no resistor or capacitor corner takes the kit's typical models for
+both.
+
+Of the specification's rows only ``converter_stability`` (``v2i_loop.pm_deg``, at least
+45 deg) reads these benches, and it is met at every crossing. The other figures are held to
+the targets that the design document and the design review give the blocks. I_REF should
+settle within the 1.5 us that row ``converter_startup`` allows the whole oscillator
+(judged on the ``startup`` bench, so no row is printed here). The comparator should take
+at most 4 ns on the 4 mV/ns ramp and at most 2 ns more at half bias, and its tail should
+keep the review's 150 mV of headroom, a line that the table holds the input pair to as
+well. The replica should be undecided at the end of the blanking and decided at the end
+of the window in all four checks of ``rcc_loop``, also with its input pair shifted by
+10 mV and by 26 mV either way. A figure over its target is marked "over".
+
+.. list-table:: Block benches at the crossings (``make crossings``, schematic)
+   :header-rows: 1
+
+   * - bench and figure
+     - x_ss_cold
+     - x_ss_hot
+     - x_ff_hot_low
+     - x_ss_rc_low
+     - x_ff_rc_high
+   * - ``v2i_loop`` phase margin at the worst of codes 0, 64 and 127, deg (row
+       converter_stability, at least 45)
+     - 50.3 met
+     - 61.3 met
+     - 58.6 met
+     - 46.5 met
+     - 69.6 met
+   * - ``v2i_loop`` unity-gain frequency over the three codes, MHz
+     - 0.76 to 1.06
+     - 0.42 to 0.51
+     - 0.51 to 0.61
+     - 0.84 to 1.10
+     - 0.44 to 0.63
+   * - ``v2i_start`` I_REF within 1 % after enable, us (1.5 us)
+     - 1.82 over
+     - 1.58 over
+     - 1.27
+     - 1.80 over
+     - 2.44 over
+   * - ``v2i_start`` I_REF overshoot after enable, %
+     - 18.4
+     - 28.7
+     - 70.8
+     - 18.8
+     - 255
+   * - ``v2i_start`` final I_REF, uA
+     - 2.60
+     - 2.43
+     - 2.79
+     - 3.04
+     - 2.09
+   * - ``v2i_start`` highest string top after enable, V
+     - 0.72
+     - 0.78
+     - 0.95
+     - 0.73
+     - 1.49
+   * - ``comp_delay`` delay on 4 mV/ns, mean of both input orders, ns
+     - 3.41
+     - 3.65
+     - 3.04
+     - 3.33
+     - 3.22
+   * - ``comp_delay`` slowest of the four input orders, ns (4 ns)
+     - 3.84
+     - 4.03 over
+     - 3.10
+     - 3.82
+     - 3.66
+   * - ``comp_delay`` delay added at half bias, sensing and replica, ns (2 ns)
+     - 1.20, 1.17
+     - 1.27, 1.25
+     - 1.10, 1.09
+     - 1.24, 1.21
+     - 1.09, 1.10
+   * - ``comp_delay`` offset from the split of the input orders, mV
+     - -1.73
+     - -1.37
+     - -0.05
+     - -1.94
+     - 1.74
+   * - ``comp_delay`` supply current, uA
+     - 25.2
+     - 27.5
+     - 30.5
+     - 25.2
+     - 32.8
+   * - ``comp_delay`` tail V_SD at 0.6 V and pair V_SD at 0.4 V common mode, mV (150)
+     - 233, 398
+     - 433, 211
+     - 574, 146 over
+     - 233, 403
+     - 877, 180
+   * - ``comp_delay`` input capacitance at 0.5 V, p and n input, fF
+     - 47, 54
+     - 49, 60
+     - 48, 63
+     - 48, 53
+     - 45, 60
+   * - ``rcc_loop`` replica checks held as drawn, at +10 mV, -10 mV, +26 mV and -26 mV, of 4
+     - 4, 4, 4, 4, 4
+     - 4, 4, 4, 4, 4
+     - 4, 4, 4, 4, 4
+     - 4, 4, 4, 4, 4
+     - 4, 4, 4, 4, 4
+   * - ``rcc_loop`` half-period that the bench finds for its ramps, ns
+     - 114.5
+     - 110.6
+     - 102.5
+     - 102.8
+     - 125.0
+   * - ``rcc_loop`` replica delay, rising and falling output, ns
+     - 3.34, 4.26
+     - 3.82, 4.63
+     - 3.25, 3.31
+     - 3.15, 4.07
+     - 3.99, 2.78
+   * - ``rcc_loop`` V_TH before the second share, V
+     - 0.414
+     - 0.411
+     - 0.402
+     - 0.406
+     - 0.416
+   * - ``timer_tran`` tap_shr and tap_arm after the line's rising edge, ns
+     - 1.07, 9.79
+     - 1.06, 9.85
+     - 0.74, 6.99
+     - 0.86, 7.71
+     - 1.08, 10.64
+   * - ``timer_tran`` tap_blank after the line's rising and falling edge, ns
+     - 9.04, 9.50
+     - 9.13, 7.62
+     - 6.50, 5.72
+     - 7.09, 7.45
+     - 9.98, 9.35
+   * - ``timer_tran`` largest difference between a tap's rising and falling delay, ns
+     - 0.46
+     - 1.60
+     - 0.83
+     - 0.37
+     - 0.66
+   * - ``timer_tran`` back filter, en_dly and phase feedback, ns
+     - 3.71, 1.41, 1.09
+     - 2.95, 1.13, 0.86
+     - 2.24, 0.82, 0.62
+     - 2.87, 1.12, 0.86
+     - 3.88, 1.31, 1.01
+   * - ``logic_tran`` s to chg, s to up and r to up, ns
+     - 7.44, 1.68, 1.56
+     - 7.21, 1.52, 1.39
+     - 5.02, 1.06, 0.98
+     - 6.46, 1.68, 1.56
+     - 6.30, 0.77, 0.69
+   * - ``logic_tran`` window mismatch (r to up against s to up), ns
+     - 0.116
+     - 0.135
+     - 0.087
+     - 0.116
+     - 0.083
+   * - ``logic_tran`` shr width and phase non-overlap, ns
+     - 5.57, 1.34
+     - 4.33, 1.07
+     - 3.35, 0.70
+     - 4.41, 1.13
+     - 5.33, 1.03
+   * - ``logic_tran`` supply current, uA
+     - 9.0
+     - 9.7
+     - 11.2
+     - 8.6
+     - 21.1
+
+In ``logic_tran`` the chg and dis paths differ by less than 0.001 ns at every crossing.
+The blanking (tap_blank after the line's rising edge) stays above the replica's delay at
+half bias at every crossing, by 2.34 ns at x_ff_hot_low (6.50 ns against 4.16 ns), by
+2.56 ns at x_ss_rc_low and by 4.5 ns or more at the others.
+
+Misses and their causes
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Converter start-up
+^^^^^^^^^^^^^^^^^^
+
+The converter alone brings I_REF within 1 % of its final value later than 1.5 us after
+enable at four crossings. At the slow ones (1.58 us to 1.82 us) the pass device's gate pg
+falls slowly. It reaches its lowest point 0.74 us to 0.96 us after enable, 40 mV to 77 mV
+past its final value, and I_REF, then 18 % to 29 % over its final value, needs about
+0.8 us more to come within 1 %. This is the slow start already open at ss_cold (1.86 us on
+the whole oscillator).
+
+At x_ff_rc_high the start is the worst of all, 2.44 us with a 255 % overshoot. The
+start-up and the second stage pull pg down to about 0.5 V at both fast crossings (0.50 V
+at 0.26 us after enable here, 0.46 V at 0.38 us at x_ff_hot_low), but at 1.98 V with the
+resistors high pg belongs at 1.11 V. The mirror therefore carries up to 7.4 uA against a
+final 2.09 uA, the string top rises to 1.49 V (0.64 V final), and I_REF comes within 1 %
+only 2.44 us after enable. At x_ff_hot_low the same pull lands only 0.20 V below a final
+0.67 V, and the overshoot is 71 %.
+
+Comparator delay at x_ss_hot
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+At ss, 1.62 V and 105 C the two input orders whose output falls take 3.99 ns and 4.03 ns,
+against 3.31 ns and 3.32 ns for the orders whose output rises. At balance the second
+stage's output y sits at 0.66 V while the output inverter switches at 0.85 V, so a falling
+output waits for y to climb 0.19 V, and the devices are at their slowest here. This
+is the split between input orders that the design notes describe. With the resistors and
+capacitors high at the same point the slower order takes 4.10 ns, the figure that the
+design notes give (``signoff sim ... --corner ss_cold --at temp=105``).
+
+Replica loop bench
+^^^^^^^^^^^^^^^^^^
+
+The first run of ``rcc_loop`` at the crossings failed at four of them because its
+sensing edges came every 122 ns whatever its ramps did: with the capacitors low its
+ramps stood 75 mV past V_TH at an edge, and with them high they never reached it. The
+bench now places its edges on its ramps (see the design notes), and the replica holds
+all four checks at every crossing, as drawn and with its input pair shifted by 10 mV and
+by 26 mV either way.
+
+Other observations
+^^^^^^^^^^^^^^^^^^
+
+The comparator's input pair keeps 146 mV at 0.4 V common mode at x_ff_hot_low, just under
+the 150 mV line and the lowest of all crossings. It is the lowest value that the design
+notes give for the pair.
+
+The timer's taps come up to 1.60 ns earlier after a falling edge of the line than after a
+rising one at x_ss_hot (tap_blank 7.62 ns against 9.13 ns), where the design document gives
+at most 0.46 ns at its corners. The stage's sense inverter switches at 0.535 of the supply
+at ss and 105 C, against 0.483 at -40 C, so a rising RC node crosses it later and a
+falling one earlier. The taps timed from the window's close (shr, end and arm) come
+earlier there, while the blanking, timed from its opening, keeps 4.5 ns over the replica's
+delay at half bias.

@@ -162,11 +162,23 @@ At fixed trim the frequency rises with the supply: 3.924 MHz, 3.990 MHz and 4.04
 code 64, schematic). The same bench at code 65 moved only 0.28 % from 1.8 V to 1.62 V
 and then stopped after the step to 1.98 V, so part of the figure may be settling after
 the 300 ns supply ramps rather than a static dependence; the two are not separated yet.
-The cause is not traced; the candidates are the converter's and
-mirror's output impedance against the supply step, the charge that the switches and the
-chopper inject (it scales with the gate swing), and supply-dependent logic delays that
-do not cancel between the sensing and replica paths. It is listed in
-``signoff/pending``.
+Each supply point was then given a settled run of its own, which left 0.424 % at tt
+(code 66) and 0.448 % at ss_cold (code 122).
+
+The converter and mirror were not the cause: their output currents change by 0.006 %
+from 1.62 V to 1.98 V (DC sweep of v2i and mirror, tt, by hand). The half-periods at
+1.62 V and 1.98 V, taken apart edge by edge in runs with the ramps, V_TH and the
+switch controls saved (``osc`` deck at tt and code 64, by hand), showed that the
+finished ramp rose 10.6 mV above its straight line at 1.62 V and 15.4 mV at 1.98 V when
+its sink switch closed. While idle, each sink drew its current from vdd through a PMOS
+switch, so the sink line (the 8-unit sink's drain and its wire, about 30 fF) sat at vdd
+and put about 30 fF times (vdd - 0.5 V) onto the ramp at every closing. The falling
+ramp then started higher, the window grew and V_TH fell, which shortened the
+half-period by 0.63 ns at 1.98 V against 1.62 V, most of the 0.65 ns seen. With the
+idle line held at 0.5 V instead (a trial with an ideal source, by hand) the change was
+0.16 ns. The sinks now idle on park, a node that a follower in the mirror holds about
+one V_GS above vss, through an NMOS switch. The spread at the code in use is 0.184 %
+at tt (code 69) and 0.181 % at ss_cold (code 124) (``supply``, ``signoff sim``).
 
 Logic: a replica that had not decided ended every later window at its start
 ---------------------------------------------------------------------------
@@ -482,3 +494,63 @@ still high at the phase-B check, where it should have fallen; as drawn and with 
 all four checks hold (``signoff sim``, tt). The offset sigma is 4.45 mV to 4.65 mV
 (``comp_mc``, tt, two samples of 40 copies), so -10 mV is a little over two sigma: the replica's start margin is
 not yet four sigma of both comparators' offsets together. This is not fixed yet.
+
+
+Replica: start margin after the sink fix
+----------------------------------------
+
+The step that the idle sink line put onto the finished ramp had also raised the
+replica's start margin. Without it, the falling ramp started 30.5 mV above V_TH at tt
+and 1.98 V (``osc`` deck by hand, code 64), against 30.5 mV for four sigma of both
+comparators' offsets together at ff_hot (``comp_mc``: 5.39 mV, the larger of two draws
+of 40 copies). The timer's margin stage now has twice its resistance (R2 about
+82 kOhm), so the integrators switch 1.3 ns later at tt and the finished ramp rises that
+much longer. The new ramp starts as late, which cancels in the period: 3.9274 MHz
+before and 3.9247 MHz after at tt (``osc``). The start margin is 36.7 mV at tt,
+41.2 mV at ss_cold and 37.5 mV at ff_hot (``osc_trim``, row replica_start_margin).
+With the replica's input pair shifted by four sigma of both offsets together (26.3 mV
+at tt, 30.5 mV at ff_hot, either sign), the oscillator runs with windows of 12.1 ns to
+25.3 ns at tt and 9.1 ns to 20.4 ns at ff_hot, all longer than the blanking, and its
+frequency moves by at most 0.06 % (``osc`` deck at code 64 by hand, 2.4 us).
+
+Replica bench: fixed edges at other corners
+-------------------------------------------
+
+``rcc_loop`` timed its sensing edges every 122 ns whatever its ramps did, so at the
+crossings with the capacitors low or high, at ss_cold and at ss and 105 C its ramps were
+75 mV past V_TH at an edge or never reached it, and its replica checks failed or found
+nothing (``make crossings``). The bench now places its edges on its ramps: a first run
+finds the half-period that puts a sensing edge 4.5 ns after its ramp crosses V_TH, as
+the sensing comparator and the logic do at tt, and the bench then runs with it. Its
+integrators switch 4.8 ns after an edge, as at the margin tap, and its replica is
+checked at the end of the blanking (7.9 ns) and at the end of a 36 ns window.
+
+Threshold: V_TH moves while the replica decides
+-----------------------------------------------
+
+The review asks for V_TH within 0.1 mV while the replica decides (R1) and for at most
+0.625 fC reaching C_L between shares (R3). The whole oscillator moves V_TH by up to
+2.5 mV inside a window at tt and puts about 2.5 fC onto C_L between shares, with
+opposite signs in the two phases (+2.2 fC and -2.5 fC, so about -0.3 fC a period;
+``osc`` deck at tt and code 64, by hand, V_TH followed edge by edge). The largest steps
+come while the finished ramp rises after the sensing edge (2.6 mV to 2.9 mV) and when
+the replica decides (+1.9 mV or -1.3 mV by phase). V_TH carries the gate of one
+input device of each comparator, 24/1 in weak inversion, whose charge follows the other
+input over the pair's linear range of about 100 mV: about 80 fF of coupling onto the
+0.63 pF of C_L. Three attempts were made:
+
+1. The replica's ramp switches were gated by its own output, which removed a 6 mV step
+   at the B-to-A sensing edge (the entry on the threshold pulled down above); that was
+   with the first 2/0.35 input pair.
+2. C_S, C_L and the loop sink doubled (two unit capacitors each, two sink units): the
+   movement falls from 2.45 mV to 1.32 mV and the charge stays at 2.63 fC, half the
+   step on V_TH; the frequency moves by 0.16 % (``osc`` deck at tt, by hand). Not
+   adopted: neither bound is reached, and the rows that the two bounds protect (rows 2
+   and 5) are met by 0.28 % and 0.22 % of margin.
+3. The replica's input pair at half its area (12/1): 2.69 mV and 2.71 fC, no better,
+   because the sensing comparator's pair sits on V_TH too, and the replica's offset
+   sigma would grow by the square root of two against its start margin. Not adopted.
+
+Holding V_TH within 0.1 mV needs about 25 times less coupling, that is a buffered
+threshold or input devices that the offset does not allow. R1 and R3 stay listed in
+``signoff/pending`` with these figures.
