@@ -38,7 +38,7 @@ supply. Fed from vdd instead, it put about 30 fF times (vdd - 0.5 V) onto the ra
 each closing, which made the frequency follow the supply (see the design notes).
 
 In the mirror each group of equal units (8 for each integrator's source, sink and the
-loop's turn-around, 4 for the comparators' bias) is one kit device with mult set to
+loop's turn-around, 4 for the comparators' bias, 1 for the park bias) is one kit device with mult set to
 the count. The kit scales a device's mismatch by 1/sqrt(mult), so a group draws the
 spread of that many independent units while the simulator evaluates one device.
 
@@ -201,9 +201,9 @@ resistor and MIM mismatch       0.13      -         -         0.097 % (string 0.
 charge reaching C_L and ramps   -         0.03      0.05      see R1 and R3 of the review
 vref loading                    -         0.03      0.03      icp dumps into vref: 1.25 uA
 total                           0.47      0.19      0.30      0.378 % by root-sum-square;
-                                                              whole oscillator 0.391 %
+                                                              whole oscillator 0.351 %
                                                               (``osc_mc``, CI), at most
-                                                              0.018 % at half bias, supply
+                                                              0.030 % at half bias, supply
                                                               0.184 % (``supply``, tt)
 ==============================  ========  ========  ========  ==================================
 
@@ -216,16 +216,18 @@ threshold by e times the advance, about 40 mV at tt, so it enters f as
 e (V_REF - V_TH)/V_REF, 0.08 e; a falling slope off by d enters as 0.04 d. The largest
 term is the mirror's two-unit reference inside the converter, which both integrators
 share (ich1 - ich2 has a sigma of only 0.19 %). Its cause is the reference's
-size: two units of 3/20 against sixteen. Halving the term needs four times the
-reference units at the same unit current, so every copy would double as well and pg
-would carry 62 units instead of 31, which moves the converter's pg pole down by half
-against a phase margin of 51.7 deg at ss_cold; a longer unit (L = 40 um) would need
-about 0.2 V more of V_SG, which the pass device does not have at ss_cold and code 127.
-The term is therefore not reduced; row 3 is met with 0.21 % to spare.
+size: two units of 3/20 against sixteen. Halving the term needs
+about four times the reference's area. Four times the units at the same unit current
+would either raise I_REF fourfold (a quarter of the string's resistance and 7.5 uA more
+supply current) or grow every copy with it, so that pg would carry 124 units instead of
+31 and the converter's pg pole would fall fourfold against a phase margin of 51.2 deg
+at ss_cold. A longer unit (L = 40 um) would need about 0.2 V more of V_SG, which the
+pass device does not have at ss_cold and code 127. The term is therefore not reduced;
+row 3 is met with 0.25 % to spare.
 
 Row 1 needs half a trim step plus the residuals: with steps of at most 0.386 %
 (``trim_steps``, tt) the half step is at most 0.193 %; the best code at tt came within
-0.157 % (``trim_search``, CI).
+0.066 % (``trim_search``, CI).
 
 The tap tree is built of NMOS pass gates. The selected tap and every node on its path
 sit at V_REF, where the PMOS half of a transmission gate never conducts, and the tree

@@ -178,7 +178,10 @@ half-period by 0.63 ns at 1.98 V against 1.62 V, most of the 0.65 ns seen. With 
 idle line held at 0.5 V instead (a trial with an ideal source, by hand) the change was
 0.16 ns. The sinks now idle on park, a node that a follower in the mirror holds about
 one V_GS above vss, through an NMOS switch. The spread at the code in use is 0.184 %
-at tt (code 69) and 0.181 % at ss_cold (code 124) (``supply``, ``signoff sim``).
+at tt (code 69), 0.181 % at ss_cold (code 124) and 0.110 % at ff_hot (code 9)
+(``supply``, ``signoff sim``). At code 64 it is 0.13 % at tt, 0.15 % at ss_cold and
+0.10 % at ff_hot (``osc`` deck at 1.62 V, 1.8 V and 1.98 V by hand, 2.4 us each, the
+mean of the last four half-periods).
 
 Logic: a replica that had not decided ended every later window at its start
 ---------------------------------------------------------------------------
@@ -546,7 +549,7 @@ input over the pair's linear range of about 100 mV: about 80 fF of coupling onto
    movement falls from 2.45 mV to 1.32 mV and the charge stays at 2.63 fC, half the
    step on V_TH; the frequency moves by 0.16 % (``osc`` deck at tt, by hand). Not
    adopted: neither bound is reached, and the rows that the two bounds protect (rows 2
-   and 5) are met by 0.28 % and 0.22 % of margin.
+   and 5) are met with 0.27 % and 0.22 % to spare.
 3. The replica's input pair at half its area (12/1): 2.69 mV and 2.71 fC, no better,
    because the sensing comparator's pair sits on V_TH too, and the replica's offset
    sigma would grow by the square root of two against its start margin. Not adopted.

@@ -29,7 +29,8 @@ First review
        with C_L afterwards, so V_TH is still while any comparator decides.
      - ``startup.vth_droop_mv``, printed against the review's 0.1 mV; an unmet figure is
        listed in ``signoff/pending``
-     - 2.48 mV at tt, 2.02 mV at ss_cold, 3.68 mV at ff_hot, open (``startup``, CI)
+     - 2.50 mV at tt, 2.08 mV at ss_cold, 3.96 mV at ff_hot, open (``startup``,
+       ``signoff sim``); three attempts in the design notes, the best 1.32 mV at tt
    * - R2
      - The replica sees a common-mode step 13 ns before its crossing while the sensing
        comparator approaches over 100 ns; at 12 ns of delay, halving the bias moved f by
@@ -39,7 +40,7 @@ First review
        bias halves.
      - ``comp_delay`` bench (delay against bias, slope and history)
      - 3.20 ns, 1.08 ns more at half bias, tt (``comp_delay``, ``signoff sim``); the
-       whole oscillator moves 0.018 % at most when the bias halves (``bias_half``, CI)
+       whole oscillator moves 0.030 % at most when the bias halves (``bias_half``, CI)
    * - R3
      - Each chopper swap moved a comparator input from 0 V onto V_TH, taking 4.5 fC to
        9 fC from C_L each half-period (0.35 % to 0.7 % of f).
@@ -49,7 +50,9 @@ First review
        C_in times the ramp overshoot (see the chopper section of the design document).
      - ``startup.cl_charge_fc``, printed against the budget's 0.625 fC a half-period (the
        0.05 % line); an unmet figure is listed in ``signoff/pending``
-     - 2.49 fC at tt, 1.61 fC at ss_cold, 3.62 fC at ff_hot, open (``startup``, CI)
+     - 2.53 fC at tt, 1.62 fC at ss_cold, 3.70 fC at ff_hot, with opposite signs in the
+       two phases, open (``startup``, ``signoff sim``); three attempts in the design
+       notes
    * - R4
      - An integrator still in reset when the chopper moves a comparator input onto it
        sinks C_in*V_TH to vss; a skew change of 0.1 ns moved f by 0.5 % to 1.5 %.
@@ -57,8 +60,8 @@ First review
      - The idle integrator leaves reset at shr with its source on the dump node; only chg
        and ph change at the sensing edge; chopper phases do not overlap.
      - ``supply`` at every corner; the logic bench's order checks
-     - logic bench: 0 failures; ``supply`` 0.424 % at tt and 0.448 % at ss_cold, open,
-       0.252 % at ff_hot (CI)
+     - logic bench: 0 failures; ``supply`` 0.184 % at tt (code 69), 0.181 % at ss_cold
+       (code 124), 0.110 % at ff_hot (code 9), met (``signoff sim``)
    * - R5
      - pfet_01v8 input pairs had no headroom at ss_cold (tail above a 1.62 V supply).
      - high
@@ -71,7 +74,8 @@ First review
      - high
      - pg's load in the compensation and the start-up budget.
      - ``startup.iref_us`` at every corner; ``v2i_loop`` with pg's load
-     - 1.52 us at tt and 1.86 us at ss_cold, open; 1.43 us at ff_hot (``startup``, CI)
+     - 1.53 us at tt and 1.87 us at ss_cold, open; 1.41 us at ff_hot (``startup``,
+       ``signoff sim``)
    * - R7
      - Start-up was budgeted at 4 MHz; at ss_cold (3.2 MHz) it came to 4.9 us to 5.7 us
        against 5 us.
@@ -79,14 +83,15 @@ First review
      - alpha = 0.5 (C_L = C_S), both held at vref while en is low, I_REF settled within
        0.7 us at ss_cold.
      - ``startup`` at every corner
-     - 3.68 us at tt, 3.77 us at ss_cold, 3.80 us at ff_hot, met (``startup``, CI)
+     - 3.68 us at tt, 3.77 us at ss_cold, 3.82 us at ff_hot, met (``startup``,
+       ``signoff sim``)
    * - R8
      - One shift column served rows 2 and 5 and came to 133 % of row 2's limit.
      - medium
      - Separate columns of 0.19 % (row 2) and 0.30 % (row 5) in the error budget.
      - ``bias_half`` and ``supply`` at every corner
-     - ``bias_half`` 0.017 % at tt, 0.018 % at ss_cold, 0.012 % at ff_hot (met);
-       ``supply`` as R4 (CI)
+     - ``bias_half`` 0.004 % at tt, 0.030 % at ss_cold, 0.007 % at ff_hot (met, CI);
+       ``supply`` as R4 (``signoff sim``)
    * - R9
      - The C_S precharge drew about 1 uA from vref through 1 kOhm, a 45 mV dip at the V2I
        input each half-period (0.2 % of f).
@@ -102,8 +107,8 @@ First review
        string's tap voltages in the same run.
      - CI's elapsed time and each bench's time in its log
      - 38.0 s of CPU per simulated microsecond at tt alone (a 1 us run by hand); CI
-       took 140.7 and 135.4 core-minutes in its last two runs (19 min 50 s and 18 min
-       8 s on 8 cores), within its budget (see R16)
+       took 145.6 core-minutes in its last run (19 min 22 s on 8 cores), within its
+       budget (see R16)
    * - id
      - failing case
      - severity
@@ -143,7 +148,7 @@ logic and benches and from whole-oscillator runs with the inner nodes saved.
      - critical
      - Events are taken by level: the phase and replica-phase latches are open only while
        their event stands and close one delay stage after their output has moved. The
-       replica is not listened to until the timer's blanking tap (6.3 ns at tt) after a
+       replica is not listened to until the timer's blanking tap (7.6 ns at tt) after a
        window opens; a sensing output back at the old phase for the timer's hold stage
        (3 ns at tt) ends a window the replica never ended.
      - ``logic_bench`` with a replica decided as its window opens, a replica that never
@@ -158,14 +163,22 @@ logic and benches and from whole-oscillator runs with the inner nodes saved.
        start margin of about 25 mV: in most samples the replica was decided as its window
        opened, the largest term of the 1.38 % frequency sigma.
      - high
-     - Larger input pairs and mirrors in the comparator; the logic now ends a window
-       only after the blanking, so a replica decided early still measures a short window
-       rather than none.
-     - ``comp_mc`` (40 copies: offset and delay); window widths printed by ``osc_mc``
-     - Windows of the 40 ``osc_mc`` samples: 15.97 ns to 24.10 ns against a blanking of
-       6.3 ns (CI, tt); comparator offset sigma 4.45 mV and 4.65 mV, delay sigma 0.14 ns
-       and 0.16 ns (``comp_mc``, tt, two samples of 40 copies, ``signoff sim``). Sizing the start margin against four sigma at every corner is
-       the next part of the work.
+     - Larger input pairs (24/1) and mirrors in the comparator; the integrators switch
+       at the timer's margin tap (3.7 ns at tt), so the finished ramp starts its fall
+       above V_TH by more than four sigma of both comparators' offsets together at
+       every corner; the logic ends a window only after the blanking.
+     - ``comp_mc`` (40 copies: offset and delay) at every corner; row
+       replica_start_margin (``osc_trim.start_margin_mv``, at least 30.5 mV, four
+       sigma at the worst corner); window widths and start margins printed by
+       ``osc_mc``; the oscillator with the replica's pair shifted by four sigma
+     - Offset sigma 4.45 mV to 4.65 mV at tt, 4.26 mV to 4.30 mV at ss_cold, 4.87 mV to
+       5.39 mV at ff_hot, delay sigma 0.13 ns to 0.20 ns (``comp_mc``, two draws of 40
+       copies a corner, ``signoff sim``). Start margin 36.7 mV at tt, 41.2 mV at ss_cold,
+       37.5 mV at ff_hot (``osc_trim``, ``signoff sim``). With the replica's pair shifted
+       by 26.3 mV at tt and 30.5 mV at ff_hot, either sign, every window outlasts the
+       blanking and f moves by at most 0.06 % (``osc`` deck by hand). Over the 40
+       ``osc_mc`` samples (CI) the windows last 14.7 ns to 23.1 ns against a blanking of
+       7.6 ns and the start margin is 26.7 mV to 37.9 mV. Fixed
    * - R13
      - In phase A rn was tied to V_TH, so at the swap both replica inputs sat at V_TH; if r
        rose first, rb fell, the ramp switch never closed and the window measured nothing.
@@ -174,10 +187,10 @@ logic and benches and from whole-oscillator runs with the inner nodes saved.
        the old phase has fallen, so the ramp input reaches its ramp before the other input
        reaches V_TH; the gating by the replica's own output is gone.
      - ``rcc_loop`` with the replica's input pair shifted by +10 mV and -10 mV, both swaps
-     - ``rcc_loop`` at tt (``signoff sim``): the replica's output is right at all
-       four checks with its pair as drawn and with +10 mV, at three of four with
-       -10 mV (in phase B it still stood high at the check); open, with the start
-       margin of R12
+     - ``rcc_loop`` (``signoff sim``): the replica's output is right at all four checks
+       as drawn and with its pair shifted by 10 mV and by 26 mV either way, at tt,
+       ss_cold and ff_hot and at the five crossings (``make crossings``); the bench now
+       places its sensing edges on its ramps. Fixed
    * - R14
      - The mismatch and supply runs averaged periods that had not settled (every mismatch
        sample 1.8 % above the settled tt run; code 64 moved 1.7 % between two supply
@@ -188,10 +201,10 @@ logic and benches and from whole-oscillator runs with the inner nodes saved.
        operating point with the ramps held at 0 V and the threshold preset, so only the
        threshold loop has to settle.
      - the settle check and its tcltests (``measure.test``); every frequency run in CI
-     - Every frequency figure in CI passed the settle check; sigma/mean 0.391 % over 40
-       samples, supply spread 0.424 % (tt), 0.448 % (ss_cold), 0.252 % (ff_hot), each
-       point its own run; the settle check's tcltests pass. Fixed; row 5 stays open
-       (``signoff/pending``)
+     - Every frequency figure in CI passed the settle check; sigma/mean 0.351 % over 40
+       samples (CI); supply spread 0.184 % (tt), 0.181 % (ss_cold), 0.110 % (ff_hot), each
+       point its own run (``supply``, ``signoff sim``), after the idle sinks were moved
+       off vdd (design notes); the settle check's tcltests pass. Fixed
    * - R15
      - After enable the string top dipped to -0.2 V and rose to 1.3 V against 0.64 V;
        I_REF overshot 177 % and settled within 1 % after 1.67 us, driving the advance 59 %
@@ -203,10 +216,10 @@ logic and benches and from whole-oscillator runs with the inner nodes saved.
        were tried on the converter alone (see the design notes).
      - ``startup`` at every corner with the string top's lowest and highest voltage;
        ``v2i_start`` at every corner
-     - ``startup`` (CI): string top -0.03 mV to 1.10 V at tt, -5.7 mV to 0.87 V at
-       ss_cold, 0.1 mV to 1.33 V at ff_hot; I_REF within 1 % after 1.52 us, 1.86 us and
-       1.43 us; advance overshoot 52.6 %, 0.83 % and 180 %. The string top is fixed; the
-       overshoot is open
+     - ``startup`` (``signoff sim``): string top -0.02 mV to 1.12 V at tt, -5.8 mV to
+       0.88 V at ss_cold, 0.1 mV to 1.33 V at ff_hot; I_REF within 1 % after 1.53 us,
+       1.87 us and 1.41 us; advance overshoot 69.8 %, 3.1 % and 242 %. The string top is
+       fixed; the overshoot is open
    * - R16
      - Each whole-oscillator microsecond cost about 100 s of CPU; CI took 64 minutes on
        8 cores and would not finish within 2 hours on 2 cores.
@@ -219,8 +232,8 @@ logic and benches and from whole-oscillator runs with the inner nodes saved.
      - CI prints each bench's time and the CPU time of the whole run; ``make test``
        fails when the mapped logic has more than 349 MOS
      - One whole-oscillator microsecond at tt costs 38.0 s of CPU run alone (a 1 us run
-       by hand; 31.0 s of it the analysis); CI took 140.7 and 135.4 core-minutes in its
-       last two runs (19 min 50 s and 18 min 8 s on 8 cores); the logic maps to 341 MOS (``tests/count_mos.test`` fails over 349); fixed
+       by hand; 31.0 s of it the analysis); CI took 145.6 core-minutes in its last run
+       (19 min 22 s on 8 cores); the logic maps to 341 MOS (``tests/count_mos.test`` fails over 349); fixed
    * - minor
      - The integrators' reset and steering switches are single NMOS with half-size
        dummies, where the specification describes transmission gates.

@@ -30,29 +30,30 @@ run of `signoff run signoff/mikosc.toml` unless another run is named. Corners: t
 
 | specification row | limit | figure | run |
 |---|---|---|---|
-| 1. frequency at the best trim code | within 0.25 % | 0.157 % (code 66, 4.0063 MHz), tt | `trim_search` |
-| 2. comparator bias halved | at most 0.3 % | 0.017 % (tt), 0.018 % (ss_cold), 0.012 % (ff_hot), at the code in use | `bias_half` |
-| 3. mismatch sigma before trim | at most 0.6 % | 0.391 % (40 samples, 3.943 to 4.007 MHz), tt | `osc_mc` |
-| 4. trim range covers 4.00 MHz | margin at least 0 % | 22.3 % (tt), 2.54 % (ss_cold), 1.50 % (ff_hot); at least 21.6 % over 40 samples | `osc_trim`, `osc_mc` |
+| 1. frequency at the best trim code | within 0.25 % | 0.066 % (code 69, 4.0026 MHz), tt | `trim_search` |
+| 2. comparator bias halved | at most 0.3 % | 0.004 % (tt), 0.030 % (ss_cold), 0.007 % (ff_hot), at the code in use | `bias_half` |
+| 3. mismatch sigma before trim | at most 0.6 % | 0.351 % (40 samples, 3.896 to 3.951 MHz), tt | `osc_mc` |
+| 4. trim range covers 4.00 MHz | margin at least 0 % | 23.3 % (tt), 1.61 % (ss_cold), 3.28 % (ff_hot); at least 22.8 % over 40 samples | `osc_trim`, `osc_mc` |
 | 4. trim step at typical | at most 0.4 % | 0.386 %, tt | `trim_steps` |
-| 5. supply range at fixed trim | at most 0.4 % | 0.424 % (tt, code 66) and 0.448 % (ss_cold, code 122), open; 0.252 % (ff_hot, code 4) | `supply`, code in use |
-| 6. start-up, ten good periods | at most 5 us | 3.68 us (tt), 3.77 us (ss_cold), 3.80 us (ff_hot) | `startup`, code in use |
-| 7. supply current at typical | at most 200 uA | 135.3 uA | `osc`, tt |
-| untrimmed frequency at typical | 3.8 to 4.2 MHz | 3.975 MHz (3.213 MHz at ss_cold, 5.033 MHz at ff_hot) | `osc` |
-| duty cycle | 40 to 60 % | 49.96 % (tt), 50.08 % (ss_cold), 49.73 % (ff_hot) | `osc` |
-| I_REF within 1 % after enable | at most 1.5 us | 1.52 us (tt), 1.86 us (ss_cold), open; 1.43 us (ff_hot) | `startup` |
-| threshold-advance overshoot | at most 10 % | 52.6 % (tt), 180 % (ff_hot), open; 0.83 % (ss_cold) | `startup` |
-| converter phase margin, worst code | at least 45 deg | 51.7 deg (ss_cold, code 127) | `v2i_loop` |
+| 5. supply range at fixed trim | at most 0.4 % | 0.184 % (tt, code 69), 0.181 % (ss_cold, code 124), 0.110 % (ff_hot, code 9) | `supply`, code in use |
+| 6. start-up, ten good periods | at most 5 us | 3.68 us (tt), 3.77 us (ss_cold), 3.82 us (ff_hot) | `startup`, code in use |
+| 7. supply current at typical | at most 200 uA | 135.9 uA | `osc`, tt |
+| untrimmed frequency at typical | 3.8 to 4.2 MHz | 3.925 MHz (3.184 MHz at ss_cold, 4.941 MHz at ff_hot) | `osc` |
+| duty cycle | 40 to 60 % | 49.96 % (tt), 50.07 % (ss_cold), 49.71 % (ff_hot) | `osc` |
+| I_REF within 1 % after enable | at most 1.5 us | 1.53 us (tt), 1.87 us (ss_cold), open; 1.41 us (ff_hot) | `startup` |
+| threshold-advance overshoot | at most 10 % | 69.8 % (tt), 242 % (ff_hot), open; 3.1 % (ss_cold) | `startup` |
+| converter phase margin, worst code | at least 45 deg | 51.2 deg (ss_cold, code 127) | `v2i_loop` |
+| replica start margin (the project's row) | at least 30.5 mV | 36.7 mV (tt), 41.2 mV (ss_cold), 37.5 mV (ff_hot); 26.7 mV to 37.9 mV over 40 samples | `osc_trim`, `osc_mc` |
 | logic bench failures, unknowns after reset | 0 and 0 | 0 and 0 (seed 1; seeds 1 to 8 by hand) | `logic_bench`, Icarus |
 | stock flow violations and slack (slow, fast) | 0; at least 0 ns | 0; 1.77 ns, 3.98 ns | `flow`, sky130hd |
 | model agreement | at most 0.5 % | not built, open | |
-| stretch: drift from -40 C to 105 C | at most 1 % | 6.71 %, missed | `temp_drift`, tt |
+| stretch: drift from -40 C to 105 C | at most 1 % | 7.02 %, missed | `temp_drift`, tt |
 
 The whole oscillator runs at every corner and at tt and -40 C (`temp_drift`) without
 stopping. The logic maps to 341 MOS and its timer has 32. One simulated microsecond of
 the whole oscillator at tt costs 38.0 s of CPU run alone (31.0 s of it the analysis; a
-1 us run of the `osc` deck by hand), and CI took 140.7 and 135.4 core-minutes in its
-last two runs (19 min 50 s and 18 min 8 s on 8 cores).
+1 us run of the `osc` deck by hand), and CI took 145.6 core-minutes in its last run
+(19 min 22 s on 8 cores).
 
 The comparator itself takes 3.20 ns on the 4 mV/ns ramp and 1.08 ns more at half bias
 (`comp_delay`, tt, `signoff sim`). The whole set of figures at every corner is written
