@@ -1,13 +1,8 @@
-# crossings.tcl: run each block's shortest bench once at each crossing corner of
-# crossings/mikosc.toml, outside CI (make crossings).
-#
-# Each run is `signoff sim crossings/mikosc.toml BENCH --corner CORNER` on one core, in
-# its own folder build/signoff/crossings.sim.BENCH.CORNER, so that three runs can go at
-# once; what it prints is kept in build/crossings/BENCH.CORNER.log. signoff prints the
-# figures and the rows they bear on; this script judges no figure. It fails when a run
-# fails to run (a non-zero exit of signoff).
-#
-#   tclsh scripts/crossings.tcl ?-j N? ?BENCH ...?
+# mikosc block benches at the crossing corners
+
+# One signoff sim a bench and corner, each in its own folder so three can run at once;
+# signoff prints the figures and rows, and a run that fails to run fails the target.
+# Usage: tclsh scripts/crossings.tcl ?-j N? ?BENCH ...?
 
 set config crossings/mikosc.toml
 set benches {v2i_start v2i_loop comp_delay rcc_loop timer_tran logic_tran}
