@@ -512,9 +512,10 @@ much longer. The new ramp starts as late, which cancels in the period: 3.9274 MH
 before and 3.9247 MHz after at tt (``osc``). The start margin is 36.7 mV at tt,
 41.2 mV at ss_cold and 37.5 mV at ff_hot (``osc_trim``, row replica_start_margin).
 With the replica's input pair shifted by four sigma of both offsets together (26.3 mV
-at tt, 30.5 mV at ff_hot, either sign), the oscillator runs with windows of 12.1 ns to
-25.3 ns at tt and 9.1 ns to 20.4 ns at ff_hot, all longer than the blanking, and its
-frequency moves by at most 0.06 % (``osc`` deck at code 64 by hand, 2.4 us).
+at tt, 24.3 mV at ss_cold, 30.5 mV at ff_hot, either sign), the oscillator runs with
+windows of 12.1 ns to 25.3 ns at tt, 19.1 ns to 34.6 ns at ss_cold and 9.1 ns to
+20.4 ns at ff_hot, all longer than the blanking, and its frequency moves by at most
+0.06 % (``osc`` deck at code 64 by hand, 2.4 us).
 
 Replica bench: fixed edges at other corners
 -------------------------------------------

@@ -175,7 +175,7 @@ logic and benches and from whole-oscillator runs with the inner nodes saved.
        5.39 mV at ff_hot, delay sigma 0.13 ns to 0.20 ns (``comp_mc``, two draws of 40
        copies a corner, ``signoff sim``). Start margin 36.7 mV at tt, 41.2 mV at ss_cold,
        37.5 mV at ff_hot (``osc_trim``, ``signoff sim``). With the replica's pair shifted
-       by 26.3 mV at tt and 30.5 mV at ff_hot, either sign, every window outlasts the
+       by 26.3 mV at tt, 24.3 mV at ss_cold and 30.5 mV at ff_hot, either sign, every window outlasts the
        blanking and f moves by at most 0.06 % (``osc`` deck by hand). Over the 40
        ``osc_mc`` samples (CI) the windows last 14.7 ns to 23.1 ns against a blanking of
        7.6 ns and the start margin is 26.7 mV to 37.9 mV. Fixed
