@@ -233,19 +233,15 @@ proc measure::average {times values from to} {
 # signal): the replica's start margin, in V, one for each whole window
 proc measure::window_margins {times window level vth ramps} {
     set opens [crossings $times $window $level rise]
-    set closes [crossings $times $window $level fall]
+    if {[catch {pulse_widths $opens [crossings $times $window $level fall]} widths]} {
+        error "measure: no whole window"
+    }
     set margins {}
-    foreach open $opens {
-        set close {}
-        foreach t $closes {
-            if {$t > $open} {
-                set close $t
-                break
-            }
+    foreach open $opens width $widths {
+        if {$width eq {}} {
+            break
         }
-        if {$close eq {}} {
-            continue
-        }
+        set close [expr {$open + $width}]
         set best {}
         set index 0
         foreach t $times {
