@@ -107,8 +107,8 @@ First review
        string's tap voltages in the same run.
      - CI's elapsed time and each bench's time in its log
      - 38.0 s of CPU per simulated microsecond at tt alone (a 1 us run by hand); CI
-       took 145.6 and 134.2 core-minutes in its last two runs (19 min 22 s and 17 min
-       32 s on 8 cores), within its budget (see R16)
+       took 145.6, 134.2 and 157.5 core-minutes in its last three runs of the same
+       benches, the last over the 150 core-minute budget (see R16)
    * - id
      - failing case
      - severity
@@ -232,8 +232,11 @@ logic and benches and from whole-oscillator runs with the inner nodes saved.
      - CI prints each bench's time and the CPU time of the whole run; ``make test``
        fails when the mapped logic has more than 349 MOS
      - One whole-oscillator microsecond at tt costs 38.0 s of CPU run alone (a 1 us run
-       by hand; 31.0 s of it the analysis); CI took 145.6 and 134.2 core-minutes in its
-       last two runs (19 min 22 s and 17 min 32 s on 8 cores); the logic maps to 341 MOS (``tests/count_mos.test`` fails over 349); fixed
+       by hand; 31.0 s of it the analysis); CI took 145.6, 134.2 and 157.5 core-minutes
+       in its last three runs of the same benches (20 min 51 s on 8 cores for the last),
+       the last over the 150 core-minute budget; the logic maps to 341 MOS
+       (``tests/count_mos.test`` fails over 349). The logic and time step are fixed; the
+       CI budget is open (``signoff/pending``)
    * - minor
      - The integrators' reset and steering switches are single NMOS with half-size
        dummies, where the specification describes transmission gates.

@@ -52,8 +52,11 @@ run of `signoff run signoff/mikosc.toml` unless another run is named. Corners: t
 The whole oscillator runs at every corner and at tt and -40 C (`temp_drift`) without
 stopping. The logic maps to 341 MOS and its timer has 32. One simulated microsecond of
 the whole oscillator at tt costs 38.0 s of CPU run alone (31.0 s of it the analysis; a
-1 us run of the `osc` deck by hand), and CI took 145.6 and 134.2 core-minutes in its
-last two runs (19 min 22 s and 17 min 32 s on 8 cores).
+1 us run of the `osc` deck by hand), and CI took 145.6, 134.2 and 157.5 core-minutes in
+its last three runs of the same benches (19 min 22 s, 17 min 32 s and 20 min 51 s on 8
+cores). Each run's CPU time varies with the load on the machine; the last one is over the
+150 core-minutes that CI is meant to stay under, and cutting the cost further (for
+example fewer ngspice runs for the code in use) is still open.
 
 The comparator itself takes 3.20 ns on the 4 mV/ns ramp and 1.08 ns more at half bias
 (`comp_delay`, tt, `signoff sim`). The whole set of figures at every corner is written
