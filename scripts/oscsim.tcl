@@ -52,12 +52,14 @@ proc oscsim::pwl {levels lengths ramp {delay 0}} {
 # write and run one deck; returns the path of its table
 # Each segment is {length_us code vdd half}: the run steps the trim code, the supply and
 # the bias copy at the segment boundaries. A run starts enabled from its operating point
-# unless -preset is 0, when en rises 20 ns after the start.
+# unless -preset is 0, when en rises 20 ns after the start. -fixture names the files that
+# define xdut, the top level first, from the project's root.
 proc oscsim::run {name args} {
     variable root
     set options [dict merge [dict create \
         -segments [list [list $oscsim::first_us 64 [env SIGNOFF_VDD] 0]] -step 0.2n \
-        -save {v(clk) i(vdd)} -keep {} -temp {} -control {} -preset 1] $args]
+        -save {v(clk) i(vdd)} -keep {} -temp {} -control {} -preset 1 \
+        -fixture {spice/mikosc.spice benches/fixture.spice}] $args]
     set dir [env SIGNOFF_DIR]
     set deck [file join $dir $name.sp]
     set table [file join $dir $name.txt]
@@ -86,8 +88,9 @@ proc oscsim::run {name args} {
         append text ".temp [dict get $options -temp]\n"
     }
     append text ".include [env SIGNOFF_NETLIST]\n"
-    append text ".include $root/spice/mikosc.spice\n"
-    append text ".include $root/benches/fixture.spice\n"
+    foreach file [dict get $options -fixture] {
+        append text ".include [file join $root $file]\n"
+    }
     # supply through 1 Ohm onto 100 pF of decoupling beside the block
     append text "vdd vdd_src 0 [pwl $supplies $lengths 300e-9]\n"
     append text "rvdd vdd_src vdd 1\ncvdd vdd 0 100p\n"
