@@ -558,3 +558,20 @@ input over the pair's linear range of about 100 mV: about 80 fF of coupling onto
 Holding V_TH within 0.1 mV needs about 25 times less coupling, that is a buffered
 threshold or input devices that the offset does not allow. R1 and R3 stay listed in
 ``signoff/pending`` with these figures.
+
+Whole oscillator: the first chopper swap of a preset run stepped V_TH by 17 mV
+-------------------------------------------------------------------------------
+
+Runs that start enabled from the operating point took five or more periods to settle:
+the first period at tt was 6 ns long, and at 2.0 us some mismatch samples still drifted
+by 0.13 % against the settle check's 0.15 % (``osc_trim``, schematic, tt; ``osc_mc``
+samples 12 and 37 rerun by hand). With the inner nodes saved, V_TH stepped from 0.465 V
+to 0.483 V at the first swap of the chopper: the replica's input rp, which phase A
+leaves floating, had been solved at 0.72 V, and the swap connected it to C_L. In a
+running oscillator rp holds about 0.45 V from the window before. The preset now holds
+rp at the threshold too, and the threshold itself starts near where the loop settles at
+the corner's process (0.463 V at tt, 0.457 V at ss, 0.464 V at ff). The first period's
+error falls to 1 ns at tt and 0.8 ns at ss_cold, the drift of the last two periods at
+2.0 us to 0.008 % at tt, 0.092 % at ss_cold and 0.053 % at ff_hot, and to 0.07 % for
+sample 12 at 1.8 us (runs by hand). The frequency runs are now 2.0 us long from the
+preset and the mismatch runs 1.8 us, against 2.4 us and 2.0 us before.

@@ -6,15 +6,18 @@ namespace eval oscsim {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
     # Run lengths in us: the first segment from enable, and each later one after a step
-    variable first_us 2.4
+    variable first_us 2.0
     variable next_us 1.3
 
     # Length of the short run that finds the code in use, in us
     variable code_us 1.4
 
-    # Preset threshold for runs that start enabled, and a guess of the gate line that
-    # keeps the operating point off the converter's zero-current state
-    variable preset_vth 0.462
+    # Preset threshold for runs that start enabled, by process: near where the loop
+    # settles at code 64 (0.4630 V at tt, 0.4564 V at ss_cold, 0.4640 V at ff_hot, osc_trim
+    # runs by hand), so that it settles within a few periods; and a guess of the gate line
+    # that keeps the operating point off the converter's zero-current state
+    variable preset_vth {tt 0.463 ss 0.457 ff 0.464}
+    variable preset_vth_other 0.462
     variable preset_pg 1.2
 
     # Periods averaged for a figure, and the drift against as many before them that
@@ -47,6 +50,17 @@ proc oscsim::pwl {levels lengths ramp {delay 0}} {
         set previous $level
     }
     return "pwl([join $points])"
+}
+
+# the preset threshold for the process that signoff runs at
+proc oscsim::preset_threshold {} {
+    variable preset_vth
+    variable preset_vth_other
+    set process [env SIGNOFF_PROCESS]
+    if {[dict exists $preset_vth $process]} {
+        return [dict get $preset_vth $process]
+    }
+    return $preset_vth_other
 }
 
 # write and run one deck; returns the path of its table
@@ -108,9 +122,15 @@ proc oscsim::run {name args} {
         # Each latch is held at its output and at its storage nodes (the kit cell's
         # own node names): held at the output alone, a latch whose storage had settled
         # high flipped at the first step and opened a false first window.
+        # The replica's input rp, which phase A leaves floating, starts at the threshold
+        # too: left to the solver it sat at 0.72 V, and the first chopper swap shared it
+        # onto C_L, a 17 mV step of the threshold that the loop took five periods to
+        # take back (a 6 ns error of the first period at tt, 1 ns with rp held).
         set high [lindex $supplies 0]
+        set vth [preset_threshold]
         append text "ven en_src 0 [pwl $supplies $lengths 300e-9]\n"
-        append text ".ic v(xdut.vc1)=0 v(xdut.vc2)=0 v(xdut.xrcc.vth)=$oscsim::preset_vth v(xdut.xrcc.cs)=0.5\n"
+        append text ".ic v(xdut.vc1)=0 v(xdut.vc2)=0 v(xdut.xrcc.vth)=$vth v(xdut.xrcc.cs)=0.5\n"
+        append text "+ v(xdut.xrcc.rp)=$vth\n"
         foreach latch {phase rphase} {
             append text "+ v(xdut.xlogic.$latch)=0 v(xdut.xlogic.xu_$latch.a_561_413#)=0"
             append text " v(xdut.xlogic.xu_$latch.a_724_21#)=$high\n"

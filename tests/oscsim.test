@@ -44,4 +44,18 @@ test run-outside {a run outside signoff fails} -body {
     oscsim::run nothing
 } -returnCodes error -match glob -result {*run this under signoff*}
 
+test preset-process {the slow process starts from a lower threshold than the fast one} -body {
+    set ::env(SIGNOFF_PROCESS) ss
+    set slow [oscsim::preset_threshold]
+    set ::env(SIGNOFF_PROCESS) ff
+    set fast [oscsim::preset_threshold]
+    set ::env(SIGNOFF_PROCESS) sf
+    list $slow $fast [oscsim::preset_threshold]
+} -result {0.457 0.464 0.462}
+
+test preset-outside {a preset without a process fails} -body {
+    unset -nocomplain ::env(SIGNOFF_PROCESS)
+    oscsim::preset_threshold
+} -returnCodes error -match glob -result {*SIGNOFF_PROCESS is not set*}
+
 cleanupTests
