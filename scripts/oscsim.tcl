@@ -9,8 +9,9 @@ namespace eval oscsim {
     variable first_us 2.0
     variable next_us 1.3
 
-    # Length of the short run that finds the code in use, in us
-    variable code_us 1.4
+    # Length of the short run that finds the code in use, in us: from the preset, the
+    # code at 1.2 us equals the one at 1.4 us at all three corners (supply runs by hand)
+    variable code_us 1.2
 
     # Preset threshold for runs that start enabled, by process: near where the loop
     # settles at code 64 (0.4630 V at tt, 0.4564 V at ss_cold, 0.4640 V at ff_hot, osc_trim
