@@ -267,26 +267,3 @@ C {lab_pin.sym} 1240 2930 0 0 {name=l244 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 2900 0 0 {name=Cr4 model=cap_mim_m3_1 W=17.5 L=17.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1660 2870 0 0 {name=l245 lab=vref}
 C {lab_pin.sym} 1660 2930 0 0 {name=l246 lab=vss}
-T {wire estimates} 400 2990 0 0 0.4 0.4 {}
-C {capa.sym} 400 3100 0 0 {name=Cw_vth m=1 value=2f}
-C {lab_pin.sym} 400 3070 0 0 {name=l247 lab=vth}
-C {lab_pin.sym} 400 3130 0 0 {name=l248 lab=vss}
-T {wire estimate} 460 3080 0 0 0.2 0.2 {}
-C {capa.sym} 820 3100 0 0 {name=Cw_sp m=1 value=2f}
-C {lab_pin.sym} 820 3070 0 0 {name=l249 lab=sp}
-C {lab_pin.sym} 820 3130 0 0 {name=l250 lab=vss}
-C {capa.sym} 1240 3100 0 0 {name=Cw_sn m=1 value=2f}
-C {lab_pin.sym} 1240 3070 0 0 {name=l251 lab=sn}
-C {lab_pin.sym} 1240 3130 0 0 {name=l252 lab=vss}
-C {capa.sym} 1660 3100 0 0 {name=Cw_rp m=1 value=2f}
-C {lab_pin.sym} 1660 3070 0 0 {name=l253 lab=rp}
-C {lab_pin.sym} 1660 3130 0 0 {name=l254 lab=vss}
-C {capa.sym} 2080 3100 0 0 {name=Cw_rn m=1 value=2f}
-C {lab_pin.sym} 2080 3070 0 0 {name=l255 lab=rn}
-C {lab_pin.sym} 2080 3130 0 0 {name=l256 lab=vss}
-C {capa.sym} 400 3300 0 0 {name=Cw_cs m=1 value=2f}
-C {lab_pin.sym} 400 3270 0 0 {name=l257 lab=cs}
-C {lab_pin.sym} 400 3330 0 0 {name=l258 lab=vss}
-C {capa.sym} 820 3300 0 0 {name=Cw_icp m=1 value=2f}
-C {lab_pin.sym} 820 3270 0 0 {name=l259 lab=icp}
-C {lab_pin.sym} 820 3330 0 0 {name=l260 lab=vss}
