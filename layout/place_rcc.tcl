@@ -210,19 +210,6 @@ proc rccgeo::order_is_mirrored {order counterpart} {
     return 1
 }
 
-# x positions of column centres: columns of the given widths from x0, each gap apart,
-# with an extra gap at the axis after the first nleft columns
-proc rccgeo::column_centres {widths x0 gap} {
-    set xs {}
-    set x $x0
-    foreach w $widths {
-        if {![string is double -strict $w] || $w <= 0} { error "column_centres: bad width $w" }
-        lappend xs [expr {$x + $w / 2.0}]
-        set x [expr {$x + $w + $gap}]
-    }
-    return $xs
-}
-
 # straight wires on one layer: each is {net x1 y1 x2 y2}. Error when two wires of
 # different nets come closer than space (they may touch or overlap only on one net).
 proc rccgeo::check_wires {wires space} {

@@ -351,18 +351,34 @@ set portorder {vdd vss en vc1 vc2 vref ib icp ph phb rw1 rw1b rw2 rw2b up upb pr
 
 # ------------------------------------------------------------ comparator
 
+# the box of a label of comp, internal units; error when comp has no such label
+proc find_comp_label {name} {
+    box -7 -7 -7 -7
+    findlabel $name
+    set b [box values]
+    if {$b eq {-7 -7 -7 -7}} { error "comp has no label $name" }
+    return $b
+}
+
 load comp
 select top cell
 lassign [box values] cx1 cy1 cx2 cy2
 set compw [expr {($cx2 - $cx1) / 200.0}]
 set comph [expr {($cy2 - $cy1) / 200.0}]
-if {$cx1 != 0 || $cy1 != 0} { error "comp's origin is not its lower left corner" }
+set compll [list [expr {$cx1 / 200.0}] [expr {$cy1 / 200.0}]]
+# pins and rails, relative to comp's lower left corner
 set comppins [dict create]
 foreach p {en nb inp inn out} {
-    findlabel $p
-    lassign [box values] a b c d
-    if {abs($c / 200.0 - $compw) > 0.001} { error "comp pin $p does not touch the right edge" }
-    dict set comppins $p [list $compw [expr {($b + $d) / 400.0}]]
+    lassign [find_comp_label $p] a b c d
+    if {abs(($c - $cx2) / 200.0) > 0.001} { error "comp pin $p does not touch the right edge" }
+    dict set comppins $p [list $compw [expr {($b + $d) / 400.0 - $cy1 / 200.0}]]
+}
+foreach p {vss vdd} {
+    lassign [find_comp_label $p] a b c d
+    set rail($p) [expr {($b + $d) / 400.0 - $cy1 / 200.0}]
+}
+if {$rail(vss) > 0.5 * $comph || $rail(vdd) < 0.5 * $comph} {
+    error "comp's vss rail is not at its bottom or its vdd rail not at its top"
 }
 
 load rcc
@@ -581,16 +597,17 @@ pbox pwell [expr {$nx1 - 0.4}] [expr {$nybot - 0.4}] [expr {$nx2 + 0.4}] [expr {
 # vdd rail under the PMOS rings, vss band over the NMOS rings up to the comparators
 pbox metal1 [expr {$pwrx_l + $X0 - 0.3}] [expr {$yprail - 0.3}] \
     [expr {$pwrx_r + $X0 + 0.3}] [expr {$yprail + $pside + 0.06}]
-pbox metal1 0 [expr {$ynrail - $nside - 0.06}] $W [expr {$ycomp + 0.05}]
-# vdd band over the comparators
-pbox metal1 0 [expr {$ycomp + $comph - 0.05}] $W $ytop
+pbox metal1 0 [expr {$ynrail - $nside - 0.06}] $W [expr {$ycomp + $rail(vss)}]
+# vdd band over the comparators, from the middle of their vdd rail
+pbox metal1 0 [expr {$ycomp + $rail(vdd)}] $W $ytop
 
 # ------------------------------------------------------------ draw: comparators
 
 set xs0 [expr {$X0 - $gaph - $compw}]
-getcell comp child 0 0 parent [um $xs0] [um $ycomp]
+lassign $compll llx lly
+getcell comp child [um $llx] [um $lly] parent [um $xs0] [um $ycomp]
 identify xsense
-getcell comp child 0 0 parent [um [expr {$X0 + $gaph + $compw}]] [um $ycomp] h
+getcell comp child [um $llx] [um $lly] parent [um [expr {$X0 + $gaph + $compw}]] [um $ycomp] h
 identify xreplica
 set placed(xsense)   [rccgeo::place_pins $comppins $compw $xs0 $ycomp 0]
 set placed(xreplica) [rccgeo::place_pins $comppins $compw [expr {$X0 + $gaph}] $ycomp 1]
@@ -732,10 +749,10 @@ foreach {a b} {sp rp sn rn s r} {
 set idx 1
 foreach p $portorder {
     if {$p eq "vdd"} {
-        box 0 [um [expr {$ycomp + $comph}]] [um 0.5] [um $ytop]
+        box 0 [um [expr {$ycomp + $rail(vdd)}]] [um 0.5] [um $ytop]
         label vdd w metal1
     } elseif {$p eq "vss"} {
-        box 0 [um [expr {$ynrail - $nside}]] [um 0.5] [um $ycomp]
+        box 0 [um [expr {$ynrail - $nside}]] [um 0.5] [um [expr {$ycomp + $rail(vss)}]]
         label vss w metal1
     } else {
         set ty [dict get $trky $p]
@@ -754,5 +771,6 @@ foreach p $portorder {
 select top cell
 puts "rcc: [format %.2f $W] um x [format %.2f $ytop] um"
 save rcc
-writeall force
+# a GDS for the picture in doc/ (scripts/layout_png.py)
+gds write rcc.gds
 quit -noprompt
