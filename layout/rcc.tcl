@@ -339,9 +339,11 @@ pin xreplica out r
 set caps {XCr1 vref XCr2 vref XCs cs XCl vth XCr3 vref XCr4 vref}
 
 # channel tracks, bottom (PMOS side) to top (NMOS side); a|b shares one row, a on the
-# left half and b on the right
-set tracks {vdd vref cs vth icp vc1 vc2 sp|rp sn|rn s|r en enb ib ph phb phn phbn
-            rw1 rw1b rw2 rw2b up upb pre preb shr shrb vss}
+# left half and b on the right. The quiet analog nets lie together at the bottom (vth
+# between vdd and vref), the comparator inputs between the ramps, vss parts them from the
+# gate lines, and the comparator outputs lie furthest from their inputs.
+set tracks {vdd vth vref cs icp vc1 sp|rp sn|rn vc2 vss ib en enb phn ph phb phbn
+            rw1 rw1b rw2 rw2b up upb pre preb shr shrb s|r}
 # ports: name, edge where its label sits
 set ports {vdd left vss left en left vc1 left vc2 left vref left ib left icp right
            ph left phb left rw1 right rw1b right rw2 right rw2b right up right upb right
@@ -381,6 +383,8 @@ if {$rail(vss) > 0.5 * $comph || $rail(vdd) < 0.5 * $comph} {
     error "comp's vss rail is not at its bottom or its vdd rail not at its top"
 }
 
+# always from an empty cell: a rcc.mag left by an earlier run would be painted over
+file delete -force rcc.mag
 load rcc
 
 # ------------------------------------------------------------ x placement (axis at 0)
@@ -614,11 +618,12 @@ set placed(xreplica) [rccgeo::place_pins $comppins $compw [expr {$X0 + $gaph}] $
 if {![rccgeo::pins_mirrored $placed(xsense) $placed(xreplica) $X0]} {
     error "xsense and xreplica pins are not mirror images"
 }
-# metal4 column of each pin, sorted by y: the lowest pin nearest the comparator
-set order [lsort -real -index 1 [lmap {k v} $comppins {list $k [lindex $v 1]}]]
+# metal4 column of each pin, from the comparator's edge towards the axis: the output
+# outermost, then en and nb, so that the static en lies between the output's column and
+# the inputs' columns
 set i 0
-foreach kv $order {
-    set pincol([lindex $kv 0]) [expr {$gaph - 0.5 - $i * $m4pitch}]
+foreach p {out en nb inp inn} {
+    set pincol($p) [expr {$gaph - 0.5 - $i * $m4pitch}]
     incr i
 }
 set routes {}
@@ -766,6 +771,14 @@ foreach p $portorder {
     }
     port make $idx
     incr idx
+}
+
+# inner nets named on their tracks, for probes in the extracted netlist
+foreach net {enb phn phbn sp sn rp rn vth cs} {
+    lassign $span($net) a b
+    set ty [dict get $trky $net]
+    box [um $a] [um [expr {$ty - $w3 / 2}]] [um [expr {$a + 0.4}]] [um [expr {$ty + $w3 / 2}]]
+    label $net w metal3
 }
 
 select top cell
