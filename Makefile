@@ -10,7 +10,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 
 export TMPDIR := /tmp
 
-.PHONY: all netlist logic test clean crossings
+.PHONY: all netlist logic test clean crossings layout
 
 all: netlist logic
 
@@ -24,6 +24,16 @@ $(BUILD)/spice/%.spice: xschem/%.sch $(SCHEMATICS) | $(BUILD)/spice $(HOME)/.xsc
 
 $(BUILD)/spice $(HOME)/.xschem:
 	mkdir -p $@
+
+# layout: cells drawn by Magic from the kit's device generators
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: $(BUILD)/layout/comp.mag
+
+$(BUILD)/layout/comp.mag: layout/comp.tcl layout/place.tcl
+	mkdir -p $(BUILD)/layout
+	$(MAGIC) layout/comp.tcl > $(BUILD)/layout/comp.log 2>&1 || { cat $(BUILD)/layout/comp.log; exit 1; }
+	@grep -q "comp: 0 Magic DRC errors" $(BUILD)/layout/comp.log || { grep "^drc\|^comp" $(BUILD)/layout/comp.log; exit 1; }
 
 clean:
 	rm -rf $(BUILD)

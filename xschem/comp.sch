@@ -122,20 +122,3 @@ C {lab_pin.sym} 1820 1050 0 0 {name=l69 lab=vss}
 C {lab_pin.sym} 1780 1020 0 0 {name=l70 lab=y}
 C {lab_pin.sym} 1820 1020 0 0 {name=l71 lab=vss}
 T {output inverter} 1860 1000 0 0 0.2 0.2 {}
-T {wire estimates} 400 1110 0 0 0.4 0.4 {}
-C {capa.sym} 400 1220 0 0 {name=Cw_tail m=1 value=3f}
-C {lab_pin.sym} 400 1190 0 0 {name=l72 lab=tail}
-C {lab_pin.sym} 400 1250 0 0 {name=l73 lab=vss}
-T {wire estimate: tail across both 24 um pair devices} 460 1200 0 0 0.2 0.2 {}
-C {capa.sym} 1100 1220 0 0 {name=Cw_x m=1 value=2f}
-C {lab_pin.sym} 1100 1190 0 0 {name=l74 lab=x}
-C {lab_pin.sym} 1100 1250 0 0 {name=l75 lab=vss}
-T {wire estimate} 1160 1200 0 0 0.2 0.2 {}
-C {capa.sym} 1800 1220 0 0 {name=Cw_d1 m=1 value=2f}
-C {lab_pin.sym} 1800 1190 0 0 {name=l76 lab=d1}
-C {lab_pin.sym} 1800 1250 0 0 {name=l77 lab=vss}
-T {wire estimate} 1860 1200 0 0 0.2 0.2 {}
-C {capa.sym} 2500 1220 0 0 {name=Cw_y m=1 value=1f}
-C {lab_pin.sym} 2500 1190 0 0 {name=l78 lab=y}
-C {lab_pin.sym} 2500 1250 0 0 {name=l79 lab=vss}
-T {wire estimate} 2560 1200 0 0 0.2 0.2 {}

@@ -1,0 +1,519 @@
+# comp.tcl: draws the comparator comp of rcc into build/layout/comp.mag from the kit's
+# devices (Magic's sky130 generators) and wires drawn here. Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/comp.tcl
+#
+# Floor plan, bottom to top: vss rail and substrate taps; row N (load mirror M3/M4 and
+# the bias chain Mn0a-d, each with a dummy at both ends); a band with the folded R1 on
+# the left and M5b, M5, Mo2 on the right; the n-well with the input pair (ABBAABBA,
+# dummies at both ends) beside M6a/M6b, Men and Mo1, the tail row (dummy, Mt, Mp0,
+# dummy), the n-well taps and the vdd rail. Gate contacts of row N and of the tail row
+# face up, those of the pair row face down; horizontal wires are metal2, vertical ones
+# metal1. The ports en, nb, inp, inn, out are metal2 stubs on the right edge.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root layout place.tcl]
+file mkdir [file join $root build layout]
+cd [file join $root build layout]
+
+snap internal
+cellname create comp
+load comp
+box 0 0 0 0
+
+# ---------------------------------------------------------------- drawing primitives
+
+proc um {v} {return "[place::snap $v]um"}
+
+# paint one rectangle, corners in any order
+proc R {layer x1 y1 x2 y2} {
+    set xa [expr {min($x1, $x2)}]; set xb [expr {max($x1, $x2)}]
+    set ya [expr {min($y1, $y2)}]; set yb [expr {max($y1, $y2)}]
+    box [um $xa] [um $ya] [um $xb] [um $yb]
+    paint $layer
+}
+
+# metal1 to metal2 via centred on (x, y)
+proc via {x y} {
+    R via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    R metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    R metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# horizontal metal2 track and vertical metal1 wire
+proc hm2 {y x1 x2} {R metal2 [expr {min($x1,$x2) - 0.16}] [expr {$y - 0.16}] [expr {max($x1,$x2) + 0.16}] [expr {$y + 0.16}]}
+proc hm1 {y x1 x2} {R metal1 [expr {min($x1,$x2) - 0.13}] [expr {$y - 0.13}] [expr {max($x1,$x2) + 0.13}] [expr {$y + 0.13}]}
+proc vm1 {x y1 y2} {R metal1 [expr {$x - 0.13}] [expr {min($y1,$y2) - 0.13}] [expr {$x + 0.13}] [expr {max($y1,$y2) + 0.13}]}
+
+# ---------------------------------------------------------------- kit devices
+
+# make a device with the kit's generator, write it beside comp.mag and return its name
+proc gen {type args} {
+    set c [magic::gencell_makecell sky130::sky130_fd_pr__$type {*}$args]
+    load $c
+    save $c
+    load comp
+    return $c
+}
+
+# contacts of a generated device from its .mag file (0.005 um units): the diffusion
+# contacts (sd) and the gate contacts (g), each sorted from left to right, the bounding
+# box of its diffusion (act) and of everything (bb)
+proc geom {c} {
+    set f [open $c.mag]
+    set layer ""
+    set sd {}; set g {}; set act {}; set bb {}
+    while {[gets $f line] >= 0} {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b cc d]} continue
+        set r [list [expr {$a * 0.005}] [expr {$b * 0.005}] [expr {$cc * 0.005}] [expr {$d * 0.005}]]
+        if {$layer eq "checkpaint"} continue
+        set bb [bbox_add $bb $r]
+        if {$layer in {ndiffc pdiffc}} {lappend sd $r}
+        if {$layer eq "polycont"} {lappend g $r}
+        if {[regexp {diff|fet|mos|polyres|polycontact} $layer]} {set act [bbox_add $act $r]}
+        if {$layer eq "xpolycontact"} {lappend sd $r}
+    }
+    close $f
+    return [dict create sd [lsort -real -index 0 $sd] g [lsort -real -index 0 $g] act $act bb $bb]
+}
+proc bbox_add {bb r} {
+    if {$bb eq ""} {return $r}
+    lassign $bb a b c d; lassign $r e f g h
+    return [list [expr {min($a,$e)}] [expr {min($b,$f)}] [expr {max($c,$g)}] [expr {max($d,$h)}]]
+}
+proc shift {r dx dy} {
+    lassign $r a b c d
+    return [list [expr {$a + $dx}] [expr {$b + $dy}] [expr {$c + $dx}] [expr {$d + $dy}]]
+}
+
+# place device cell c so that its diffusion's lower left corner is at (x, y); returns
+# its contacts in the cell comp
+proc put {name c x y} {
+    set gm [geom $c]
+    lassign [dict get $gm act] ax ay
+    set ox [place::snap [expr {$x - $ax}]]
+    set oy [place::snap [expr {$y - $ay}]]
+    box 0 0 0 0
+    getcell $c child 0 0 parent [um $ox] [um $oy]
+    identify $name
+    set out [dict create]
+    foreach k {sd g} {
+        set l {}
+        foreach r [dict get $gm $k] {lappend l [shift $r $ox $oy]}
+        dict set out $k $l
+    }
+    foreach k {act bb} {dict set out $k [shift [dict get $gm $k] $ox $oy]}
+    return $out
+}
+
+# metal1 over diffusion contact j and over gate contact i
+proc m1sd {d j} {
+    lassign [lindex [dict get $d sd] $j] a b c e
+    return [list [expr {$a - 0.03}] [expr {$b - 0.06}] [expr {$c + 0.03}] [expr {$e + 0.06}]]
+}
+proc m1g {d i} {
+    lassign [lindex [dict get $d g] $i] a b c e
+    return [list [expr {$a - 0.06}] [expr {$b - 0.03}] [expr {$c + 0.06}] [expr {$e + 0.03}]]
+}
+proc cx {r} {lassign $r a b c d; return [expr {($a + $c) / 2.0}]}
+proc cy {r} {lassign $r a b c d; return [expr {($b + $d) / 2.0}]}
+
+# extend diffusion contact j's metal1 to y (on the side away from the gate contacts)
+proc sdto {d j y {v 0}} {
+    lassign [m1sd $d $j] a b c e
+    R metal1 $a [expr {min($b, $y)}] $c [expr {max($e, $y)}]
+    if {$v} {via [cx [list $a $b $c $e]] $y}
+}
+# metal1 stub from gate contact i to y
+proc gto {d i y {v 0}} {
+    set r [m1g $d $i]
+    set x [cx $r]
+    R metal1 [expr {$x - 0.13}] [cy $r] [expr {$x + 0.13}] $y
+    if {$v} {via $x $y}
+}
+# metal1 bar over the gate contacts i to j
+proc gbar {d i j} {
+    lassign [m1g $d $i] a b
+    lassign [m1g $d $j] - - c e
+    R metal1 $a $b $c $e
+}
+# the outer diffusion on one side (left or right) taken past the gate contacts in a
+# metal1 wire 0.26 wide to y; returns the wire's centre x
+proc edge {d side y} {
+    set n [expr {[llength [dict get $d sd]] - 1}]
+    if {$side eq "left"} {
+        lassign [m1sd $d 0] a b c e
+        lassign [m1g $d 0] ga
+        set x2 [expr {min($a + 0.14, $ga - 0.14)}]
+        set x1 [expr {$x2 - 0.26}]
+        R metal1 $x1 $b $c $e
+    } else {
+        lassign [m1sd $d $n] a b c e
+        lassign [m1g $d end] - - gc
+        set x1 [expr {max($c - 0.14, $gc + 0.14)}]
+        set x2 [expr {$x1 + 0.26}]
+        R metal1 $a $b $x2 $e
+    }
+    R metal1 $x1 [expr {min($b, $y)}] $x2 [expr {max($e, $y)}]
+    return [expr {($x1 + $x2) / 2.0}]
+}
+# metal1 over a whole dummy (its diffusions and gate), returns that box
+proc cover {d} {
+    set bb {}
+    set n [llength [dict get $d sd]]
+    for {set j 0} {$j < $n} {incr j} {set bb [bbox_add $bb [m1sd $d $j]]}
+    for {set i 0} {$i < [llength [dict get $d g]]} {incr i} {set bb [bbox_add $bb [m1g $d $i]]}
+    R metal1 {*}$bb
+    return $bb
+}
+
+# a labelled port on metal (layer), numbered in the schematic's order
+proc pin {name layer x1 y1 x2 y2 n} {
+    R $layer $x1 $y1 $x2 $y2
+    box [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
+    label $name c $layer
+    port make $n
+}
+
+# ---------------------------------------------------------------- devices
+# sizes as in xschem/comp.sch; names of the generated cells follow their parameters
+
+set up [list guard 0 topc 1 botc 0]   ;# gate contacts above the diffusion
+set dn [list guard 0 topc 0 botc 1]   ;# gate contacts below the diffusion
+
+# w is the width of one finger
+# row N: load mirror M3 M4 (one diffusion d1 | vss | x) and the bias chain Mn0d..Mn0a
+# (vss | n3 | n2 | n1 | pb), each with a dummy of its own size at both ends; M5b, M5
+# (y | vss | y) and Mo2 (vss | out) between them
+set c_mir  [gen nfet_01v8_lvt w 1.5 l 2.5 nf 2 {*}$up]
+set c_mird [gen nfet_01v8_lvt w 1.5 l 2.5 nf 1 {*}$up]
+set c_bias [gen nfet_01v8 w 2 l 1 nf 4 {*}$up]
+set c_biasd [gen nfet_01v8 w 2 l 1 nf 1 {*}$up]
+# R1 in 16 segments of 10 um in series
+set c_res  [gen res_high_po_0p35 w 0.35 l 10 nx 16 guard 0]
+set c_m5b  [gen nfet_01v8_lvt w 0.42 l 0.9 nf 1 {*}$up]
+set c_m5   [gen nfet_01v8_lvt w 0.42 l 0.9 nf 2 {*}$up]
+set c_mo2  [gen nfet_01v8 w 0.5 l 0.15 nf 1 {*}$up]
+# pair row: XM1 (A) and XM2 (B) in one row of 8 fingers of 6 um, and a dummy at each end
+set c_pair [gen pfet_01v8_lvt w 6 l 1 nf 8 {*}$dn]
+set c_paird [gen pfet_01v8_lvt w 6 l 1 nf 1 {*}$dn]
+# beside the pair: M6a and M6b (one diffusion y2 | vdd | y | vdd), Men, Mo1
+set c_m6   [gen pfet_01v8 w 2 l 0.3 nf 3 {*}$dn]
+set c_men  [gen pfet_01v8 w 0.42 l 0.15 nf 1 {*}$dn]
+set c_mo1  [gen pfet_01v8 w 1 l 0.15 nf 1 {*}$dn]
+# tail row: a dummy, Mt (14 fingers of 2 um) and Mp0 in one diffusion
+# (vdd vdd | tail vdd ... tail vdd | pb), and a dummy at the right end
+set c_tail [gen pfet_01v8 w 2 l 0.5 nf 16 {*}$up]
+set c_taild [gen pfet_01v8 w 2 l 0.5 nf 1 {*}$up]
+
+# ---------------------------------------------------------------- row N
+# diffusions start at yn; vss strips run down into the rail, the others leave upwards
+# past the gate contacts at the device's edge
+
+set yn 1.1
+set wd [list [place::width 2.5 1] [place::width 2.5 2] [place::width 2.5 1]]
+lassign [place::row 1.2 $wd {0.8 0.8}] x1 x2 x3
+set MDL [put mdl $c_mird $x1 $yn]
+set MIR [put mir $c_mir $x2 $yn]
+set MDR [put mdr $c_mird $x3 $yn]
+set x_m5b [place::snap [expr {$x3 + [lindex $wd 2] + 1.0}]]
+set M5B [put m5b $c_m5b $x_m5b $yn]
+set x_m5 [place::snap [expr {$x_m5b + [place::width 0.9 1] + 1.0}]]
+set M5 [put m5 $c_m5 $x_m5 $yn]
+set x_mo2 [place::snap [expr {$x_m5 + [place::width 0.9 2] + 0.9}]]
+set MO2 [put mo2 $c_mo2 $x_mo2 $yn]
+set wb [list [place::width 1 1] [place::width 1 4] [place::width 1 1]]
+lassign [place::row [expr {$x_mo2 + [place::width 0.15 1] + 1.0}] $wb {0.8 0.8}] x1 x2 x3
+set BDL [put bdl $c_biasd $x1 $yn]
+set BIAS [put bias $c_bias $x2 $yn]
+set BDR [put bdr $c_biasd $x3 $yn]
+
+# cell outline: the pb wire runs up the right side, then the port edge
+set x_pb [place::snap [expr {$x3 + [lindex $wb 2] + 0.6}]]
+set W [place::snap [expr {$x_pb + 0.9}]]
+
+# wire levels above row N (metal2): d1 and nb; x and pb; y
+set ytop_n [lindex [dict get $BIAS bb] 3]
+set y_c1 [place::snap [expr {$ytop_n + 0.5}]]
+set y_c2 [place::snap [expr {$y_c1 + 0.8}]]
+set y_c3 [place::snap [expr {$y_c2 + 0.8}]]
+
+# vss rail with substrate taps under it
+R metal1 0 0 $W 0.6
+R psubdiff 0.2 0.12 [expr {$W - 0.2}] 0.48
+R psubdiffcont 0.4 0.215 [expr {$W - 0.4}] 0.385
+R locali 0.3 0.14 [expr {$W - 0.3}] 0.46
+R viali 0.5 0.215 [expr {$W - 0.5}] 0.385
+
+foreach d [list $MDL $MDR $BDL $BDR] {
+    lassign [cover $d] a b c e
+    R metal1 $a 0.3 $c $b
+}
+# mirror: d1 | vss | x, both gates d1; M3's drain joins its gate beside the diffusion
+sdto $MIR 1 0.3
+lassign [m1g $MIR 0] ga gb gc ge
+set xe [edge $MIR left $ge]
+R metal1 [expr {$xe - 0.13}] $gb $ga $ge
+gbar $MIR 0 1
+gto $MIR 0 $y_c1 1
+set x_mx [edge $MIR right $y_c2]
+via $x_mx $y_c2
+# M5b: y2 | vss, gate d1
+sdto $M5B 1 0.3
+set x_y2b [edge $M5B left $y_c3]
+gto $M5B 0 $y_c1 1
+# M5: y | vss | y, gates x
+sdto $M5 1 0.3
+set x_m5l [edge $M5 left $y_c3]
+via $x_m5l $y_c3
+set x_yb [edge $M5 right $y_c3]
+via $x_yb $y_c3
+gbar $M5 0 1
+set x_cxb [cx [m1g $M5 0]]
+gto $M5 0 $y_c2 1
+# Mo2: vss | out, gate y
+sdto $MO2 0 0.3
+set x_outb [edge $MO2 right $y_c3]
+lassign [m1g $MO2 0] ga gb gc ge
+R metal1 $x_yb $gb $gc $ge
+# bias chain: vss | n3 | n2 | n1 | pb, gates nb
+sdto $BIAS 0 0.3
+gbar $BIAS 0 3
+gto $BIAS 1 $y_c1 1
+set x_pbb [edge $BIAS right $y_c2]
+via $x_pbb $y_c2
+
+# tracks
+hm2 $y_c1 0.45 [cx [m1g $M5B 0]]                  ;# d1
+hm2 $y_c2 $x_mx $x_cxb                             ;# x
+hm2 $y_c3 $x_m5l $x_yb                             ;# y
+hm2 $y_c2 $x_pbb $x_pb                             ;# pb
+via $x_pb $y_c2
+via 0.45 $y_c1
+
+# a net that leaves the lower part of the cell at x = xb and enters the upper part at
+# x = xt: metal1 up to level yj, across (metal2, or metal1 for a short step), metal1
+# on up to yt
+proc jog {xb yb xt yt yj} {
+    if {abs($xb - $xt) < 0.001} {
+        vm1 $xb $yb $yt
+        return
+    }
+    vm1 $xb $yb $yj
+    if {abs($xb - $xt) < 1.0} {
+        hm1 $yj $xb $xt
+    } else {
+        via $xb $yj
+        hm2 $yj $xb $xt
+        via $xt $yj
+    }
+    vm1 $xt $yj $yt
+}
+
+# ---------------------------------------------------------------- middle band: R1
+set y_r [place::snap [expr {$y_c3 + 0.8}]]
+set RES [put res $c_res 1.2 $y_r]
+set heads [dict get $RES sd]
+set nseg [expr {[llength $heads] / 2}]
+set tops {}; set bots {}
+for {set i 0} {$i < $nseg} {incr i} {
+    set h [lsort -real -index 1 [lrange $heads [expr {2 * $i}] [expr {2 * $i + 1}]]]
+    lappend bots [lindex $h 0]
+    lappend tops [lindex $h 1]
+}
+# series links: bottoms of segments 0-1, 2-3, ..., tops of 1-2, 3-4, ...; the top of
+# the first segment is d1, the top of the last is x
+for {set i 0} {$i < $nseg - 1} {incr i} {
+    set l [expr {$i % 2 ? $tops : $bots}]
+    lassign [lindex $l $i] a b
+    lassign [lindex $l [expr {$i + 1}]] - - c e
+    set y [expr {($b + $e) / 2.0}]
+    R metal1 [expr {$a + 0.05}] [expr {$y - 0.15}] [expr {$c - 0.05}] [expr {$y + 0.15}]
+}
+set h0 [lindex $tops 0]
+set hn [lindex $tops end]
+set y_rt [lindex [dict get $RES act] 3]
+hm1 [cy $h0] 0.45 [cx $h0]
+set y_rx [cy $hn]
+
+# ---------------------------------------------------------------- n-well: pair row
+set y_inp [place::snap [expr {$y_rt + 0.5}]]
+set y_out [place::snap [expr {$y_inp - 1.5}]]
+set y_en  [place::snap [expr {$y_inp + 1.5}]]
+set y_g2  [place::snap [expr {$y_inp + 3.0}]]
+set y_g1  [place::snap [expr {$y_inp + 4.0}]]
+set y_nw  [place::snap [expr {$y_inp + 0.5}]]
+# the pair's gate contacts start 0.5 um above the inp wire
+set gp [geom $c_pair]
+set padoff [expr {[lindex [dict get $gp act] 1] - [lindex [lindex [dict get $gp g] 0] 1] + 0.03}]
+set y_pd [place::snap [expr {$y_g1 + 0.5 + $padoff}]]
+
+set wp [list [place::width 1 1] [place::width 1 8] [place::width 1 1]]
+lassign [place::row 1.2 $wp {0.8 0.8}] x1 x2 x3
+set PDL [put pdl $c_paird $x1 $y_pd]
+set PAIR [put pair $c_pair $x2 $y_pd]
+set PDR [put pdr $c_paird $x3 $y_pd]
+set x_cxt [place::snap [expr {$x3 + [lindex $wp 2] + 0.6}]]
+set x_m6 [place::snap [expr {$x_cxt + 0.75}]]
+set M6 [put m6 $c_m6 $x_m6 $y_pd]
+set x_yt [place::snap [expr {$x_m6 + [place::width 0.3 3] + 0.6}]]
+set x_mo1 [place::snap [expr {$x_yt + 0.6}]]
+set MO1 [put mo1 $c_mo1 $x_mo1 $y_pd]
+set x_men [place::snap [expr {$x_mo1 + [place::width 0.15 1] + 1.0}]]
+set MEN [put men $c_men $x_men $y_pd]
+
+set y_ptop [lindex [dict get $PAIR act] 3]
+set y_x   [place::snap [expr {$y_ptop + 0.5}]]
+set y_d1  [place::snap [expr {$y_x + 0.8}]]
+set y_t   [place::snap [expr {$y_d1 + 0.8}]]
+set y_vdd [place::snap [expr {$y_t + 0.8}]]
+
+# pair: strips and gates by the common-centroid order
+set order ABBAABBA
+set nets [place::strips $order]
+set j 0
+foreach n $nets {
+    switch $n {
+        dA {sdto $PAIR $j $y_d1 1}
+        dB {sdto $PAIR $j $y_x 1}
+        S  {sdto $PAIR $j $y_t 1}
+    }
+    incr j
+}
+set i 0
+foreach f [place::fingers $order] {
+    gto $PAIR $i [expr {$f eq "A" ? $y_g1 : $y_g2}] 1
+    incr i
+}
+set x_g0 [cx [m1g $PAIR 0]]
+set x_j [place::snap [expr {[lindex [dict get $PAIR act] 2] + 0.4}]]
+# inp and inn: equal lengths of metal1 and metal2 from the gates to the right edge;
+# the inp wire's step down at x_j makes up for its shorter gate stubs
+hm2 $y_g1 $x_g0 $x_j
+via $x_j $y_g1
+vm1 $x_j $y_g1 $y_inp
+via $x_j $y_inp
+hm2 $y_inp $x_j $W
+hm2 $y_g2 $x_g0 $W
+# dummies to vdd
+foreach d [list $PDL $PDR] {
+    lassign [cover $d] a b c e
+    set x [expr {($a + $c) / 2.0}]
+    vm1 $x $e $y_vdd
+    via $x $y_vdd
+}
+# M6a, M6b: y2 | vdd | y | vdd, gates y2 (M6a's drain joins them beside the diffusion)
+lassign [m1g $M6 0] ga gb gc ge
+set x_y2t [edge $M6 left [expr {$y_r + 2.0}]]
+R metal1 [expr {$x_y2t - 0.13}] $gb $ga $ge
+gbar $M6 0 2
+sdto $M6 1 $y_vdd 1
+sdto $M6 3 $y_vdd 1
+sdto $M6 2 $y_x 1
+# Mo1: vdd | out, gate y
+sdto $MO1 0 $y_vdd 1
+set x_outt [edge $MO1 right [expr {$y_r + 4.0}]]
+lassign [m1g $MO1 0] ga gb gc ge
+R metal1 $x_yt $gb $gc $ge
+# Men: y | vdd, gate en
+sdto $MEN 0 $y_x 1
+sdto $MEN 1 $y_vdd 1
+gto $MEN 0 $y_en 1
+hm2 $y_en [cx [m1g $MEN 0]] $W
+# y wire over the devices at the height of x
+hm2 $y_x [cx [m1sd $M6 2]] [cx [m1sd $MEN 0]]
+via $x_yt $y_x
+
+# tracks over the pair
+set sd [dict get $PAIR sd]
+hm2 $y_d1 0.45 [cx [m1sd $PAIR 8]]
+hm2 $y_x [cx [m1sd $PAIR 2]] $x_cxt
+via $x_cxt $y_x
+vm1 0.45 $y_c1 $y_d1
+via 0.45 $y_d1
+
+# ---------------------------------------------------------------- tail row
+set y_tl [place::snap [expr {$y_vdd + 0.5}]]
+set wt [list [place::width 0.5 16] [place::width 0.5 1]]
+lassign [place::row 1.2 $wt {0.8}] x1 x2
+set TAIL [put tail $c_tail $x1 $y_tl]
+set TDR [put tdr $c_taild $x2 $y_tl]
+set y_gt [lindex [m1g $TAIL 0] 3]
+set y_rail [place::snap [expr {$y_gt + 0.45}]]
+set H [place::snap [expr {$y_rail + 0.7}]]
+# strips: vdd vdd | tail vdd ... tail vdd | pb
+set xe [edge $TAIL left $y_rail]
+gto $TAIL 0 $y_rail
+for {set j 0} {$j <= 15} {incr j} {
+    sdto $TAIL $j [expr {$j % 2 || $j == 0 ? $y_vdd : $y_t}] 1
+}
+# tail: the stubs from above and below meet on this wire, doubled in metal1
+set xs {}
+foreach j {1 3 5 7} {lappend xs [cx [m1sd $PAIR $j]]}
+foreach j {2 4 6 8 10 12 14} {lappend xs [cx [m1sd $TAIL $j]]}
+set xs [lsort -real $xs]
+hm2 $y_t [lindex $xs 0] [lindex $xs end]
+R metal1 [expr {[lindex $xs 0] - 0.16}] [expr {$y_t - 0.16}] [expr {[lindex $xs end] + 0.16}] [expr {$y_t + 0.16}]
+gbar $TAIL 1 15
+lassign [m1g $TAIL 15] ga gb gc ge
+set x_pbt [edge $TAIL right $ge]
+R metal1 $gc $gb [expr {$x_pbt + 0.13}] $ge
+via $x_pbt [cy [m1g $TAIL 15]]
+hm2 [cy [m1g $TAIL 15]] $x_pbt $x_pb
+via $x_pb [cy [m1g $TAIL 15]]
+vm1 $x_pb $y_c2 [cy [m1g $TAIL 15]]
+lassign [cover $TDR] a b c e
+R metal1 $a $e $c $y_rail
+hm2 $y_vdd [cx [m1sd $TAIL 0]] [cx [m1sd $MEN 1]]
+
+# vdd rail with n-well taps under it; the n-well covers the upper part of the cell
+R metal1 0 $y_rail $W $H
+R nwell 0 $y_nw $W $H
+R nsubdiff 0.2 [expr {$y_rail + 0.12}] [expr {$W - 0.2}] [expr {$H - 0.2}]
+R nsubdiffcont 0.4 [expr {$y_rail + 0.265}] [expr {$W - 0.4}] [expr {$H - 0.265}]
+R locali 0.3 [expr {$y_rail + 0.14}] [expr {$W - 0.3}] [expr {$H - 0.14}]
+R viali 0.5 [expr {$y_rail + 0.265}] [expr {$W - 0.5}] [expr {$H - 0.265}]
+
+# ---------------------------------------------------------------- links between the bands
+jog $x_y2b $y_c3 $x_y2t [expr {$y_r + 2.0}] [expr {$y_r + 2.0}]
+jog $x_yb $y_c3 $x_yt $y_x [expr {$y_r + 3.0}]
+jog $x_outb $y_c3 $x_outt [expr {$y_r + 4.0}] [expr {$y_r + 4.0}]
+jog $x_cxb $y_c2 $x_cxt $y_x [expr {$y_r + 5.0}]
+hm1 $y_rx [cx $hn] $x_cxt
+via $x_outt $y_out
+hm2 $y_out $x_outt $W
+hm2 $y_c1 [cx [m1g $BIAS 1]] $W
+
+# ---------------------------------------------------------------- ports
+pin vdd metal1 0 $y_rail $W $H 1
+pin vss metal1 0 0 $W 0.6 2
+set pw 0.32
+foreach {name y n} [list en $y_en 3 nb $y_c1 4 inp $y_inp 5 inn $y_g2 6 out $y_out 7] {
+    pin $name metal2 [expr {$W - 0.5}] [expr {$y - $pw / 2}] $W [expr {$y + $pw / 2}] $n
+}
+
+# ---------------------------------------------------------------- write and check
+select top cell
+property FIXED_BBOX "0 0 [expr {round($W / 0.005)}] [expr {round($H / 0.005)}]"
+puts "comp: [format %.2f $W] um x [format %.2f $H] um"
+foreach {name y} [list en $y_en nb $y_c1 inp $y_inp inn $y_g2 out $y_out] {
+    puts "pin $name metal2 at x = [format %.2f $W], y = [format %.3f $y]"
+}
+writeall force
+drc style drc(full)
+drc check
+drc catchup
+set errs [drc listall why]
+set count 0
+foreach {why boxes} $errs {
+    incr count [llength $boxes]
+    set l {}
+    foreach b [lrange $boxes 0 9] {
+        set u {}
+        foreach v $b {lappend u [format %.3f [expr {$v * 0.005}]]}
+        lappend l "([join $u { }])"
+    }
+    puts "drc: [llength $boxes] x $why: [join $l { }]"
+}
+puts "comp: $count Magic DRC errors"
+quit -noprompt
