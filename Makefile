@@ -58,14 +58,13 @@ crossings: netlist logic
 	tclsh scripts/crossings.tcl
 
 # layout of rcc: drawn by layout/rcc.tcl over comp (build/layout/comp.mag)
-MAGIC_BATCH := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: layout layout_png
+.PHONY: layout_png
 layout: $(BUILD)/layout/rcc.mag
 
 $(BUILD)/layout/rcc.mag: layout/rcc.tcl layout/place_rcc.tcl $(BUILD)/layout/comp.mag
-	$(MAGIC_BATCH) layout/rcc.tcl > $(BUILD)/layout/rcc.log 2>&1 < /dev/null
+	$(MAGIC) layout/rcc.tcl > $(BUILD)/layout/rcc.log 2>&1 < /dev/null
 	@grep -q "^rcc: " $(BUILD)/layout/rcc.log || { grep -i -B2 -A2 error $(BUILD)/layout/rcc.log; echo "rcc.tcl failed"; exit 1; }
 
 # picture of the rcc layout for doc/

@@ -365,6 +365,10 @@ proc find_comp_label {name} {
 load comp
 select top cell
 lassign [box values] cx1 cy1 cx2 cy2
+# the cell's declared outline where it has one (a pin's via may stand out of it)
+if {![catch {property FIXED_BBOX} fb] && [llength $fb] == 4} {
+    lassign $fb cx1 cy1 cx2 cy2
+}
 set compw [expr {($cx2 - $cx1) / 200.0}]
 set comph [expr {($cy2 - $cy1) / 200.0}]
 set compll [list [expr {$cx1 / 200.0}] [expr {$cy1 / 200.0}]]
