@@ -132,6 +132,41 @@ and clk are low, pre is high and phase A is selected. After en rises, integrator
 ramps at once and integrator 2 leaves reset with a first shr pulse, which shares C_S
 with C_L while both still sit at vref.
 
+Layout of rcc
+-------------
+
+``layout/rcc.tcl`` draws rcc in Magic (``make layout``) from the kit's device generators
+and wires that it draws itself, over the cell comp that ``layout/comp.tcl`` draws. From
+the bottom up: the six MIM units in one row (Cr1, Cr2, C_S, C_L, Cr3, Cr4: C_S and C_L
+side by side in the middle, the vref units two on each side, all bottom plates joined
+on metal3 to vss), the PMOS row, a channel of horizontal metal3 tracks (one a net), the
+NMOS row, a metal1 vss band that ties the NMOS guard rings and the comparators' vss
+rails, the two comparators, and a metal1 vdd band over them. Every transistor stands in
+its own guard ring, tied to its row's rail on the side away from the channel; its
+terminals leave the row on metal2 columns to their tracks, and the comparator pins and
+the capacitor plates reach theirs on metal4 columns.
+
+xreplica is xsense flipped left-right about the cell's vertical axis, their pin edges
+facing each other across a 12 um gap. Each pin takes the same metal2 stub and metal4
+column on its own side, s leaves at the left edge and r at the right, so the inputs and
+outputs of the two comparators carry mirror-image wires of equal length (the script
+stops when they differ, or when the pins are not mirror images). In the gap the output's
+column lies outermost and en's column separates it from the inputs', so that the
+decision does not couple back onto the input and from there onto V_TH. Under the axis
+the chopper's transmission gates stand in mirrored order, c1 Mboff c2 c3 c4 | c8 c7 c6
+Mtie c5: each sensing switch has its replica counterpart at the same distance from the
+axis, so sp and rp (sn and rn) each meet two equal gates on mirrored stretches of one
+track. Mboff stands opposite Mtie, which holds rp while en is low and is the only
+difference between the two comparators' inputs. The inverters and the bias diode sit
+left of the chopper, the loop's switches right of it above C_L and the vref units. The
+tracks keep V_TH between vdd and vref, the comparator inputs between the ramps, vss
+between them and the gate lines, and s and r furthest from the inputs.
+
+The cell is 132.0 um x 94.6 um (``doc/rcc_layout.png``, drawn by ``make layout_png``).
+``signoff run signoff/rcc.toml --only drc,lvs`` passes: no error in the kit's KLayout
+deck or in Magic's full rules, and the extracted layout matches the schematic (98
+devices, comp included). The wire estimates Cw_* left the schematic with the layout.
+
 The timer
 ---------
 

@@ -558,3 +558,37 @@ input over the pair's linear range of about 100 mV: about 80 fF of coupling onto
 Holding V_TH within 0.1 mV needs about 25 times less coupling, that is a buffered
 threshold or input devices that the offset does not allow. R1 and R3 stay listed in
 ``signoff/pending`` with these figures.
+
+rcc layout: device cells without metal1
+---------------------------------------
+
+The first run of ``layout/rcc.tcl`` stopped: it found no metal1 on the generated
+transistors. It had asked the kit's generator for viasrc, viadrn and viagate of 0,
+taking them for the metal1-to-metal2 vias; they are the coverage of the local
+interconnect contacts, and at 0 the generator draws no metal1 on source, drain or gate.
+They are left at 100, and the script draws its own via1 beside each device.
+
+rcc layout: metal3 pads below the minimum area
+----------------------------------------------
+
+Magic's full rules found 36 met3.6 errors (area below 0.24 um2). The via stacks from
+metal1 or metal2 up to metal4 (the vdd band down the cell's edges, the comparator pins)
+left a 0.4 um square of metal3 (0.16 um2) where no track runs. Such pads are now
+0.52 um square; pads on a track keep the track's 0.4 um width.
+
+rcc layout: a run painted over the last one
+-------------------------------------------
+
+After the channel's tracks were reordered, LVS found the ports en and ib, ph and phb, and
+vss, s and r shorted, although the script's own spacing checks passed. ``load rcc``
+had read the rcc.mag of the previous run, so the new wires were painted over the old
+ones, and every metal2 column kept a via2 on its net's old track. The script now deletes
+rcc.mag before it starts the cell.
+
+rcc layout: comparator pins inside comp's bounding box
+------------------------------------------------------
+
+With the drawn comp the script stopped: no pin touched the right edge. One pin's
+metal2 stands 0.16 um out of comp's declared outline (its FIXED_BBOX, 35.32 um wide),
+so the bounding box of the cell's contents is 35.48 um wide and the pins end inside it.
+The script takes the outline from FIXED_BBOX where the cell has one.
