@@ -343,7 +343,7 @@ set caps {XCr1 vref XCr2 vref XCs cs XCl vth XCr3 vref XCr4 vref}
 # between vdd and vref), the comparator inputs between the ramps, vss parts them from the
 # gate lines, and the comparator outputs lie furthest from their inputs.
 set tracks {vdd vth vref cs icp vc1 sp|rp sn|rn vc2 vss ib en enb phn ph phb phbn
-            rw1 rw1b rw2 rw2b up upb pre preb shr shrb s|r}
+            rw1 rw1b rw2 rw2b up upb pre preb shr shrb vss s|r}
 # ports: name, edge where its label sits
 set ports {vdd left vss left en left vc1 left vc2 left vref left ib left icp right
            ph left phb left rw1 right rw1b right rw2 right rw2b right up right upb right
@@ -506,9 +506,14 @@ foreach {name type w l} $devices {
 set ntracks [llength $tracks]
 set ytrack0 [expr {$ptop + 0.9}]
 set trky [dict create]
+set shields {}
 set i 0
 foreach t $tracks {
-    foreach net [split $t |] { dict set trky $net [expr {$ytrack0 + $i * $pitch3}] }
+    set y [expr {$ytrack0 + $i * $pitch3}]
+    foreach net [split $t |] {
+        # a supply's second row is a shield across the whole cell
+        if {[dict exists $trky $net]} { lappend shields $net $y } else { dict set trky $net $y }
+    }
     incr i
 }
 set ytrackN [expr {$ytrack0 + ($ntracks - 1) * $pitch3}]
@@ -693,6 +698,10 @@ foreach px [list [expr {$X0 + $pwrx_l}] [expr {$X0 + $pwrx_r}]] {
     pbox metal2 [expr {$px - $w2 / 2}] [dict get $trky vss] [expr {$px + $w2 / 2}] $yb
     lappend m2wires [list vss [expr {$px - 0.2}] [dict get $trky vss] [expr {$px + 0.2}] $yb]
     vias $px [dict get $trky vss] 2 3
+    foreach {net y} $shields {
+        if {$net ne "vss" || $y < [dict get $trky vss]} { error "shield $net at $y not on the vss column" }
+        vias $px $y 2 3
+    }
     set yr [expr {$yprail + $pside / 2.0}]
     vias $px $yr 1 2
     pbox metal2 [expr {$px - $w2 / 2}] $yr [expr {$px + $w2 / 2}] [dict get $trky vdd]
@@ -742,6 +751,10 @@ foreach net [dict keys $trky] {
     pbox metal3 $a [expr {$ty - $w3 / 2}] $b [expr {$ty + $w3 / 2}]
     lappend m3wires [list $net $a [expr {$ty - $w3 / 2}] $b [expr {$ty + $w3 / 2}]]
     set span($net) [list $a $b]
+}
+foreach {net y} $shields {
+    pbox metal3 0 [expr {$y - $w3 / 2}] $W [expr {$y + $w3 / 2}]
+    lappend m3wires [list $net 0 [expr {$y - $w3 / 2}] $W [expr {$y + $w3 / 2}]]
 }
 rccgeo::check_wires $m2wires 0.14
 rccgeo::check_wires $m3wires 0.3
