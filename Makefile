@@ -12,7 +12,7 @@ export TMPDIR := /tmp
 
 .PHONY: all netlist logic test clean crossings layout
 
-all: netlist logic
+all: netlist logic layout
 
 # netlist each leaf
 netlist: $(LEAVES:%=$(BUILD)/spice/%.spice)
