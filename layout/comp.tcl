@@ -231,6 +231,7 @@ set BDR [put bdr $c_biasd $x3 $yn]
 # cell outline: the pb wire runs up the right side, then the port edge
 set x_pb [place::snap [expr {$x3 + [lindex $wb 2] + 0.6}]]
 set W [place::snap [expr {$x_pb + 0.9}]]
+set xw [expr {$W - 0.16}]   ;# a metal2 wire's centre where its end meets the right edge
 
 # wire levels above row N (metal2): d1 and nb; x and pb; y
 set ytop_n [lindex [dict get $BIAS bb] 3]
@@ -240,7 +241,7 @@ set y_c3 [place::snap [expr {$y_c2 + 0.8}]]
 
 # vss rail with substrate taps under it
 R metal1 0 0 $W 0.6
-R psubdiff 0.2 0.12 [expr {$W - 0.2}] 0.48
+R psubdiff 0.2 0.13 [expr {$W - 0.2}] 0.47
 R psubdiffcont 0.4 0.215 [expr {$W - 0.4}] 0.385
 R locali 0.3 0.14 [expr {$W - 0.3}] 0.46
 R viali 0.5 0.215 [expr {$W - 0.5}] 0.385
@@ -393,8 +394,17 @@ hm2 $y_g1 $x_g0 $x_j
 via $x_j $y_g1
 vm1 $x_j $y_g1 $y_inp
 via $x_j $y_inp
-hm2 $y_inp $x_j $W
-hm2 $y_g2 $x_g0 $W
+hm2 $y_inp $x_j $xw
+hm2 $y_g2 $x_g0 $xw
+set l1 {0 0}
+foreach f [place::fingers $order] i {0 1 2 3 4 5 6 7} {
+    set yp [cy [m1g $PAIR $i]]
+    set k [expr {$f eq "A" ? 0 : 1}]
+    lset l1 $k [expr {[lindex $l1 $k] + $yp - ($f eq "A" ? $y_g1 : $y_g2)}]
+}
+lset l1 0 [expr {[lindex $l1 0] + $y_g1 - $y_inp}]
+puts [format "inp: metal1 %.2f um, metal2 %.2f um; inn: metal1 %.2f um, metal2 %.2f um" \
+    [lindex $l1 0] [expr {$xw - $x_g0}] [lindex $l1 1] [expr {$xw - $x_g0}]]
 # dummies to vdd
 foreach d [list $PDL $PDR] {
     lassign [cover $d] a b c e
@@ -419,7 +429,7 @@ R metal1 $x_yt $gb $gc $ge
 sdto $MEN 0 $y_x 1
 sdto $MEN 1 $y_vdd 1
 gto $MEN 0 $y_en 1
-hm2 $y_en [cx [m1g $MEN 0]] $W
+hm2 $y_en [cx [m1g $MEN 0]] $xw
 # y wire over the devices at the height of x
 hm2 $y_x [cx [m1sd $M6 2]] [cx [m1sd $MEN 0]]
 via $x_yt $y_x
@@ -481,8 +491,8 @@ jog $x_outb $y_c3 $x_outt [expr {$y_r + 4.0}] [expr {$y_r + 4.0}]
 jog $x_cxb $y_c2 $x_cxt $y_x [expr {$y_r + 5.0}]
 hm1 $y_rx [cx $hn] $x_cxt
 via $x_outt $y_out
-hm2 $y_out $x_outt $W
-hm2 $y_c1 [cx [m1g $BIAS 1]] $W
+hm2 $y_out $x_outt $xw
+hm2 $y_c1 [cx [m1g $BIAS 1]] $xw
 
 # ---------------------------------------------------------------- ports
 pin vdd metal1 0 $y_rail $W $H 1
