@@ -162,7 +162,7 @@ left of the chopper, the loop's switches right of it above C_L and the vref unit
 tracks keep V_TH between vdd and vref, the comparator inputs between the ramps, vss
 between them and the gate lines, and s and r furthest from the inputs.
 
-The cell is 132.0 um x 94.6 um (``doc/rcc_layout.png``, drawn by ``make layout_png``).
+The cell is 132.0 um x 95.4 um (``doc/rcc_layout.png``, drawn by ``make layout_png``).
 ``signoff run signoff/rcc.toml --only drc,lvs`` passes: no error in the kit's KLayout
 deck or in Magic's full rules, and the extracted layout matches the schematic (98
 devices, comp included). The wire estimates Cw_* left the schematic with the layout.
