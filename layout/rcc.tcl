@@ -463,8 +463,9 @@ dict for {c v} $colx {
 set pwrx_l [expr {$leftedge - 0.6}]
 set pwrx_r [expr {$rightedge + 0.6}]
 
-# comparators: a gap of five metal4 columns each side of the axis
-set m4pitch 1.0
+# comparators: a gap of five metal4 columns each side of the axis, 2 um apart, which
+# halves the coupling between neighbouring pins' columns against a 1 um pitch
+set m4pitch 2.0
 set gaph [expr {1.0 + 5 * $m4pitch}]
 # capacitors
 set ck [cap_kind]
