@@ -147,7 +147,7 @@ terminals leave the row on metal2 columns to their tracks, and the comparator pi
 the capacitor plates reach theirs on metal4 columns.
 
 xreplica is xsense flipped left-right about the cell's vertical axis, their pin edges
-facing each other across a 12 um gap. Each pin takes the same metal2 stub and metal4
+facing each other across a 22 um gap. Each pin takes the same metal2 stub and metal4
 column on its own side, s leaves at the left edge and r at the right, so the inputs and
 outputs of the two comparators carry mirror-image wires of equal length (the script
 stops when they differ, or when the pins are not mirror images). In the gap the output's
@@ -166,6 +166,31 @@ The cell is 132.0 um x 95.4 um (``doc/rcc_layout.png``, drawn by ``make layout_p
 ``signoff run signoff/rcc.toml --only drc,lvs`` passes: no error in the kit's KLayout
 deck or in Magic's full rules, and the extracted layout matches the schematic (98
 devices, comp included). The wire estimates Cw_* left the schematic with the layout.
+
+``signoff extract signoff/rcc.toml rcc`` gives the flat netlist with its wiring: 26 fF on
+sp, 29 fF on rp (Mtie's column), 24 fF on sn and 25 fF on rn (comp's own input wiring
+included), 16 fF on s and r, and about 60 fF on cs and 72 fF on vth. Of these, 27.7 fF
+is the capacitance that Magic's extraction puts between a MIM unit's two plates beside
+the device itself (one unit extracted alone shows it), the same on C_S and C_L. ``rcc_loop`` at tt on that
+netlist (``signoff sim`` with rcc's layout, ``-j 1``), against the schematic without
+wire estimates:
+
+===============================  =============  ============
+figure                           schematic      extracted
+===============================  =============  ============
+sensing delay, rise / fall (ns)  2.95 / 3.19    6.25 / 6.37
+replica delay, rise / fall (ns)  2.93 / 3.21    6.21 / 6.41
+C_S seen by the sink (pF)        0.627          0.684
+step on C_S (mV)                 71.1           65.2
+V_TH still while deciding (mV)   0.52, 0.54     3.74, 9.98
+charge on C_L, phase A / B (fC)  -6.8 / -0.6    -10.7 / 3.7
+half-period change, A / B (%)    -0.59 / -0.05  -0.91 / 0.32
+===============================  =============  ============
+
+The comparator's own wiring doubles its delay: with the capacitances inside the two
+comp instances taken out of the netlist (a scratch ngspice run), the delays are 3.37 ns
+to 3.67 ns and the charge on C_L in phase A is -9.7 fC. The checks of the replica with
+its pair's threshold shifted do not run on the flat netlist, which has no device names.
 
 The timer
 ---------
