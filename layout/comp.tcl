@@ -189,14 +189,14 @@ set c_mir  [gen nfet_01v8_lvt w 1.5 l 2.5 nf 2 {*}$up]
 set c_mird [gen nfet_01v8_lvt w 1.5 l 2.5 nf 1 {*}$up]
 set c_bias [gen nfet_01v8 w 2 l 1 nf 4 {*}$up]
 set c_biasd [gen nfet_01v8 w 2 l 1 nf 1 {*}$up]
-# R1 in 16 segments of 10 um in series
-set c_res  [gen res_high_po_0p35 w 0.35 l 10 nx 16 guard 0]
+# R1 in 20 segments of 8 um in series
+set c_res  [gen res_high_po_0p35 w 0.35 l 8 nx 20 guard 0]
 set c_m5b  [gen nfet_01v8_lvt w 0.42 l 0.9 nf 1 {*}$up]
 set c_m5   [gen nfet_01v8_lvt w 0.42 l 0.9 nf 2 {*}$up]
 set c_mo2  [gen nfet_01v8 w 0.5 l 0.15 nf 1 {*}$up]
 # pair row: XM1 (A) and XM2 (B) in one row of 8 fingers of 6 um, and a dummy at each end
-set c_pair [gen pfet_01v8_lvt w 6 l 1 nf 8 {*}$dn]
-set c_paird [gen pfet_01v8_lvt w 6 l 1 nf 1 {*}$dn]
+set c_pair [gen pfet_01v8_lvt w 6 l 1 nf 8 {*}$up]
+set c_paird [gen pfet_01v8_lvt w 6 l 1 nf 1 {*}$up]
 # beside the pair: M6a and M6b (one diffusion y2 | vdd | y | vdd), Men, Mo1
 set c_m6   [gen pfet_01v8 w 2 l 0.3 nf 3 {*}$dn]
 set c_men  [gen pfet_01v8 w 0.42 l 0.15 nf 1 {*}$dn]
@@ -206,91 +206,8 @@ set c_mo1  [gen pfet_01v8 w 1 l 0.15 nf 1 {*}$dn]
 set c_tail [gen pfet_01v8 w 2 l 0.5 nf 16 {*}$up]
 set c_taild [gen pfet_01v8 w 2 l 0.5 nf 1 {*}$up]
 
-# ---------------------------------------------------------------- row N
-# diffusions start at yn; vss strips run down into the rail, the others leave upwards
-# past the gate contacts at the device's edge
-
-set yn 1.1
-set wd [list [place::width 2.5 1] [place::width 2.5 2] [place::width 2.5 1]]
-lassign [place::row 1.2 $wd {0.8 0.8}] x1 x2 x3
-set MDL [put mdl $c_mird $x1 $yn]
-set MIR [put mir $c_mir $x2 $yn]
-set MDR [put mdr $c_mird $x3 $yn]
-set x_m5b [place::snap [expr {$x3 + [lindex $wd 2] + 1.0}]]
-set M5B [put m5b $c_m5b $x_m5b $yn]
-set x_m5 [place::snap [expr {$x_m5b + [place::width 0.9 1] + 1.0}]]
-set M5 [put m5 $c_m5 $x_m5 $yn]
-set x_mo2 [place::snap [expr {$x_m5 + [place::width 0.9 2] + 0.9}]]
-set MO2 [put mo2 $c_mo2 $x_mo2 $yn]
-set wb [list [place::width 1 1] [place::width 1 4] [place::width 1 1]]
-lassign [place::row [expr {$x_mo2 + [place::width 0.15 1] + 1.0}] $wb {0.8 0.8}] x1 x2 x3
-set BDL [put bdl $c_biasd $x1 $yn]
-set BIAS [put bias $c_bias $x2 $yn]
-set BDR [put bdr $c_biasd $x3 $yn]
-
-# cell outline: the pb wire runs up the right side, then the port edge
-set x_pb [place::snap [expr {$x3 + [lindex $wb 2] + 0.6}]]
-set W [place::snap [expr {$x_pb + 0.9}]]
-set xw [expr {$W - 0.16}]   ;# a metal2 wire's centre where its end meets the right edge
-
-# wire levels above row N (metal2): d1 and nb; x and pb; y
-set ytop_n [lindex [dict get $BIAS bb] 3]
-set y_c1 [place::snap [expr {$ytop_n + 0.5}]]
-set y_c2 [place::snap [expr {$y_c1 + 0.8}]]
-set y_c3 [place::snap [expr {$y_c2 + 0.8}]]
-
-# vss rail with substrate taps under it
-R metal1 0 0 $W 0.6
-R psubdiff 0.2 0.13 [expr {$W - 0.2}] 0.47
-R psubdiffcont 0.4 0.215 [expr {$W - 0.4}] 0.385
-R locali 0.3 0.14 [expr {$W - 0.3}] 0.46
-R viali 0.5 0.215 [expr {$W - 0.5}] 0.385
-
-foreach d [list $MDL $MDR $BDL $BDR] {
-    lassign [cover $d] a b c e
-    R metal1 $a 0.3 $c $b
-}
-# mirror: d1 | vss | x, both gates d1; M3's drain joins its gate beside the diffusion
-sdto $MIR 1 0.3
-lassign [m1g $MIR 0] ga gb gc ge
-set xe [edge $MIR left $ge]
-R metal1 [expr {$xe - 0.13}] $gb $ga $ge
-gbar $MIR 0 1
-gto $MIR 0 $y_c1 1
-set x_mx [edge $MIR right $y_c2]
-via $x_mx $y_c2
-# M5b: y2 | vss, gate d1
-sdto $M5B 1 0.3
-set x_y2b [edge $M5B left $y_c3]
-gto $M5B 0 $y_c1 1
-# M5: y | vss | y, gates x
-sdto $M5 1 0.3
-set x_m5l [edge $M5 left $y_c3]
-via $x_m5l $y_c3
-set x_yb [edge $M5 right $y_c3]
-via $x_yb $y_c3
-gbar $M5 0 1
-set x_cxb [cx [m1g $M5 0]]
-gto $M5 0 $y_c2 1
-# Mo2: vss | out, gate y
-sdto $MO2 0 0.3
-set x_outb [edge $MO2 right $y_c3]
-lassign [m1g $MO2 0] ga gb gc ge
-R metal1 $x_yb $gb $gc $ge
-# bias chain: vss | n3 | n2 | n1 | pb, gates nb
-sdto $BIAS 0 0.3
-gbar $BIAS 0 3
-gto $BIAS 1 $y_c1 1
-set x_pbb [edge $BIAS right $y_c2]
-via $x_pbb $y_c2
-
-# tracks
-hm2 $y_c1 0.45 [cx [m1g $M5B 0]]                  ;# d1
-hm2 $y_c2 $x_mx $x_cxb                             ;# x
-hm2 $y_c3 $x_m5l $x_yb                             ;# y
-hm2 $y_c2 $x_pbb $x_pb                             ;# pb
-via $x_pb $y_c2
-via 0.45 $y_c1
+# ---------------------------------------------------------------- bottom band
+# R1 on the left, the bias chain on the right; diffusions start at y0
 
 # a net that leaves the lower part of the cell at x = xb and enters the upper part at
 # x = xt: metal1 up to level yj, across (metal2, or metal1 for a short step), metal1
@@ -311,9 +228,8 @@ proc jog {xb yb xt yt yj} {
     vm1 $xt $yj $yt
 }
 
-# ---------------------------------------------------------------- middle band: R1
-set y_r [place::snap [expr {$y_c3 + 0.8}]]
-set RES [put res $c_res 1.2 $y_r]
+set y0 1.1
+set RES [put res $c_res 1.2 $y0]
 set heads [dict get $RES sd]
 set nseg [expr {[llength $heads] / 2}]
 set tops {}; set bots {}
@@ -333,117 +249,229 @@ for {set i 0} {$i < $nseg - 1} {incr i} {
 }
 set h0 [lindex $tops 0]
 set hn [lindex $tops end]
-set y_rt [lindex [dict get $RES act] 3]
-hm1 [cy $h0] 0.45 [cx $h0]
-set y_rx [cy $hn]
+lassign [dict get $RES act] - - x_rr y_rt
 
-# ---------------------------------------------------------------- n-well: pair row
-set y_inp [place::snap [expr {$y_rt + 0.5}]]
-set y_out [place::snap [expr {$y_inp - 1.5}]]
-set y_en  [place::snap [expr {$y_inp + 1.5}]]
-set y_g2  [place::snap [expr {$y_inp + 3.0}]]
-set y_g1  [place::snap [expr {$y_inp + 4.0}]]
-set y_nw  [place::snap [expr {$y_inp + 0.5}]]
-# the pair's gate contacts start 0.5 um above the inp wire
-set gp [geom $c_pair]
-set padoff [expr {[lindex [dict get $gp act] 1] - [lindex [lindex [dict get $gp g] 0] 1] + 0.03}]
-set y_pd [place::snap [expr {$y_g1 + 0.5 + $padoff}]]
+set wb [list [place::width 1 1] [place::width 1 4] [place::width 1 1]]
+lassign [place::row [expr {$x_rr + 1.2}] $wb {0.8 0.8}] x1 x2 x3
+set BDL [put bdl $c_biasd $x1 $y0]
+set BIAS [put bias $c_bias $x2 $y0]
+set BDR [put bdr $c_biasd $x3 $y0]
+set x_pb [place::snap [expr {$x3 + [lindex $wb 2] + 0.6}]]
+set W [place::snap [expr {$x_pb + 0.9}]]
+set xw [expr {$W - 0.16}]   ;# a metal2 wire's centre where its end meets the right edge
 
+# vss rail with substrate taps under it
+R metal1 0 0 $W 0.6
+R psubdiff 0.2 0.13 [expr {$W - 0.2}] 0.47
+R psubdiffcont 0.4 0.215 [expr {$W - 0.4}] 0.385
+R locali 0.3 0.14 [expr {$W - 0.3}] 0.46
+R viali 0.5 0.215 [expr {$W - 0.5}] 0.385
+
+# bias chain: vss | n3 | n2 | n1 | pb, gates nb; its dummies tie to the rail
+set y_nb [place::snap [expr {[lindex [dict get $BIAS bb] 3] + 0.5}]]
+set y_pbl [place::snap [expr {$y_nb + 0.8}]]
+sdto $BIAS 0 0.3
+gbar $BIAS 0 3
+gto $BIAS 1 $y_nb 1
+hm2 $y_nb [cx [m1g $BIAS 1]] $xw
+set x_pbb [edge $BIAS right $y_pbl]
+via $x_pbb $y_pbl
+hm2 $y_pbl $x_pbb $x_pb
+via $x_pb $y_pbl
+set bdl [cover $BDL]
+lassign $bdl a b c e
+R metal1 $a 0.3 $c $b
+lassign [cover $BDR] a b c e
+R metal1 $a 0.3 $c $b
+
+# ---------------------------------------------------------------- mirror row
+# M3/M4 with their dummies over R1, then M5b, M5, Mo2; a row of substrate taps under
+# the mirror, and a metal2 vss bar over it that the bias chain's left dummy ties to the
+# rail
+set wm [list [place::width 2.5 1] [place::width 2.5 2] [place::width 2.5 1]]
+lassign [place::row 1.2 $wm {0.8 0.8}] x1 x2 x3
+set y_tb [place::snap [expr {$y_rt + 0.55}]]
+set y_tt [place::snap [expr {$y_tb + 0.4}]]
+set x_t2 [place::snap [expr {$x3 + [lindex $wm 2]}]]
+R psubdiff 1.0 $y_tb $x_t2 $y_tt
+R psubdiffcont 1.2 [expr {$y_tb + 0.115}] [expr {$x_t2 - 0.2}] [expr {$y_tt - 0.115}]
+R locali 1.1 [expr {$y_tb + 0.02}] [expr {$x_t2 - 0.1}] [expr {$y_tt - 0.02}]
+R viali 1.3 [expr {$y_tb + 0.115}] [expr {$x_t2 - 0.3}] [expr {$y_tt - 0.115}]
+R metal1 1.0 $y_tb $x_t2 $y_tt
+set y_mv [place::snap [expr {($y_tb + $y_tt) / 2.0}]]
+set y_m  [place::snap [expr {$y_tt + 0.4}]]
+set MDL [put mdl $c_mird $x1 $y_m]
+set MIR [put mir $c_mir $x2 $y_m]
+set MDR [put mdr $c_mird $x3 $y_m]
+set x_xc [cx $hn]                      ;# R1's x end goes straight up here
+set x_m5b [place::snap [expr {max($x_xc + 0.8, $x3 + [lindex $wm 2] + 1.0)}]]
+# leave room for the inn step and the right tail wire between the pair and M6
+set x_m5b [place::snap [expr {max($x_m5b, 1.2 + 2 * [place::width 1 1] + [place::width 1 8] + 1.6 + 2.1)}]]
+set M5B [put m5b $c_m5b $x_m5b $y_m]
+set x_m5 [place::snap [expr {$x_m5b + [place::width 0.9 1] + 1.0}]]
+set M5 [put m5 $c_m5 $x_m5 $y_m]
+set x_mo2 [place::snap [expr {$x_m5 + [place::width 0.9 2] + 0.9}]]
+set MO2 [put mo2 $c_mo2 $x_mo2 $y_m]
+
+set y_ny [place::snap [expr {[lindex [dict get $MIR bb] 3] + 0.5}]]
+set y_lx  [place::snap [expr {$y_ny + 0.8}]]
+set y_ld1 [place::snap [expr {$y_lx + 0.8}]]
+set y_lt  [place::snap [expr {$y_ld1 + 0.8}]]
+
+set xs {}
+foreach d [list $MDL $MDR] {
+    lassign [cover $d] a b c e
+    set x [expr {($a + $c) / 2.0}]
+    vm1 $x $b $y_mv
+    lappend xs $x
+}
+foreach {d j} [list $MIR 1 $M5B 1 $M5 1 $MO2 0] {
+    sdto $d $j $y_mv
+    lappend xs [cx [m1sd $d $j]]
+}
+lappend xs [expr {([lindex $bdl 0] + [lindex $bdl 2]) / 2.0}]
+vm1 [lindex $xs end] [lindex $bdl 3] $y_mv
+set xs [lsort -real $xs]
+foreach x $xs {via $x $y_mv}
+hm2 $y_mv [lindex $xs 0] [lindex $xs end]
+
+# mirror: d1 | vss | x, gates d1; M3's drain joins its gate beside the diffusion
+lassign [m1g $MIR 0] ga gb gc ge
+set xe [edge $MIR left $ge]
+R metal1 [expr {$xe - 0.13}] $gb $ga $ge
+gbar $MIR 0 1
+set x_mx [edge $MIR right $y_lx]
+via $x_mx $y_lx
+# M5b: y2 | vss, gate d1
+gto $M5B 0 $y_ld1 1
+# M5: y | vss | y, gates x; Mo2: vss | out, gate y
+set x_m5l [edge $M5 left $y_ny]
+via $x_m5l $y_ny
+gbar $M5 0 1
+gto $M5 0 $y_lx 1
+set x_outb [edge $MO2 right $y_ny]
+
+# ---------------------------------------------------------------- pair row
+set y_pd [place::snap [expr {$y_lt + 0.6}]]
 set wp [list [place::width 1 1] [place::width 1 8] [place::width 1 1]]
 lassign [place::row 1.2 $wp {0.8 0.8}] x1 x2 x3
 set PDL [put pdl $c_paird $x1 $y_pd]
 set PAIR [put pair $c_pair $x2 $y_pd]
 set PDR [put pdr $c_paird $x3 $y_pd]
-set x_cxt [place::snap [expr {$x3 + [lindex $wp 2] + 0.6}]]
-set x_m6 [place::snap [expr {$x_cxt + 0.75}]]
-set M6 [put m6 $c_m6 $x_m6 $y_pd]
-set x_yt [place::snap [expr {$x_m6 + [place::width 0.3 3] + 0.6}]]
-set x_mo1 [place::snap [expr {$x_yt + 0.6}]]
-set MO1 [put mo1 $c_mo1 $x_mo1 $y_pd]
-set x_men [place::snap [expr {$x_mo1 + [place::width 0.15 1] + 1.0}]]
-set MEN [put men $c_men $x_men $y_pd]
+set x_rt [place::snap [expr {$x3 + [lindex $wp 2] + 0.6}]]
+set x_j  [place::snap [expr {$x_rt + 0.7}]]
 
-set y_ptop [lindex [dict get $PAIR act] 3]
-set y_x   [place::snap [expr {$y_ptop + 0.5}]]
-set y_d1  [place::snap [expr {$y_x + 0.8}]]
-set y_t   [place::snap [expr {$y_d1 + 0.8}]]
-set y_vdd [place::snap [expr {$y_t + 0.8}]]
+set y_inn [place::snap [expr {[lindex [m1g $PAIR 0] 3] + 0.5}]]
+set y_inp [place::snap [expr {$y_inn + 1.0}]]
+set y_ut  [place::snap [expr {$y_inp + 0.8}]]
+set y_uv  [place::snap [expr {$y_ut + 0.8}]]
+set y_innp [place::snap [expr {$y_inn - 4.0}]]
 
-# pair: strips and gates by the common-centroid order
+# strips down to tail, d1 and x; gates up to inp and inn, by the common-centroid order
 set order ABBAABBA
-set nets [place::strips $order]
 set j 0
-foreach n $nets {
-    switch $n {
-        dA {sdto $PAIR $j $y_d1 1}
-        dB {sdto $PAIR $j $y_x 1}
-        S  {sdto $PAIR $j $y_t 1}
-    }
+foreach n [place::strips $order] {
+    sdto $PAIR $j [dict get [dict create dA $y_ld1 dB $y_lx S $y_lt] $n] 1
     incr j
 }
 set i 0
 foreach f [place::fingers $order] {
-    gto $PAIR $i [expr {$f eq "A" ? $y_g1 : $y_g2}] 1
+    gto $PAIR $i [expr {$f eq "A" ? $y_inp : $y_inn}] 1
     incr i
 }
+# inp and inn: equal lengths of metal1 and metal2 from the gates to the right edge; the
+# inn wire's step down at x_j makes up for its shorter gate stubs
 set x_g0 [cx [m1g $PAIR 0]]
-set x_j [place::snap [expr {[lindex [dict get $PAIR act] 2] + 0.4}]]
-# inp and inn: equal lengths of metal1 and metal2 from the gates to the right edge;
-# the inp wire's step down at x_j makes up for its shorter gate stubs
-hm2 $y_g1 $x_g0 $x_j
-via $x_j $y_g1
-vm1 $x_j $y_g1 $y_inp
-via $x_j $y_inp
-hm2 $y_inp $x_j $xw
-hm2 $y_g2 $x_g0 $xw
+hm2 $y_inp $x_g0 $xw
+hm2 $y_inn $x_g0 $x_j
+via $x_j $y_inn
+vm1 $x_j $y_inn $y_innp
+via $x_j $y_innp
+hm2 $y_innp $x_j $xw
 set l1 {0 0}
 foreach f [place::fingers $order] i {0 1 2 3 4 5 6 7} {
-    set yp [cy [m1g $PAIR $i]]
     set k [expr {$f eq "A" ? 0 : 1}]
-    lset l1 $k [expr {[lindex $l1 $k] + $yp - ($f eq "A" ? $y_g1 : $y_g2)}]
+    lset l1 $k [expr {[lindex $l1 $k] + ($f eq "A" ? $y_inp : $y_inn) - [cy [m1g $PAIR $i]]}]
 }
-lset l1 0 [expr {[lindex $l1 0] + $y_g1 - $y_inp}]
+lset l1 1 [expr {[lindex $l1 1] + $y_inn - $y_innp}]
 puts [format "inp: metal1 %.2f um, metal2 %.2f um; inn: metal1 %.2f um, metal2 %.2f um" \
     [lindex $l1 0] [expr {$xw - $x_g0}] [lindex $l1 1] [expr {$xw - $x_g0}]]
 # dummies to vdd
 foreach d [list $PDL $PDR] {
     lassign [cover $d] a b c e
     set x [expr {($a + $c) / 2.0}]
-    vm1 $x $e $y_vdd
-    via $x $y_vdd
+    vm1 $x $e $y_uv
+    via $x $y_uv
 }
-# M6a, M6b: y2 | vdd | y | vdd, gates y2 (M6a's drain joins them beside the diffusion)
+# the tail wire below the pair joins the one above it at both ends of the row
+foreach x [list 0.45 $x_rt] {
+    via $x $y_lt
+    vm1 $x $y_lt $y_ut
+    via $x $y_ut
+}
+hm2 $y_lt 0.45 $x_rt
+# d1 and x below the pair, with R1's ends, M3/M4 and the gates of M5b and M5
+hm1 [cy $h0] 0.45 [cx $h0]
+vm1 0.45 [cy $h0] $y_ld1
+via 0.45 $y_ld1
+hm2 $y_ld1 0.45 [cx [m1g $M5B 0]]
+vm1 $x_xc [cy $hn] $y_lx
+via $x_xc $y_lx
+hm2 $y_lx [expr {min($x_mx, [cx [m1sd $PAIR 2]])}] [cx [m1g $M5 0]]
+# the mirror's gate wire leaves at a d1 strip of the pair, away from the x stubs
+set gl [lindex [m1g $MIR 0] 0]
+set gr [lindex [m1g $MIR 1] 2]
+set x_md [cx [m1g $MIR 0]]
+foreach j {0 4 8} {
+    set x [cx [m1sd $PAIR $j]]
+    if {$x > $gl + 0.2 && $x < $gr - 0.2} {set x_md $x}
+}
+R metal1 [expr {$x_md - 0.13}] [lindex [m1g $MIR 0] 1] [expr {$x_md + 0.13}] $y_ld1
+via $x_md $y_ld1
+
+# ---------------------------------------------------------------- M6a/M6b, Mo1, Men
+# beside the pair, gate contacts down; M6 over M5b, Mo1 over Mo2
+set y_ps [place::snap [expr {$y_pd + 1.0}]]
+set M6 [put m6 $c_m6 $x_m5b $y_ps]
+set MO1 [put mo1 $c_mo1 $x_mo2 $y_ps]
+set x_men [place::snap [expr {$x_mo2 + [place::width 0.15 1] + 1.0}]]
+set MEN [put men $c_men $x_men $y_ps]
+set y_j [place::snap [expr {($y_lt + [lindex [m1g $M6 0] 1]) / 2.0}]]
+
+# M6a, M6b: y2 | vdd | y | vdd, gates y2, M6a's drain joining them beside the diffusion
 lassign [m1g $M6 0] ga gb gc ge
-set x_y2t [edge $M6 left [expr {$y_r + 2.0}]]
+set x_y2t [edge $M6 left $y_j]
 R metal1 [expr {$x_y2t - 0.13}] $gb $ga $ge
 gbar $M6 0 2
-sdto $M6 1 $y_vdd 1
-sdto $M6 3 $y_vdd 1
-sdto $M6 2 $y_x 1
-# Mo1: vdd | out, gate y
-sdto $MO1 0 $y_vdd 1
-set x_outt [edge $MO1 right [expr {$y_r + 4.0}]]
+sdto $M6 1 $y_uv 1
+sdto $M6 3 $y_uv 1
+sdto $M6 2 $y_ut 1
+set x_y2b [edge $M5B left $y_j]
+hm1 $y_j $x_y2b $x_y2t
+# Mo1: vdd | out, gate y; Men: y | vdd, gate en
+sdto $MO1 0 $y_uv 1
+set x_outt [edge $MO1 right $y_j]
+jog $x_outb $y_ny $x_outt $y_j $y_j
+sdto $MEN 0 $y_ut 1
+sdto $MEN 1 $y_uv 1
+gto $MEN 0 $y_lt 1
+hm2 $y_lt [cx [m1g $MEN 0]] $xw
+# y: M5's right diffusion runs up past Mo1's gate (joined to it) to the y wire over M6
+set x_yc [edge $M5 right $y_ut]
+via $x_yc $y_ny
+via $x_yc $y_ut
+hm2 $y_ny $x_m5l $x_yc
 lassign [m1g $MO1 0] ga gb gc ge
-R metal1 $x_yt $gb $gc $ge
-# Men: y | vdd, gate en
-sdto $MEN 0 $y_x 1
-sdto $MEN 1 $y_vdd 1
-gto $MEN 0 $y_en 1
-hm2 $y_en [cx [m1g $MEN 0]] $xw
-# y wire over the devices at the height of x
-hm2 $y_x [cx [m1sd $M6 2]] [cx [m1sd $MEN 0]]
-via $x_yt $y_x
-
-# tracks over the pair
-set sd [dict get $PAIR sd]
-hm2 $y_d1 0.45 [cx [m1sd $PAIR 8]]
-hm2 $y_x [cx [m1sd $PAIR 2]] $x_cxt
-via $x_cxt $y_x
-vm1 0.45 $y_c1 $y_d1
-via 0.45 $y_d1
+R metal1 $x_yc $gb $gc $ge
+lassign [m1g $MO2 0] ga gb gc ge
+R metal1 $x_yc $gb $gc $ge
+hm2 $y_ut [cx [m1sd $M6 2]] [cx [m1sd $MEN 0]]
+# out to the right edge
+via $x_outt $y_lx
+hm2 $y_lx $x_outt $xw
 
 # ---------------------------------------------------------------- tail row
-set y_tl [place::snap [expr {$y_vdd + 0.5}]]
+set y_tl [place::snap [expr {$y_uv + 0.5}]]
 set wt [list [place::width 0.5 16] [place::width 0.5 1]]
 lassign [place::row 1.2 $wt {0.8}] x1 x2
 set TAIL [put tail $c_tail $x1 $y_tl]
@@ -451,54 +479,41 @@ set TDR [put tdr $c_taild $x2 $y_tl]
 set y_gt [lindex [m1g $TAIL 0] 3]
 set y_rail [place::snap [expr {$y_gt + 0.45}]]
 set H [place::snap [expr {$y_rail + 0.7}]]
-# strips: vdd vdd | tail vdd ... tail vdd | pb
-set xe [edge $TAIL left $y_rail]
+# strips: vdd vdd | tail vdd ... tail vdd | pb; the dummy's gate and outer strip go up
+# to the rail
+edge $TAIL left $y_rail
 gto $TAIL 0 $y_rail
 for {set j 0} {$j <= 15} {incr j} {
-    sdto $TAIL $j [expr {$j % 2 || $j == 0 ? $y_vdd : $y_t}] 1
+    sdto $TAIL $j [expr {$j % 2 || $j == 0 ? $y_uv : $y_ut}] 1
 }
-# tail: the stubs from above and below meet on this wire, doubled in metal1
-set xs {}
-foreach j {1 3 5 7} {lappend xs [cx [m1sd $PAIR $j]]}
-foreach j {2 4 6 8 10 12 14} {lappend xs [cx [m1sd $TAIL $j]]}
-set xs [lsort -real $xs]
-hm2 $y_t [lindex $xs 0] [lindex $xs end]
-R metal1 [expr {[lindex $xs 0] - 0.16}] [expr {$y_t - 0.16}] [expr {[lindex $xs end] + 0.16}] [expr {$y_t + 0.16}]
+hm2 $y_ut 0.45 $x_rt
 gbar $TAIL 1 15
 lassign [m1g $TAIL 15] ga gb gc ge
 set x_pbt [edge $TAIL right $ge]
 R metal1 $gc $gb [expr {$x_pbt + 0.13}] $ge
-via $x_pbt [cy [m1g $TAIL 15]]
-hm2 [cy [m1g $TAIL 15]] $x_pbt $x_pb
-via $x_pb [cy [m1g $TAIL 15]]
-vm1 $x_pb $y_c2 [cy [m1g $TAIL 15]]
+set y_pbt [cy [m1g $TAIL 15]]
+via $x_pbt $y_pbt
+hm2 $y_pbt $x_pbt $x_pb
+via $x_pb $y_pbt
+vm1 $x_pb $y_pbl $y_pbt
 lassign [cover $TDR] a b c e
 R metal1 $a $e $c $y_rail
-hm2 $y_vdd [cx [m1sd $TAIL 0]] [cx [m1sd $MEN 1]]
+hm2 $y_uv [cx [m1sd $TAIL 0]] [cx [m1sd $MEN 1]]
 
-# vdd rail with n-well taps under it; the n-well covers the upper part of the cell
+# vdd rail with n-well taps under it; the n-well covers the pair and everything above
 R metal1 0 $y_rail $W $H
-R nwell 0 $y_nw $W $H
+R nwell 0 [expr {$y_pd - 0.5}] $W $H
 R nsubdiff 0.2 [expr {$y_rail + 0.12}] [expr {$W - 0.2}] [expr {$H - 0.2}]
 R nsubdiffcont 0.4 [expr {$y_rail + 0.265}] [expr {$W - 0.4}] [expr {$H - 0.265}]
 R locali 0.3 [expr {$y_rail + 0.14}] [expr {$W - 0.3}] [expr {$H - 0.14}]
 R viali 0.5 [expr {$y_rail + 0.265}] [expr {$W - 0.5}] [expr {$H - 0.265}]
 
-# ---------------------------------------------------------------- links between the bands
-jog $x_y2b $y_c3 $x_y2t [expr {$y_r + 2.0}] [expr {$y_r + 2.0}]
-jog $x_yb $y_c3 $x_yt $y_x [expr {$y_r + 3.0}]
-jog $x_outb $y_c3 $x_outt [expr {$y_r + 4.0}] [expr {$y_r + 4.0}]
-jog $x_cxb $y_c2 $x_cxt $y_x [expr {$y_r + 5.0}]
-hm1 $y_rx [cx $hn] $x_cxt
-via $x_outt $y_out
-hm2 $y_out $x_outt $xw
-hm2 $y_c1 [cx [m1g $BIAS 1]] $xw
-
 # ---------------------------------------------------------------- ports
 pin vdd metal1 0 $y_rail $W $H 1
 pin vss metal1 0 0 $W 0.6 2
 set pw 0.32
-foreach {name y n} [list en $y_en 3 nb $y_c1 4 inp $y_inp 5 inn $y_g2 6 out $y_out 7] {
+set ports [list en $y_lt 3 nb $y_nb 4 inp $y_inp 5 inn $y_innp 6 out $y_lx 7]
+foreach {name y n} $ports {
     pin $name metal2 [expr {$W - 0.5}] [expr {$y - $pw / 2}] $W [expr {$y + $pw / 2}] $n
 }
 
@@ -506,7 +521,7 @@ foreach {name y n} [list en $y_en 3 nb $y_c1 4 inp $y_inp 5 inn $y_g2 6 out $y_o
 select top cell
 property FIXED_BBOX "0 0 [expr {round($W / 0.005)}] [expr {round($H / 0.005)}]"
 puts "comp: [format %.2f $W] um x [format %.2f $H] um"
-foreach {name y} [list en $y_en nb $y_c1 inp $y_inp inn $y_g2 out $y_out] {
+foreach {name y n} $ports {
     puts "pin $name metal2 at x = [format %.2f $W], y = [format %.3f $y]"
 }
 writeall force
