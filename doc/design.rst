@@ -162,14 +162,14 @@ left of the chopper, the loop's switches right of it above C_L and the vref unit
 tracks keep V_TH between vdd and vref, the comparator inputs between the ramps, vss
 between them and the gate lines, and s and r furthest from the inputs.
 
-The cell is 132.0 um x 95.4 um (``doc/rcc_layout.png``, drawn by ``make layout_png``).
+The cell is 132.0 um x 90.0 um (``doc/rcc_layout.png``, drawn by ``make layout_png``).
 ``signoff run signoff/rcc.toml --only drc,lvs`` passes: no error in the kit's KLayout
 deck or in Magic's full rules, and the extracted layout matches the schematic (98
 devices, comp included). The wire estimates Cw_* left the schematic with the layout.
 
-``signoff extract signoff/rcc.toml rcc`` gives the flat netlist with its wiring: 26 fF on
-sp, 29 fF on rp (Mtie's column), 24 fF on sn and 25 fF on rn (comp's own input wiring
-included), 16 fF on s and r, and about 60 fF on cs and 72 fF on vth. Of these, 27.7 fF
+``signoff extract signoff/rcc.toml rcc`` gives the flat netlist with its wiring: 27 fF on
+sp, 30 fF on rp (Mtie's column), 24 fF on sn and on rn (comp's own input wiring
+included), 13 fF on s and on r, and about 61 fF on cs and 72 fF on vth. Of these, 27.7 fF
 is the capacitance that Magic's extraction puts between a MIM unit's two plates beside
 the device itself (one unit extracted alone shows it), the same on C_S and C_L. ``rcc_loop`` at tt on that
 netlist (``signoff sim`` with rcc's layout, ``-j 1``), against the schematic without
@@ -178,18 +178,21 @@ wire estimates:
 ===============================  =============  ============
 figure                           schematic      extracted
 ===============================  =============  ============
-sensing delay, rise / fall (ns)  2.95 / 3.19    6.25 / 6.37
-replica delay, rise / fall (ns)  2.93 / 3.21    6.21 / 6.41
+sensing delay, rise / fall (ns)  2.95 / 3.19    5.69 / 5.82
+replica delay, rise / fall (ns)  2.93 / 3.21    5.66 / 5.87
 C_S seen by the sink (pF)        0.627          0.684
 step on C_S (mV)                 71.1           65.2
-V_TH still while deciding (mV)   0.52, 0.54     3.74, 9.98
-charge on C_L, phase A / B (fC)  -6.8 / -0.6    -10.7 / 3.7
-half-period change, A / B (%)    -0.59 / -0.05  -0.91 / 0.32
+V_TH still while deciding (mV)   0.52, 0.54     1.26, 4.38
+charge on C_L, phase A / B (fC)  -6.8 / -0.6    -9.5 / 0.6
+half-period change, A / B (%)    -0.59 / -0.05  -0.81 / 0.05
 ===============================  =============  ============
 
-The comparator's own wiring doubles its delay: with the capacitances inside the two
-comp instances taken out of the netlist (a scratch ngspice run), the delays are 3.37 ns
-to 3.67 ns and the charge on C_L in phase A is -9.7 fC. The checks of the replica with
+Most of the longer delay is the comparator's own wiring: with the capacitances inside
+the two comp instances taken out of the netlist (a scratch ngspice run of the same
+deck), the delays are 3.36 ns to 3.64 ns, V_TH moves 0.82 mV and 0.87 mV while they
+decide, and the charge on C_L in phase A is -8.7 fC. What is left against the schematic
+comes from rcc's wiring: C_S is 9 % larger, and sp, sn, rp and rn each carry about
+20 fF more than the 2 fF that the schematic estimated. The checks of the replica with
 its pair's threshold shifted do not run on the flat netlist, which has no device names.
 
 The timer
