@@ -137,8 +137,9 @@ Layout of rcc
 
 ``layout/rcc.tcl`` draws rcc in Magic (``make layout``) from the kit's device generators
 and wires that it draws itself, over the cell comp that ``layout/comp.tcl`` draws. From
-the bottom up: the six MIM units in one row (Cr1, Cr2, C_S, C_L, Cr3, Cr4: C_S and C_L
-side by side in the middle, the vref units two on each side, all bottom plates joined
+the bottom up: the six MIM units in one row (Cr1, Cr2, C_L, C_S, Cr3, Cr4: C_L and C_S
+side by side in the middle, C_L under the chopper and C_S under the loop's switches, the
+vref units two on each side, all bottom plates joined
 on metal3 to vss), the PMOS row, a channel of horizontal metal3 tracks (one a net), the
 NMOS row, a metal1 vss band that ties the NMOS guard rings and the comparators' vss
 rails, the two comparators, and a metal1 vdd band over them. Every transistor stands in
@@ -158,7 +159,7 @@ Mtie c5: each sensing switch has its replica counterpart at the same distance fr
 axis, so sp and rp (sn and rn) each meet two equal gates on mirrored stretches of one
 track. Mboff stands opposite Mtie, which holds rp while en is low and is the only
 difference between the two comparators' inputs. The inverters and the bias diode sit
-left of the chopper, the loop's switches right of it above C_L and the vref units. The
+left of the chopper, the loop's switches right of it above C_S and the vref units. The
 tracks keep V_TH between vdd and vref, the comparator inputs between the ramps, vss
 between them and the gate lines, and s and r furthest from the inputs.
 

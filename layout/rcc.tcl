@@ -3,7 +3,7 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/rcc.tcl
 # reads build/layout/comp.mag and writes build/layout/rcc.mag and its device cells.
 #
-# Floor plan (y up): the six MIM units at the bottom (Cr1 Cr2 Cs Cl Cr3 Cr4), the PMOS row,
+# Floor plan (y up): the six MIM units at the bottom (Cr1 Cr2 Cl Cs Cr3 Cr4), the PMOS row,
 # a channel of horizontal metal3 tracks (one a net), the NMOS row, a metal1 vss band, the
 # two comparators (xsense, and xreplica flipped left-right about the axis, pin edges facing
 # each other) and a metal1 vdd band on top. Every device terminal leaves its row on a
@@ -335,8 +335,9 @@ pin xreplica inp rp
 pin xreplica inn rn
 pin xreplica out r
 
-# capacitors, left to right: name top-plate net (bottom plates on vss)
-set caps {XCr1 vref XCr2 vref XCs cs XCl vth XCr3 vref XCr4 vref}
+# capacitors, left to right: name top-plate net (bottom plates on vss). C_L left of C_S,
+# under the chopper that shares vth; C_S right, under the loop's switches, its only load
+set caps {XCr1 vref XCr2 vref XCl vth XCs cs XCr3 vref XCr4 vref}
 
 # channel tracks, bottom (PMOS side) to top (NMOS side); a|b shares one row, a on the
 # left half and b on the right. The quiet analog nets lie together at the bottom (vth
