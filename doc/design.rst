@@ -139,13 +139,13 @@ Layout of rcc
 and wires that it draws itself, over the cell comp that ``layout/comp.tcl`` draws. From
 the bottom up: the six MIM units in one row (Cr1, Cr2, C_L, C_S, Cr3, Cr4: C_L and C_S
 side by side in the middle, C_L under the chopper and C_S under the loop's switches, the
-vref units two on each side, all bottom plates joined
-on metal3 to vss), the PMOS row, a channel of horizontal metal3 tracks (one a net), the
-NMOS row, a metal1 vss band that ties the NMOS guard rings and the comparators' vss
-rails, the two comparators, and a metal1 vdd band over them. Every transistor stands in
-its own guard ring, tied to its row's rail on the side away from the channel; its
-terminals leave the row on metal2 columns to their tracks, and the comparator pins and
-the capacitor plates reach theirs on metal4 columns.
+vref units two on each side, all bottom plates joined on metal3 to vss), the PMOS row, a
+channel of horizontal metal3 tracks (one a net), the NMOS row, a metal1 vss band that
+ties the NMOS guard rings and the comparators' vss rails, the two comparators, and a
+metal1 vdd band over them. Every transistor stands in its own guard ring, tied to its
+row's rail on the side away from the channel; its terminals leave the row on metal2
+columns to their tracks, and the comparator pins and the capacitor plates reach theirs
+on metal4 columns.
 
 xreplica is xsense flipped left-right about the cell's vertical axis, their pin edges
 facing each other across a 22 um gap. Each pin takes the same metal2 stub and metal4
@@ -170,7 +170,7 @@ devices, comp included). The wire estimates Cw_* left the schematic with the lay
 
 ``signoff extract signoff/rcc.toml rcc`` gives the flat netlist with its wiring: 27 fF on
 sp, 30 fF on rp (Mtie's column), 24 fF on sn and on rn (comp's own input wiring
-included), 13 fF on s and on r, and about 61 fF on cs and 72 fF on vth. Of these, 27.7 fF
+included), 13 fF on s and on r, and about 57 fF on cs and 72 fF on vth. Of these, 27.7 fF
 is the capacitance that Magic's extraction puts between a MIM unit's two plates beside
 the device itself (one unit extracted alone shows it), the same on C_S and C_L. ``rcc_loop`` at tt on that
 netlist (``signoff sim`` with rcc's layout, ``-j 1``), against the schematic without
@@ -180,19 +180,19 @@ wire estimates:
 figure                           schematic      extracted
 ===============================  =============  ============
 sensing delay, rise / fall (ns)  2.95 / 3.19    5.69 / 5.82
-replica delay, rise / fall (ns)  2.93 / 3.21    5.66 / 5.87
-C_S seen by the sink (pF)        0.627          0.684
-step on C_S (mV)                 71.1           65.2
-V_TH still while deciding (mV)   0.52, 0.54     1.26, 4.38
-charge on C_L, phase A / B (fC)  -6.8 / -0.6    -9.5 / 0.6
-half-period change, A / B (%)    -0.59 / -0.05  -0.81 / 0.05
+replica delay, rise / fall (ns)  2.93 / 3.21    5.65 / 5.87
+C_S seen by the sink (pF)        0.627          0.679
+step on C_S (mV)                 71.1           65.7
+V_TH still while deciding (mV)   0.52, 0.54     1.27, 4.37
+charge on C_L, phase A / B (fC)  -6.8 / -0.6    -9.4 / 0.6
+half-period change, A / B (%)    -0.59 / -0.05  -0.80 / 0.05
 ===============================  =============  ============
 
 Most of the longer delay is the comparator's own wiring: with the capacitances inside
 the two comp instances taken out of the netlist (a scratch ngspice run of the same
 deck), the delays are 3.36 ns to 3.64 ns, V_TH moves 0.82 mV and 0.87 mV while they
-decide, and the charge on C_L in phase A is -8.7 fC. What is left against the schematic
-comes from rcc's wiring: C_S is 9 % larger, and sp, sn, rp and rn each carry about
+decide, and the charge on C_L in phase A is -8.6 fC. What is left against the schematic
+comes from rcc's wiring: C_S is 8 % larger, and sp, sn, rp and rn each carry about
 20 fF more than the 2 fF that the schematic estimated. The checks of the replica with
 its pair's threshold shifted do not run on the flat netlist, which has no device names.
 

@@ -160,7 +160,7 @@ set outer_right {{Mupn Mupp 1} {Mdumpn Mdumpp 1} {Mshrn Mshrp 1} {Mpren Mprep 1}
 # ----------------------------------------------------------- connections
 # One line for each terminal. left/right are the two diffusion strips (source and drain
 # are interchangeable), gate the poly; tie draws the body tie of the device's guard
-# ring onto its row's rail (NMOS to vss, PMOS to vdd).
+# ring onto its row's rail (NMOS to vss, PMOS to vdd). rcc has no dummy devices.
 
 set terms {}
 proc term {dev which net} { global terms; lappend terms [list $dev $which $net] }
