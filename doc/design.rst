@@ -168,13 +168,13 @@ The cell is 132.0 um x 90.0 um (``doc/rcc_layout.png``, drawn by ``make layout_p
 deck or in Magic's full rules, and the extracted layout matches the schematic (98
 devices, comp included). The wire estimates Cw_* left the schematic with the layout.
 
-``signoff extract signoff/rcc.toml rcc`` gives the flat netlist with its wiring: 27 fF on
-sp, 30 fF on rp (Mtie's column), 24 fF on sn and on rn (comp's own input wiring
-included), 13 fF on s and on r, and about 57 fF on cs and 72 fF on vth. Of these, 27.7 fF
-is the capacitance that Magic's extraction puts between a MIM unit's two plates beside
-the device itself (one unit extracted alone shows it), the same on C_S and C_L. ``rcc_loop`` at tt on that
-netlist (``signoff sim`` with rcc's layout, ``-j 1``), against the schematic without
-wire estimates:
+``signoff extract signoff/rcc.toml rcc`` gives the flat netlist with its wiring: 27 fF
+on sp, 30 fF on rp (Mtie's column), 24 fF on sn and on rn (comp's own input wiring
+included), 13 fF on s and on r, and about 57 fF on cs and 72 fF on vth. Of these, 27.7
+fF is the capacitance that Magic's extraction puts between a MIM unit's two plates
+beside the device itself (one unit extracted alone shows it), the same on C_S and C_L.
+``rcc_loop`` at tt on that netlist (``signoff sim`` with rcc's layout, ``-j 1``),
+against the schematic without wire estimates:
 
 ===============================  =============  ============
 figure                           schematic      extracted
@@ -192,9 +192,9 @@ Most of the longer delay is the comparator's own wiring: with the capacitances i
 the two comp instances taken out of the netlist (a scratch ngspice run of the same
 deck), the delays are 3.36 ns to 3.64 ns, V_TH moves 0.82 mV and 0.87 mV while they
 decide, and the charge on C_L in phase A is -8.6 fC. What is left against the schematic
-comes from rcc's wiring: C_S is 8 % larger, and sp, sn, rp and rn each carry about
-20 fF more than the 2 fF that the schematic estimated. The checks of the replica with
-its pair's threshold shifted do not run on the flat netlist, which has no device names.
+comes from rcc's wiring: C_S is 8 % larger, and sp, sn, rp and rn carry 22 fF to 28 fF
+more than the 2 fF each that the schematic estimated. The checks of the replica with its
+pair's threshold shifted do not run on the flat netlist, which has no device names.
 
 The timer
 ---------
