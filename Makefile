@@ -10,9 +10,9 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 
 export TMPDIR := /tmp
 
-.PHONY: all netlist logic test clean crossings
+.PHONY: all netlist logic test clean crossings layout
 
-all: netlist logic
+all: netlist logic layout
 
 # netlist each leaf
 netlist: $(LEAVES:%=$(BUILD)/spice/%.spice)
@@ -24,6 +24,16 @@ $(BUILD)/spice/%.spice: xschem/%.sch $(SCHEMATICS) | $(BUILD)/spice $(HOME)/.xsc
 
 $(BUILD)/spice $(HOME)/.xschem:
 	mkdir -p $@
+
+# layout: cells drawn by Magic from the kit's device generators
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: $(BUILD)/layout/comp.mag
+
+$(BUILD)/layout/comp.mag: layout/comp.tcl layout/place.tcl
+	mkdir -p $(BUILD)/layout
+	$(MAGIC) layout/comp.tcl > $(BUILD)/layout/comp.log 2>&1 || { cat $(BUILD)/layout/comp.log; exit 1; }
+	@grep -q "comp: 0 Magic DRC errors" $(BUILD)/layout/comp.log || { grep "^drc\|^comp" $(BUILD)/layout/comp.log; exit 1; }
 
 clean:
 	rm -rf $(BUILD)
@@ -46,3 +56,19 @@ $(BUILD)/spice/mikosc_logic.spice: $(BUILD)/logic/mikosc_logic.v scripts/logic_s
 # that crossings/mikosc.toml adds, outside CI; logs in build/crossings/
 crossings: netlist logic
 	tclsh scripts/crossings.tcl
+
+# layout of rcc: drawn by layout/rcc.tcl over comp (build/layout/comp.mag)
+PYTHON_EXE ?= python3
+
+.PHONY: layout_png
+layout: $(BUILD)/layout/rcc.mag
+
+$(BUILD)/layout/rcc.mag: layout/rcc.tcl layout/place_rcc.tcl $(BUILD)/layout/comp.mag
+	$(MAGIC) layout/rcc.tcl > $(BUILD)/layout/rcc.log 2>&1 < /dev/null
+	@grep -q "^rcc: " $(BUILD)/layout/rcc.log || { grep -i -B2 -A2 error $(BUILD)/layout/rcc.log; echo "rcc.tcl failed"; exit 1; }
+
+# picture of the rcc layout for doc/
+layout_png: doc/rcc_layout.png
+
+doc/rcc_layout.png: $(BUILD)/layout/rcc.mag scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/layout/rcc.gds rcc $@ 1400

@@ -132,6 +132,70 @@ and clk are low, pre is high and phase A is selected. After en rises, integrator
 ramps at once and integrator 2 leaves reset with a first shr pulse, which shares C_S
 with C_L while both still sit at vref.
 
+Layout of rcc
+-------------
+
+``layout/rcc.tcl`` draws rcc in Magic (``make layout``) from the kit's device generators
+and wires that it draws itself, over the cell comp that ``layout/comp.tcl`` draws. From
+the bottom up: the six MIM units in one row (Cr1, Cr2, C_L, C_S, Cr3, Cr4: C_L and C_S
+side by side in the middle, C_L under the chopper and C_S under the loop's switches, the
+vref units two on each side, all bottom plates joined on metal3 to vss), the PMOS row, a
+channel of horizontal metal3 tracks (one a net), the NMOS row, a metal1 vss band that
+ties the NMOS guard rings and the comparators' vss rails, the two comparators, and a
+metal1 vdd band over them. Every transistor stands in its own guard ring, tied to its
+row's rail on the side away from the channel; its terminals leave the row on metal2
+columns to their tracks, and the comparator pins and the capacitor plates reach theirs
+on metal4 columns.
+
+xreplica is xsense flipped left-right about the cell's vertical axis, their pin edges
+facing each other across a 22 um gap. Each pin takes the same metal2 stub and metal4
+column on its own side, s leaves at the left edge and r at the right, so the inputs and
+outputs of the two comparators carry mirror-image wires of equal length (the script
+stops when they differ, or when the pins are not mirror images). In the gap the output's
+column lies outermost and en's column separates it from the inputs', so that the
+decision does not couple back onto the input and from there onto V_TH. Under the axis
+the chopper's transmission gates stand in mirrored order, c1 Mboff c2 c3 c4 | c8 c7 c6
+Mtie c5: each sensing switch has its replica counterpart at the same distance from the
+axis, so sp and rp (sn and rn) each meet two equal gates on mirrored stretches of one
+track. Mboff stands opposite Mtie, which holds rp while en is low and is the only
+difference between the two comparators' inputs. The inverters and the bias diode sit
+left of the chopper, the loop's switches right of it above C_S and the vref units. The
+tracks keep V_TH between vdd and vref, the comparator inputs between the ramps, vss
+between them and the gate lines, and s and r furthest from the inputs.
+
+The cell is 132.0 um x 90.0 um (``doc/rcc_layout.png``, drawn by ``make layout_png``).
+``signoff run signoff/rcc.toml --only drc,lvs`` passes: no error in the kit's KLayout
+deck or in Magic's full rules, and the extracted layout matches the schematic (98
+devices, comp included). The wire estimates Cw_* left the schematic with the layout.
+
+``signoff extract signoff/rcc.toml rcc`` gives the flat netlist with its wiring: 27 fF
+on sp, 30 fF on rp (Mtie's column), 24 fF on sn and on rn (comp's own input wiring
+included), 13 fF on s and on r, and about 57 fF on cs and 72 fF on vth. Of these, 27.7
+fF is the capacitance that Magic's extraction puts between a MIM unit's two plates
+beside the device itself (one unit extracted alone shows it), the same on C_S and C_L.
+``rcc_loop`` at tt on that netlist (``signoff sim`` with rcc's layout, ``-j 1``),
+against the schematic without wire estimates:
+
+===============================  =============  ============
+figure                           schematic      extracted
+===============================  =============  ============
+sensing delay, rise / fall (ns)  2.95 / 3.19    5.69 / 5.82
+replica delay, rise / fall (ns)  2.93 / 3.21    5.65 / 5.87
+C_S seen by the sink (pF)        0.627          0.679
+step on C_S (mV)                 71.1           65.7
+V_TH still while deciding (mV)   0.52, 0.54     1.27, 4.37
+charge on C_L, phase A / B (fC)  -6.8 / -0.6    -9.4 / 0.6
+half-period change, A / B (%)    -0.59 / -0.05  -0.80 / 0.05
+===============================  =============  ============
+
+Most of the longer delay is the comparator's own wiring: with the capacitances inside
+the two comp instances taken out of the netlist (a scratch ngspice run of the same
+deck), the delays are 3.36 ns to 3.64 ns, V_TH moves 0.82 mV and 0.87 mV while they
+decide, and the charge on C_L in phase A is -8.6 fC. What is left against the schematic
+comes from rcc's wiring: C_S is 8 % larger, and sp, sn, rp and rn carry 22 fF to 28 fF
+more than the 2 fF each that the schematic estimated. The checks of the replica with its
+pair's threshold shifted do not run on the flat netlist, which has no device names.
+
 The timer
 ---------
 
