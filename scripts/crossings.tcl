@@ -51,6 +51,11 @@ proc start {bench corner} {
     set log [open $logdir/$bench.$corner.log w]
     set cmd [list signoff sim $config $bench --corner $corner -j 1 \
         --out build/signoff/crossings.sim.$bench.$corner]
+    # rcc_loop shifts the replica's input pair by its device name, which the flat
+    # extraction of the drawn rcc does not keep: it runs on the schematic
+    if {$bench eq "rcc_loop"} {
+        lappend cmd --schematic
+    }
     puts $log "# [join $cmd]"
     flush $log
     if {[catch {open "|$cmd 2>@1" r} pipe]} {
