@@ -183,8 +183,8 @@ set dn [list guard 0 topc 0 botc 1]   ;# gate contacts below the diffusion
 
 # w is the width of one finger
 # row N: load mirror M3 M4 (one diffusion d1 | vss | x) and the bias chain Mn0d..Mn0a
-# (vss | n3 | n2 | n1 | pb), each with a dummy of its own size at both ends; M5b, M5
-# (y | vss | y) and Mo2 (vss | out) between them
+# (vss | n3 | n2 | n1 | pb), each with a dummy of its own size at both ends; M5b
+# (vss | y2), M5 (y | vss | y) and Mo2 (vss | out) beside the mirror
 set c_mir  [gen nfet_01v8_lvt w 1.5 l 2.5 nf 2 {*}$up]
 set c_mird [gen nfet_01v8_lvt w 1.5 l 2.5 nf 1 {*}$up]
 set c_bias [gen nfet_01v8 w 2 l 1 nf 4 {*}$up]
@@ -197,8 +197,9 @@ set c_mo2  [gen nfet_01v8 w 0.5 l 0.15 nf 1 {*}$up]
 # pair row: XM1 (A) and XM2 (B) in one row of 8 fingers of 6 um, and a dummy at each end
 set c_pair [gen pfet_01v8_lvt w 6 l 1 nf 8 {*}$up]
 set c_paird [gen pfet_01v8_lvt w 6 l 1 nf 1 {*}$up]
-# beside the pair: M6a and M6b (one diffusion y2 | vdd | y | vdd), Men, Mo1
-set c_m6   [gen pfet_01v8 w 2 l 0.3 nf 3 {*}$dn]
+# beside the pair, over M5b, M5 and Mo2: M6a (vdd | y2), M6b (y | vdd | y), Mo1, Men
+set c_m6a  [gen pfet_01v8 w 2 l 0.3 nf 1 {*}$dn]
+set c_m6b  [gen pfet_01v8 w 2 l 0.3 nf 2 {*}$dn]
 set c_men  [gen pfet_01v8 w 0.42 l 0.15 nf 1 {*}$dn]
 set c_mo1  [gen pfet_01v8 w 1 l 0.15 nf 1 {*}$dn]
 # tail row: a dummy, Mt (14 fingers of 2 um) and Mp0 in one diffusion
@@ -325,7 +326,7 @@ foreach d [list $MDL $MDR] {
     vm1 $x $b $y_mv
     lappend xs $x
 }
-foreach {d j} [list $MIR 1 $M5B 1 $M5 1 $MO2 0] {
+foreach {d j} [list $MIR 1 $M5B 0 $M5 1 $MO2 0] {
     sdto $d $j $y_mv
     lappend xs [cx [m1sd $d $j]]
 }
@@ -342,14 +343,11 @@ R metal1 [expr {$xe - 0.13}] $gb $ga $ge
 gbar $MIR 0 1
 set x_mx [edge $MIR right $y_lx]
 via $x_mx $y_lx
-# M5b: y2 | vss, gate d1
+# M5b: vss | y2, gate d1; M5: y | vss | y, gates x; Mo2: vss | out, gate y; their
+# drains go up to the PMOS over them
 gto $M5B 0 $y_ld1 1
-# M5: y | vss | y, gates x; Mo2: vss | out, gate y
-set x_m5l [edge $M5 left $y_ny]
-via $x_m5l $y_ny
 gbar $M5 0 1
 gto $M5 0 $y_lx 1
-set x_outb [edge $MO2 right $y_ny]
 
 # ---------------------------------------------------------------- pair row
 set y_pd [place::snap [expr {$y_lt + 0.6}]]
@@ -429,46 +427,55 @@ foreach j {0 4 8} {
 R metal1 [expr {$x_md - 0.13}] [lindex [m1g $MIR 0] 1] [expr {$x_md + 0.13}] $y_ld1
 via $x_md $y_ld1
 
-# ---------------------------------------------------------------- M6a/M6b, Mo1, Men
-# beside the pair, gate contacts down; M6 over M5b, Mo1 over Mo2
+# ---------------------------------------------------------------- M6a, M6b, Mo1, Men
+# beside the pair, gate contacts down, each drain at an edge facing the NMOS drain
+# below it: M6a over M5b (y2), M6b over M5 (y on both sides), Mo1 over Mo2 (out)
 set y_ps [place::snap [expr {$y_pd + 1.0}]]
-set M6 [put m6 $c_m6 $x_m5b $y_ps]
+set x_m6a [place::snap [expr {$x_m5b + [place::width 0.9 1] - [place::width 0.3 1]}]]
+set M6A [put m6a $c_m6a $x_m6a $y_ps]
+set M6B [put m6b $c_m6b $x_m5 $y_ps]
 set MO1 [put mo1 $c_mo1 $x_mo2 $y_ps]
 set x_men [place::snap [expr {$x_mo2 + [place::width 0.15 1] + 1.0}]]
 set MEN [put men $c_men $x_men $y_ps]
-set y_j [place::snap [expr {($y_lt + [lindex [m1g $M6 0] 1]) / 2.0}]]
+set y_j [place::snap [expr {$y_lt + 0.57}]]
+set y_yl [place::snap [expr {[lindex [dict get $M6B act] 3] + 0.5}]]
 
-# M6a, M6b: y2 | vdd | y | vdd, gates y2, M6a's drain joining them beside the diffusion
-lassign [m1g $M6 0] ga gb gc ge
-set x_y2t [edge $M6 left $y_j]
-R metal1 [expr {$x_y2t - 0.13}] $gb $ga $ge
-gbar $M6 0 2
-sdto $M6 1 $y_uv 1
-sdto $M6 3 $y_uv 1
-sdto $M6 2 $y_ut 1
-set x_y2b [edge $M5B left $y_j]
-hm1 $y_j $x_y2b $x_y2t
-# Mo1: vdd | out, gate y; Men: y | vdd, gate en
-sdto $MO1 0 $y_uv 1
-set x_outt [edge $MO1 right $y_j]
-jog $x_outb $y_ny $x_outt $y_j $y_j
-sdto $MEN 0 $y_ut 1
-sdto $MEN 1 $y_uv 1
+# vdd strips up to the vdd wire
+foreach {d j} [list $M6A 0 $M6B 1 $MO1 0 $MEN 1] {sdto $d $j $y_uv 1}
+# y2: M5b's drain, M6a's drain and gate, M6b's gates (a metal2 step over M6b's left
+# drain wire)
+jog [edge $M5B right $y_j] $y_j [set x_y2 [edge $M6A right $y_j]] $y_j $y_j
+lassign [m1g $M6A 0] ga gb gc ge
+R metal1 $gc $gb $x_y2 $ge
+gbar $M6B 0 1
+set x_g6 [cx [m1sd $M6B 1]]
+set y_g6 [expr {$gb - 0.35}]
+R metal1 [expr {$x_g6 - 0.13}] $y_g6 [expr {$x_g6 + 0.13}] $ge
+via $x_g6 $y_g6
+hm2 $y_g6 $x_y2 $x_g6
+via $x_y2 $y_g6
+# y: both drains of M5 up to both drains of M6b, which meet Men's drain on a metal2
+# wire over them; the gates of Mo1 and Mo2 hooked on beside
+jog [edge $M5 left $y_j] $y_j [edge $M6B left $y_j] $y_j $y_j
+set x_5r [edge $M5 right $y_j]
+set x_6r [edge $M6B right $y_j]
+jog $x_5r $y_j $x_6r $y_j $y_j
+lassign [m1g $MO2 0] ga gb gc ge
+R metal1 $x_5r $gb $gc $ge
+lassign [m1g $MO1 0] ga gb gc ge
+R metal1 $x_6r $gb $gc $ge
+sdto $M6B 0 $y_yl 1
+sdto $M6B 2 $y_yl 1
+sdto $MEN 0 $y_yl 1
+hm2 $y_yl [cx [m1sd $M6B 0]] [cx [m1sd $MEN 0]]
+# out: Mo2's drain straight up to Mo1's, and on a metal2 wire to the right edge
+set x_out [edge $MO2 right $y_j]
+jog $x_out $y_j [edge $MO1 right $y_j] $y_j $y_j
+via $x_out $y_lx
+hm2 $y_lx $x_out $xw
+# en: Men's gate down to a metal2 wire to the right edge
 gto $MEN 0 $y_lt 1
 hm2 $y_lt [cx [m1g $MEN 0]] $xw
-# y: M5's right diffusion runs up past Mo1's gate (joined to it) to the y wire over M6
-set x_yc [edge $M5 right $y_ut]
-via $x_yc $y_ny
-via $x_yc $y_ut
-hm2 $y_ny $x_m5l $x_yc
-lassign [m1g $MO1 0] ga gb gc ge
-R metal1 $x_yc $gb $gc $ge
-lassign [m1g $MO2 0] ga gb gc ge
-R metal1 $x_yc $gb $gc $ge
-hm2 $y_ut [cx [m1sd $M6 2]] [cx [m1sd $MEN 0]]
-# out to the right edge
-via $x_outt $y_lx
-hm2 $y_lx $x_outt $xw
 
 # ---------------------------------------------------------------- tail row
 set y_tl [place::snap [expr {$y_uv + 0.5}]]
