@@ -363,7 +363,7 @@ set y_inn [place::snap [expr {[lindex [m1g $PAIR 0] 3] + 0.5}]]
 set y_inp [place::snap [expr {$y_inn + 1.0}]]
 set y_ut  [place::snap [expr {$y_inp + 0.8}]]
 set y_uv  [place::snap [expr {$y_ut + 0.8}]]
-set y_innp [place::snap [expr {$y_inn - 4.0}]]
+set y_innp [place::snap [expr {$y_inn + 4.0}]]
 
 # strips down to tail, d1 and x; gates up to inp and inn, by the common-centroid order
 set order ABBAABBA
@@ -378,7 +378,7 @@ foreach f [place::fingers $order] {
     incr i
 }
 # inp and inn: equal lengths of metal1 and metal2 from the gates to the right edge; the
-# inn wire's step down at x_j makes up for its shorter gate stubs
+# inn wire's step up at x_j, beside the tail row, makes up for its shorter gate stubs
 set x_g0 [cx [m1g $PAIR 0]]
 hm2 $y_inp $x_g0 $xw
 hm2 $y_inn $x_g0 $x_j
@@ -391,7 +391,7 @@ foreach f [place::fingers $order] i {0 1 2 3 4 5 6 7} {
     set k [expr {$f eq "A" ? 0 : 1}]
     lset l1 $k [expr {[lindex $l1 $k] + ($f eq "A" ? $y_inp : $y_inn) - [cy [m1g $PAIR $i]]}]
 }
-lset l1 1 [expr {[lindex $l1 1] + $y_inn - $y_innp}]
+lset l1 1 [expr {[lindex $l1 1] + $y_innp - $y_inn}]
 puts [format "inp: metal1 %.2f um, metal2 %.2f um; inn: metal1 %.2f um, metal2 %.2f um" \
     [lindex $l1 0] [expr {$xw - $x_g0}] [lindex $l1 1] [expr {$xw - $x_g0}]]
 # dummies to vdd
