@@ -2,13 +2,14 @@
 # devices (Magic's sky130 generators) and wires drawn here. Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/comp.tcl
 #
-# Floor plan, bottom to top: vss rail and substrate taps; row N (load mirror M3/M4 and
-# the bias chain Mn0a-d, each with a dummy at both ends); a band with the folded R1 on
-# the left and M5b, M5, Mo2 on the right; the n-well with the input pair (ABBAABBA,
-# dummies at both ends) beside M6a/M6b, Men and Mo1, the tail row (dummy, Mt, Mp0,
-# dummy), the n-well taps and the vdd rail. Gate contacts of row N and of the tail row
-# face up, those of the pair row face down; horizontal wires are metal2, vertical ones
-# metal1. The ports en, nb, inp, inn, out are metal2 stubs on the right edge.
+# Floor plan, bottom to top: vss rail over substrate taps; R1 (20 segments in series)
+# beside the bias chain Mn0d..Mn0a; a row of substrate taps; the mirror row (M3/M4
+# between dummies, then M5b, M5, Mo2); the n-well with the pair row (ABBAABBA between
+# dummies, drains facing down onto the mirror, gates up) beside M6a, M6b, Mo1 and Men,
+# whose drains face those of M5b, M5 and Mo2; the tail row (dummy, Mt, Mp0 in one
+# diffusion, dummy); n-well taps under the vdd rail. Vertical wires are metal1,
+# horizontal ones metal2 (metal1 for short steps). The ports en, nb, inp, inn and out
+# are metal2 stubs on the right edge; nothing is drawn in metal3 or above.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root layout place.tcl]
@@ -43,6 +44,25 @@ proc via {x y} {
 proc hm2 {y x1 x2} {R metal2 [expr {min($x1,$x2) - 0.16}] [expr {$y - 0.16}] [expr {max($x1,$x2) + 0.16}] [expr {$y + 0.16}]}
 proc hm1 {y x1 x2} {R metal1 [expr {min($x1,$x2) - 0.13}] [expr {$y - 0.13}] [expr {max($x1,$x2) + 0.13}] [expr {$y + 0.13}]}
 proc vm1 {x y1 y2} {R metal1 [expr {$x - 0.13}] [expr {min($y1,$y2) - 0.13}] [expr {$x + 0.13}] [expr {max($y1,$y2) + 0.13}]}
+
+# a net that leaves the lower part of the cell at x = xb and enters the upper part at
+# x = xt: metal1 up to level yj, across (metal2, or metal1 for a short step), metal1
+# on up to yt
+proc jog {xb yb xt yt yj} {
+    if {abs($xb - $xt) < 0.001} {
+        vm1 $xb $yb $yt
+        return
+    }
+    vm1 $xb $yb $yj
+    if {abs($xb - $xt) < 1.0} {
+        hm1 $yj $xb $xt
+    } else {
+        via $xb $yj
+        hm2 $yj $xb $xt
+        via $xt $yj
+    }
+    vm1 $xt $yj $yt
+}
 
 # ---------------------------------------------------------------- kit devices
 
@@ -210,25 +230,6 @@ set c_taild [gen pfet_01v8 w 2 l 0.5 nf 1 {*}$up]
 # ---------------------------------------------------------------- bottom band
 # R1 on the left, the bias chain on the right; diffusions start at y0
 
-# a net that leaves the lower part of the cell at x = xb and enters the upper part at
-# x = xt: metal1 up to level yj, across (metal2, or metal1 for a short step), metal1
-# on up to yt
-proc jog {xb yb xt yt yj} {
-    if {abs($xb - $xt) < 0.001} {
-        vm1 $xb $yb $yt
-        return
-    }
-    vm1 $xb $yb $yj
-    if {abs($xb - $xt) < 1.0} {
-        hm1 $yj $xb $xt
-    } else {
-        via $xb $yj
-        hm2 $yj $xb $xt
-        via $xt $yj
-    }
-    vm1 $xt $yj $yt
-}
-
 set y0 1.1
 set RES [put res $c_res 1.2 $y0]
 set heads [dict get $RES sd]
@@ -306,7 +307,7 @@ set MIR [put mir $c_mir $x2 $y_m]
 set MDR [put mdr $c_mird $x3 $y_m]
 set x_xc [cx $hn]                      ;# R1's x end goes straight up here
 set x_m5b [place::snap [expr {max($x_xc + 0.8, $x3 + [lindex $wm 2] + 1.0)}]]
-# leave room for the inn step and the right tail wire between the pair and M6
+# M5b (and M6a over it) right of the pair row, its right tail wire and inn's step
 set x_m5b [place::snap [expr {max($x_m5b, 1.2 + 2 * [place::width 1 1] + [place::width 1 8] + 1.6 + 2.1)}]]
 set M5B [put m5b $c_m5b $x_m5b $y_m]
 set x_m5 [place::snap [expr {$x_m5b + [place::width 0.9 1] + 1.0}]]
@@ -314,8 +315,8 @@ set M5 [put m5 $c_m5 $x_m5 $y_m]
 set x_mo2 [place::snap [expr {$x_m5 + [place::width 0.9 2] + 0.9}]]
 set MO2 [put mo2 $c_mo2 $x_mo2 $y_m]
 
-set y_ny [place::snap [expr {[lindex [dict get $MIR bb] 3] + 0.5}]]
-set y_lx  [place::snap [expr {$y_ny + 0.8}]]
+# metal2 levels between the mirror row and the pair: x, d1, tail (and out, en beside)
+set y_lx  [place::snap [expr {[lindex [dict get $MIR bb] 3] + 1.3}]]
 set y_ld1 [place::snap [expr {$y_lx + 0.8}]]
 set y_lt  [place::snap [expr {$y_ld1 + 0.8}]]
 
