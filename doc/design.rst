@@ -174,6 +174,63 @@ ff_hot (ff, 1.98 V, 105 C, res and cap low). The RC product alone spreads from 0
 blanking stays above the replica's 4.5 ns at half bias at every corner, and each
 window lasts at least the blanking, because the replica is not listened to before it.
 
+Comparator layout
+-----------------
+
+``layout/comp.tcl`` draws ``comp`` in Magic from the kit's device generators and draws its
+wires itself, metal1 up and down and metal2 across; ``make layout`` runs it and writes
+``build/layout/comp.mag``. The geometry it computes (finger order, centroids, pitches) is
+in ``layout/place.tcl``, which ``tests/layout_comp.test`` checks. The cell is 30.23 um wide
+and 33.67 um high with its origin at the lower left, a metal1 vss rail over substrate taps
+along the bottom and a metal1 vdd rail over n-well taps along the top.
+
+From the bottom up: R1 as 20 segments of 8 um in series, beside the bias chain Mn0d to
+Mn0a in one diffusion (vss, n3, n2, n1, pb) between two dummies of its size; a row of
+substrate taps; the mirror row, where M3 and M4 share their source (d1, vss, x) between two
+dummies of their size, followed by M5b, M5 and Mo2; then the n-well, with the input pair in
+one row of eight 6 um fingers in the order ABBAABBA (A is XM1, B is XM2, so both centroids
+sit at 3.5 pitches) between two dummies, M6a, M6b, Mo1 and Men beside it over M5b, M5 and
+Mo2, and at the top the tail row: a dummy, Mt's 14 fingers and Mp0 in one diffusion, and a
+dummy at its right end. Every dummy has its gate, source and drain on its well's rail, so
+LVS drops it. The pair's drains face down onto the mirror, about 2 um away, and its gates
+face up: inp and inn take 6.46 um of metal1 and 25.70 um of metal2 each from the gates to
+the right edge, inn's step up beside the tail row making up for its shorter gate stubs.
+The pair's outer diffusions are drains of XM1, so d1 carries three 6 um drain diffusions
+and x two.
+
+The ports are metal2 stubs 0.5 um long on the right edge (x = 30.23 um), nothing else of
+metal2 reaches that edge, and no metal3 or above is drawn:
+
+====  ==========
+port  y, um
+====  ==========
+inn   30.985
+inp   27.985
+en    19.450
+out   17.850
+nb    4.040
+====  ==========
+
+DRC and LVS were run on ``comp`` alone with a configuration written under ``build/`` (kind
+analog, kit sky130, the three corners, one cell ``comp`` with schematic
+``build/spice/rcc.spice`` and layout ``build/layout/comp.mag``): ``signoff run
+build/comp_check.toml --only drc,lvs`` passes both, the kit's KLayout deck and Magic's full
+rules with no error and LVS with 18 devices and 7 ports matched; ``layout/comp.tcl`` also
+runs Magic's full rules and ``make layout`` fails on any error. R1's segments each carry a
+head of about 0.72 kOhm and 0.25 um of extra length in the kit's model, so the drawn R1
+comes to about 179 kOhm against 160 kOhm for the one device of the schematic at tt.
+
+On ``comp_delay`` at tt with the extracted netlist (the scratch configuration with the
+bench added, ``signoff sim build/comp_check.toml comp_delay --corner tt``) the drawn
+comparator takes 4.99 ns on the 4 mV/ns ramp and 1.74 ns more at half bias, against
+2.87 ns and 0.96 ns for the schematic without its wire estimates (the same with
+``--schematic``). The half-bias step stays under its 2 ns, but the delay is over the 4 ns
+that the comparator is held to, and this is open. Magic finds 128 fF of wiring capacitance
+in the cell; with all of it scaled to 0.51 the delay is 4.05 ns, and with R1 as one device
+of 160 um and its inner wiring left out it is 4.95 ns, so the wiring as a whole, not R1's
+segments, makes up the 2.1 ns. The design notes give the steps from the first drawing's
+5.69 ns.
+
 Error budget
 ------------
 

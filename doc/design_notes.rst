@@ -558,3 +558,92 @@ input over the pair's linear range of about 100 mV: about 80 fF of coupling onto
 Holding V_TH within 0.1 mV needs about 25 times less coupling, that is a buffered
 threshold or input devices that the offset does not allow. R1 and R3 stay listed in
 ``signoff/pending`` with these figures.
+
+Comparator layout: wire estimates in the schematic
+--------------------------------------------------
+
+The first LVS of the drawn ``comp`` failed before comparing: the schematic held the ideal
+capacitors Cw_tail, Cw_x, Cw_d1 and Cw_y, which no layout can draw. They stood for the
+wiring that the extraction of the drawn cell now gives, and were taken out of
+``xschem/comp.sch``.
+
+Comparator layout: the vdd wire over the pair floated
+-----------------------------------------------------
+
+LVS then found seven PMOS sources on a net of their own and the second stage's y in two
+pieces. The tail row's outer diffusion, which ties the metal2 vdd wire to the rail, was
+sent to the tail wire by an off-by-one in the script's choice of wire (it ended beside the
+tail wire without touching it), and the wire taking y from M5 up to M6b stopped at Mo1's
+gate. Both were corrected in ``layout/comp.tcl``.
+
+Comparator layout: metal spacing where wires meet
+-------------------------------------------------
+
+Magic's full rules found 54 spacing errors (met1.2, met2.2) in the first drawing. The
+metal1 tie of each pair dummy covered the dummy's whole width on its way to the vdd wire
+and passed 0.06 um from the tail row's diffusion stubs; a stub from the tail row and one
+from the pair ended on the tail wire 0.03 um apart; the metal2 tail wire ended 0.03 um
+short of the last via on it; two vias of one net on a short step of the y wire sat closer
+than their landing pads allow. The dummy ties became 0.26 um wires at the dummy's centre,
+the tail wire runs over all its vias and is doubled in metal1 where the stubs meet, and a
+step of less than 1 um is drawn in metal1 without vias.
+
+Comparator layout: taps at the cell's edges
+-------------------------------------------
+
+The n-tap under the vdd rail ended 0.12 um inside the n-well's top edge, where 0.18 um is
+needed (diff/tap.10), and the p+ implant that Magic grows around the substrate tap under
+the vss rail reached 5 nm below the cell's origin. Both taps were narrowed so that the
+cell's outline is its rails.
+
+Comparator layout: slow with the mirror far from the pair
+---------------------------------------------------------
+
+The first clean drawing (35.3 um by 39.0 um) put the mirror and the bias chain at the
+bottom, R1 in the middle and the pair near the top, so d1 and x came down from the pair on
+metal1 wires of about 28 um. ``comp_delay`` on the extracted netlist (``signoff sim
+build/comp_check.toml comp_delay --corner tt``) gave 5.69 ns on the 4 mV/ns ramp and
+7.69 ns at half bias, against 2.87 ns and 3.83 ns for the schematic without the wire
+estimates. Extraction put 14.9 fF on d1, 12.1 fF on x and 8.2 fF on y, where the
+estimates had 2, 2 and 1 fF, and x coupled 1.3 fF to y2 where their wires ran side by
+side. The cell was redrawn with the pair's drains facing down onto the mirror row, which
+sits under the pair, and R1 and the bias chain below that (30.2 um by 33.7 um): d1 fell
+to 12.5 fF and x to 8.5 fF, and the delay to 5.09 ns (6.87 ns at half bias).
+
+Comparator layout: mirror row too far from a substrate tap
+----------------------------------------------------------
+
+After the redraw Magic reported LU.2 (N-diffusion more than 15 um from a P-tap) on the top
+of the mirror row, 15.7 um above the only taps, under the vss rail. A row of substrate
+taps now runs under the mirror and its dummies, and carries their vss.
+
+Comparator layout: the x wire stopped short of the pair
+-------------------------------------------------------
+
+The first LVS of the redrawn cell found a third PMOS lvt device with its gate on inn: the
+metal2 x wire under the pair began at the mirror's drain, right of the pair's first
+drain of XM2, so two fingers of XM2 drained into a net of their own. The wire now starts at
+whichever of the two lies further left.
+
+Comparator layout: the second stage's wires
+-------------------------------------------
+
+With the mirror under the pair the delay was still 5.09 ns. On copies of the extracted
+netlist (``extracted =`` in the scratch configuration), leaving out the capacitors on y
+and y2 gave 3.64 ns, and leaving out those on x, d1 and R1's inner nodes gave 4.17 ns: y,
+at 7.2 fF, cost the most, because M6b's drains went up over the pair to a metal2 wire at
+the top of the n-well and came back down to M5. M6a, M6b and Mo1 now stand over M5b, M5
+and Mo2, each drain at the edge facing the NMOS drain below it, and inn's step, which
+crossed them, moved up beside the tail row: y fell to 4.7 fF, and the delay to 4.99 ns
+(6.73 ns at half bias). Leaving out only the seven capacitors among x, d1, y, y2 and out
+(3.4 fF, 1.5 fF of it between d1 and x) gives 4.34 ns.
+
+Two further attempts on the drawn comparator's delay, both on copies of the extracted
+netlist or of the script and both with ``comp_delay`` at tt, showed where the rest lies.
+With every wiring capacitor scaled to 0.51 the delay is 4.05 ns, and with R1 as one
+160 um device and its inner wiring left out it is 4.95 ns: the gap to the schematic's
+2.87 ns comes from the wiring as a whole, spread over x, d1, y, y2 and the tail, and not
+from R1's 20 segments. Putting the tail wire between d1 and x under the pair cut the
+capacitance between d1 and x from 1.53 fF to 0.64 fF but raised that between x and the
+tail from 1.59 fF to 2.67 fF, and gave 5.03 ns; it was not kept. The delay stays over
+the comparator's 4 ns target (4.99 ns, 1.74 ns more at half bias).
