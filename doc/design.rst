@@ -222,14 +222,14 @@ comes to about 179 kOhm against 160 kOhm for the one device of the schematic at 
 
 On ``comp_delay`` at tt with the extracted netlist (the scratch configuration with the
 bench added, ``signoff sim build/comp_check.toml comp_delay --corner tt``) the drawn
-comparator takes 4.99 ns on the 4 mV/ns ramp and 1.74 ns more at half bias, against
+comparator takes 4.95 ns on the 4 mV/ns ramp and 1.73 ns more at half bias, against
 2.87 ns and 0.96 ns for the schematic without its wire estimates (the same with
 ``--schematic``). The half-bias step stays under its 2 ns, but the delay is over the 4 ns
-that the comparator is held to, and this is open. Magic finds 128 fF of wiring capacitance
-in the cell; with all of it scaled to 0.51 the delay is 4.05 ns, and with R1 as one device
-of 160 um and its inner wiring left out it is 4.95 ns, so the wiring as a whole, not R1's
-segments, makes up the 2.1 ns. The design notes give the steps from the first drawing's
-5.69 ns.
+that the comparator is held to, and this is open. Magic finds 127 fF of wiring capacitance
+in the cell. On the drawing before last (128 fF, 4.99 ns) the delay was 4.05 ns with all
+of it scaled to 0.51, and 4.95 ns with R1 as one device of 160 um and its inner wiring
+left out, so the wiring as a whole, not R1's segments, makes up the 2.1 ns. The design
+notes give the steps from the first drawing's 5.69 ns.
 
 Error budget
 ------------

@@ -645,5 +645,7 @@ With every wiring capacitor scaled to 0.51 the delay is 4.05 ns, and with R1 as 
 2.87 ns comes from the wiring as a whole, spread over x, d1, y, y2 and the tail, and not
 from R1's 20 segments. Putting the tail wire between d1 and x under the pair cut the
 capacitance between d1 and x from 1.53 fF to 0.64 fF but raised that between x and the
-tail from 1.59 fF to 2.67 fF, and gave 5.03 ns; it was not kept. The delay stays over
-the comparator's 4 ns target (4.99 ns, 1.74 ns more at half bias).
+tail from 1.59 fF to 2.67 fF, and gave 5.03 ns; it was not kept. Narrowing the wires
+from 0.26 um and 0.32 um to 0.2 um, with 0.32 um landings at the vias, took the wiring
+from 128 fF to 127 fF and the delay to 4.95 ns (1.73 ns more at half bias), still over
+the comparator's 4 ns target.

@@ -40,10 +40,12 @@ proc via {x y} {
     R metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
-# horizontal metal2 track and vertical metal1 wire
-proc hm2 {y x1 x2} {R metal2 [expr {min($x1,$x2) - 0.16}] [expr {$y - 0.16}] [expr {max($x1,$x2) + 0.16}] [expr {$y + 0.16}]}
-proc hm1 {y x1 x2} {R metal1 [expr {min($x1,$x2) - 0.13}] [expr {$y - 0.13}] [expr {max($x1,$x2) + 0.13}] [expr {$y + 0.13}]}
-proc vm1 {x y1 y2} {R metal1 [expr {$x - 0.13}] [expr {min($y1,$y2) - 0.13}] [expr {$x + 0.13}] [expr {max($y1,$y2) + 0.13}]}
+# horizontal metal2 wire and metal1 wires, 0.2 um wide (the kit's least is 0.14 um):
+# narrow wires keep the capacitance of the high-impedance nets down; their ends reach
+# the 0.32 um via landings
+proc hm2 {y x1 x2} {R metal2 [expr {min($x1,$x2) - 0.16}] [expr {$y - 0.1}] [expr {max($x1,$x2) + 0.16}] [expr {$y + 0.1}]}
+proc hm1 {y x1 x2} {R metal1 [expr {min($x1,$x2) - 0.13}] [expr {$y - 0.1}] [expr {max($x1,$x2) + 0.13}] [expr {$y + 0.1}]}
+proc vm1 {x y1 y2} {R metal1 [expr {$x - 0.1}] [expr {min($y1,$y2) - 0.13}] [expr {$x + 0.1}] [expr {max($y1,$y2) + 0.13}]}
 
 # a net that leaves the lower part of the cell at x = xb and enters the upper part at
 # x = xt: metal1 up to level yj, across (metal2, or metal1 for a short step), metal1
