@@ -648,4 +648,6 @@ capacitance between d1 and x from 1.53 fF to 0.64 fF but raised that between x a
 tail from 1.59 fF to 2.67 fF, and gave 5.03 ns; it was not kept. Narrowing the wires
 from 0.26 um and 0.32 um to 0.2 um, with 0.32 um landings at the vias, took the wiring
 from 128 fF to 127 fF and the delay to 4.95 ns (1.73 ns more at half bias), still over
-the comparator's 4 ns target.
+the comparator's 4 ns target. On this drawing, leaving out the capacitors on the tail
+gives 4.83 ns and leaving out those on d1 and x gives 4.06 ns: d1 (12.1 fF, 4.5 fF of it
+to vss and 2.6 fF to the tail) and x (8.2 fF, 2.7 fF to vss) hold most of what is left.
