@@ -572,9 +572,10 @@ Comparator layout: the vdd wire over the pair floated
 
 LVS then found seven PMOS sources on a net of their own and the second stage's y in two
 pieces. The tail row's outer diffusion, which ties the metal2 vdd wire to the rail, was
-sent to the tail wire by an off-by-one in the script's choice of wire (it ended beside the
-tail wire without touching it), and the wire taking y from M5 up to M6b stopped at Mo1's
-gate. Both were corrected in ``layout/comp.tcl``.
+first left out of the diffusions taken down to the vdd wire, and then sent to the tail
+wire by the rule that alternates tail and vdd along the row (it ended beside the tail wire
+without touching it); the wire taking y from M5 up to M6b stopped at Mo1's gate. Both were
+corrected in ``layout/comp.tcl``.
 
 Comparator layout: metal spacing where wires meet
 -------------------------------------------------
