@@ -2,13 +2,14 @@
 # devices (Magic's sky130 generators) and wires drawn here. Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/comp.tcl
 #
-# Floor plan, bottom to top: vss rail and substrate taps; row N (load mirror M3/M4 and
-# the bias chain Mn0a-d, each with a dummy at both ends); a band with the folded R1 on
-# the left and M5b, M5, Mo2 on the right; the n-well with the input pair (ABBAABBA,
-# dummies at both ends) beside M6a/M6b, Men and Mo1, the tail row (dummy, Mt, Mp0,
-# dummy), the n-well taps and the vdd rail. Gate contacts of row N and of the tail row
-# face up, those of the pair row face down; horizontal wires are metal2, vertical ones
-# metal1. The ports en, nb, inp, inn, out are metal2 stubs on the right edge.
+# Floor plan, bottom to top: vss rail over substrate taps; R1 (20 segments in series)
+# beside the bias chain Mn0d..Mn0a; a row of substrate taps; the mirror row (M3/M4
+# between dummies, then M5b, M5, Mo2); the n-well with the pair row (ABBAABBA between
+# dummies, drains facing down onto the mirror, gates up) beside M6a, M6b, Mo1 and Men,
+# whose drains face those of M5b, M5 and Mo2; the tail row (dummy, Mt, Mp0 in one
+# diffusion, dummy); n-well taps under the vdd rail. Vertical wires are metal1,
+# horizontal ones metal2 (metal1 for short steps). The ports en, nb, inp, inn and out
+# are metal2 stubs on the right edge; nothing is drawn in metal3 or above.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root layout place.tcl]
@@ -43,6 +44,25 @@ proc via {x y} {
 proc hm2 {y x1 x2} {R metal2 [expr {min($x1,$x2) - 0.16}] [expr {$y - 0.16}] [expr {max($x1,$x2) + 0.16}] [expr {$y + 0.16}]}
 proc hm1 {y x1 x2} {R metal1 [expr {min($x1,$x2) - 0.13}] [expr {$y - 0.13}] [expr {max($x1,$x2) + 0.13}] [expr {$y + 0.13}]}
 proc vm1 {x y1 y2} {R metal1 [expr {$x - 0.13}] [expr {min($y1,$y2) - 0.13}] [expr {$x + 0.13}] [expr {max($y1,$y2) + 0.13}]}
+
+# a net that leaves the lower part of the cell at x = xb and enters the upper part at
+# x = xt: metal1 up to level yj, across (metal2, or metal1 for a short step), metal1
+# on up to yt
+proc jog {xb yb xt yt yj} {
+    if {abs($xb - $xt) < 0.001} {
+        vm1 $xb $yb $yt
+        return
+    }
+    vm1 $xb $yb $yj
+    if {abs($xb - $xt) < 1.0} {
+        hm1 $yj $xb $xt
+    } else {
+        via $xb $yj
+        hm2 $yj $xb $xt
+        via $xt $yj
+    }
+    vm1 $xt $yj $yt
+}
 
 # ---------------------------------------------------------------- kit devices
 
@@ -183,8 +203,8 @@ set dn [list guard 0 topc 0 botc 1]   ;# gate contacts below the diffusion
 
 # w is the width of one finger
 # row N: load mirror M3 M4 (one diffusion d1 | vss | x) and the bias chain Mn0d..Mn0a
-# (vss | n3 | n2 | n1 | pb), each with a dummy of its own size at both ends; M5b, M5
-# (y | vss | y) and Mo2 (vss | out) between them
+# (vss | n3 | n2 | n1 | pb), each with a dummy of its own size at both ends; M5b
+# (vss | y2), M5 (y | vss | y) and Mo2 (vss | out) beside the mirror
 set c_mir  [gen nfet_01v8_lvt w 1.5 l 2.5 nf 2 {*}$up]
 set c_mird [gen nfet_01v8_lvt w 1.5 l 2.5 nf 1 {*}$up]
 set c_bias [gen nfet_01v8 w 2 l 1 nf 4 {*}$up]
@@ -197,8 +217,9 @@ set c_mo2  [gen nfet_01v8 w 0.5 l 0.15 nf 1 {*}$up]
 # pair row: XM1 (A) and XM2 (B) in one row of 8 fingers of 6 um, and a dummy at each end
 set c_pair [gen pfet_01v8_lvt w 6 l 1 nf 8 {*}$up]
 set c_paird [gen pfet_01v8_lvt w 6 l 1 nf 1 {*}$up]
-# beside the pair: M6a and M6b (one diffusion y2 | vdd | y | vdd), Men, Mo1
-set c_m6   [gen pfet_01v8 w 2 l 0.3 nf 3 {*}$dn]
+# beside the pair, over M5b, M5 and Mo2: M6a (vdd | y2), M6b (y | vdd | y), Mo1, Men
+set c_m6a  [gen pfet_01v8 w 2 l 0.3 nf 1 {*}$dn]
+set c_m6b  [gen pfet_01v8 w 2 l 0.3 nf 2 {*}$dn]
 set c_men  [gen pfet_01v8 w 0.42 l 0.15 nf 1 {*}$dn]
 set c_mo1  [gen pfet_01v8 w 1 l 0.15 nf 1 {*}$dn]
 # tail row: a dummy, Mt (14 fingers of 2 um) and Mp0 in one diffusion
@@ -208,25 +229,6 @@ set c_taild [gen pfet_01v8 w 2 l 0.5 nf 1 {*}$up]
 
 # ---------------------------------------------------------------- bottom band
 # R1 on the left, the bias chain on the right; diffusions start at y0
-
-# a net that leaves the lower part of the cell at x = xb and enters the upper part at
-# x = xt: metal1 up to level yj, across (metal2, or metal1 for a short step), metal1
-# on up to yt
-proc jog {xb yb xt yt yj} {
-    if {abs($xb - $xt) < 0.001} {
-        vm1 $xb $yb $yt
-        return
-    }
-    vm1 $xb $yb $yj
-    if {abs($xb - $xt) < 1.0} {
-        hm1 $yj $xb $xt
-    } else {
-        via $xb $yj
-        hm2 $yj $xb $xt
-        via $xt $yj
-    }
-    vm1 $xt $yj $yt
-}
 
 set y0 1.1
 set RES [put res $c_res 1.2 $y0]
@@ -305,7 +307,7 @@ set MIR [put mir $c_mir $x2 $y_m]
 set MDR [put mdr $c_mird $x3 $y_m]
 set x_xc [cx $hn]                      ;# R1's x end goes straight up here
 set x_m5b [place::snap [expr {max($x_xc + 0.8, $x3 + [lindex $wm 2] + 1.0)}]]
-# leave room for the inn step and the right tail wire between the pair and M6
+# M5b (and M6a over it) right of the pair row, its right tail wire and inn's step
 set x_m5b [place::snap [expr {max($x_m5b, 1.2 + 2 * [place::width 1 1] + [place::width 1 8] + 1.6 + 2.1)}]]
 set M5B [put m5b $c_m5b $x_m5b $y_m]
 set x_m5 [place::snap [expr {$x_m5b + [place::width 0.9 1] + 1.0}]]
@@ -313,8 +315,8 @@ set M5 [put m5 $c_m5 $x_m5 $y_m]
 set x_mo2 [place::snap [expr {$x_m5 + [place::width 0.9 2] + 0.9}]]
 set MO2 [put mo2 $c_mo2 $x_mo2 $y_m]
 
-set y_ny [place::snap [expr {[lindex [dict get $MIR bb] 3] + 0.5}]]
-set y_lx  [place::snap [expr {$y_ny + 0.8}]]
+# metal2 levels between the mirror row and the pair: x, d1, tail (and out, en beside)
+set y_lx  [place::snap [expr {[lindex [dict get $MIR bb] 3] + 1.3}]]
 set y_ld1 [place::snap [expr {$y_lx + 0.8}]]
 set y_lt  [place::snap [expr {$y_ld1 + 0.8}]]
 
@@ -325,7 +327,7 @@ foreach d [list $MDL $MDR] {
     vm1 $x $b $y_mv
     lappend xs $x
 }
-foreach {d j} [list $MIR 1 $M5B 1 $M5 1 $MO2 0] {
+foreach {d j} [list $MIR 1 $M5B 0 $M5 1 $MO2 0] {
     sdto $d $j $y_mv
     lappend xs [cx [m1sd $d $j]]
 }
@@ -342,14 +344,11 @@ R metal1 [expr {$xe - 0.13}] $gb $ga $ge
 gbar $MIR 0 1
 set x_mx [edge $MIR right $y_lx]
 via $x_mx $y_lx
-# M5b: y2 | vss, gate d1
+# M5b: vss | y2, gate d1; M5: y | vss | y, gates x; Mo2: vss | out, gate y; their
+# drains go up to the PMOS over them
 gto $M5B 0 $y_ld1 1
-# M5: y | vss | y, gates x; Mo2: vss | out, gate y
-set x_m5l [edge $M5 left $y_ny]
-via $x_m5l $y_ny
 gbar $M5 0 1
 gto $M5 0 $y_lx 1
-set x_outb [edge $MO2 right $y_ny]
 
 # ---------------------------------------------------------------- pair row
 set y_pd [place::snap [expr {$y_lt + 0.6}]]
@@ -365,7 +364,7 @@ set y_inn [place::snap [expr {[lindex [m1g $PAIR 0] 3] + 0.5}]]
 set y_inp [place::snap [expr {$y_inn + 1.0}]]
 set y_ut  [place::snap [expr {$y_inp + 0.8}]]
 set y_uv  [place::snap [expr {$y_ut + 0.8}]]
-set y_innp [place::snap [expr {$y_inn - 4.0}]]
+set y_innp [place::snap [expr {$y_inn + 4.0}]]
 
 # strips down to tail, d1 and x; gates up to inp and inn, by the common-centroid order
 set order ABBAABBA
@@ -380,7 +379,7 @@ foreach f [place::fingers $order] {
     incr i
 }
 # inp and inn: equal lengths of metal1 and metal2 from the gates to the right edge; the
-# inn wire's step down at x_j makes up for its shorter gate stubs
+# inn wire's step up at x_j, beside the tail row, makes up for its shorter gate stubs
 set x_g0 [cx [m1g $PAIR 0]]
 hm2 $y_inp $x_g0 $xw
 hm2 $y_inn $x_g0 $x_j
@@ -393,7 +392,7 @@ foreach f [place::fingers $order] i {0 1 2 3 4 5 6 7} {
     set k [expr {$f eq "A" ? 0 : 1}]
     lset l1 $k [expr {[lindex $l1 $k] + ($f eq "A" ? $y_inp : $y_inn) - [cy [m1g $PAIR $i]]}]
 }
-lset l1 1 [expr {[lindex $l1 1] + $y_inn - $y_innp}]
+lset l1 1 [expr {[lindex $l1 1] + $y_innp - $y_inn}]
 puts [format "inp: metal1 %.2f um, metal2 %.2f um; inn: metal1 %.2f um, metal2 %.2f um" \
     [lindex $l1 0] [expr {$xw - $x_g0}] [lindex $l1 1] [expr {$xw - $x_g0}]]
 # dummies to vdd
@@ -429,46 +428,55 @@ foreach j {0 4 8} {
 R metal1 [expr {$x_md - 0.13}] [lindex [m1g $MIR 0] 1] [expr {$x_md + 0.13}] $y_ld1
 via $x_md $y_ld1
 
-# ---------------------------------------------------------------- M6a/M6b, Mo1, Men
-# beside the pair, gate contacts down; M6 over M5b, Mo1 over Mo2
+# ---------------------------------------------------------------- M6a, M6b, Mo1, Men
+# beside the pair, gate contacts down, each drain at an edge facing the NMOS drain
+# below it: M6a over M5b (y2), M6b over M5 (y on both sides), Mo1 over Mo2 (out)
 set y_ps [place::snap [expr {$y_pd + 1.0}]]
-set M6 [put m6 $c_m6 $x_m5b $y_ps]
+set x_m6a [place::snap [expr {$x_m5b + [place::width 0.9 1] - [place::width 0.3 1]}]]
+set M6A [put m6a $c_m6a $x_m6a $y_ps]
+set M6B [put m6b $c_m6b $x_m5 $y_ps]
 set MO1 [put mo1 $c_mo1 $x_mo2 $y_ps]
 set x_men [place::snap [expr {$x_mo2 + [place::width 0.15 1] + 1.0}]]
 set MEN [put men $c_men $x_men $y_ps]
-set y_j [place::snap [expr {($y_lt + [lindex [m1g $M6 0] 1]) / 2.0}]]
+set y_j [place::snap [expr {$y_lt + 0.57}]]
+set y_yl [place::snap [expr {[lindex [dict get $M6B act] 3] + 0.5}]]
 
-# M6a, M6b: y2 | vdd | y | vdd, gates y2, M6a's drain joining them beside the diffusion
-lassign [m1g $M6 0] ga gb gc ge
-set x_y2t [edge $M6 left $y_j]
-R metal1 [expr {$x_y2t - 0.13}] $gb $ga $ge
-gbar $M6 0 2
-sdto $M6 1 $y_uv 1
-sdto $M6 3 $y_uv 1
-sdto $M6 2 $y_ut 1
-set x_y2b [edge $M5B left $y_j]
-hm1 $y_j $x_y2b $x_y2t
-# Mo1: vdd | out, gate y; Men: y | vdd, gate en
-sdto $MO1 0 $y_uv 1
-set x_outt [edge $MO1 right $y_j]
-jog $x_outb $y_ny $x_outt $y_j $y_j
-sdto $MEN 0 $y_ut 1
-sdto $MEN 1 $y_uv 1
+# vdd strips up to the vdd wire
+foreach {d j} [list $M6A 0 $M6B 1 $MO1 0 $MEN 1] {sdto $d $j $y_uv 1}
+# y2: M5b's drain, M6a's drain and gate, M6b's gates (a metal2 step over M6b's left
+# drain wire)
+jog [edge $M5B right $y_j] $y_j [set x_y2 [edge $M6A right $y_j]] $y_j $y_j
+lassign [m1g $M6A 0] ga gb gc ge
+R metal1 $gc $gb $x_y2 $ge
+gbar $M6B 0 1
+set x_g6 [cx [m1sd $M6B 1]]
+set y_g6 [expr {$gb - 0.35}]
+R metal1 [expr {$x_g6 - 0.13}] $y_g6 [expr {$x_g6 + 0.13}] $ge
+via $x_g6 $y_g6
+hm2 $y_g6 $x_y2 $x_g6
+via $x_y2 $y_g6
+# y: both drains of M5 up to both drains of M6b, which meet Men's drain on a metal2
+# wire over them; the gates of Mo1 and Mo2 hooked on beside
+jog [edge $M5 left $y_j] $y_j [edge $M6B left $y_j] $y_j $y_j
+set x_5r [edge $M5 right $y_j]
+set x_6r [edge $M6B right $y_j]
+jog $x_5r $y_j $x_6r $y_j $y_j
+lassign [m1g $MO2 0] ga gb gc ge
+R metal1 $x_5r $gb $gc $ge
+lassign [m1g $MO1 0] ga gb gc ge
+R metal1 $x_6r $gb $gc $ge
+sdto $M6B 0 $y_yl 1
+sdto $M6B 2 $y_yl 1
+sdto $MEN 0 $y_yl 1
+hm2 $y_yl [cx [m1sd $M6B 0]] [cx [m1sd $MEN 0]]
+# out: Mo2's drain straight up to Mo1's, and on a metal2 wire to the right edge
+set x_out [edge $MO2 right $y_j]
+jog $x_out $y_j [edge $MO1 right $y_j] $y_j $y_j
+via $x_out $y_lx
+hm2 $y_lx $x_out $xw
+# en: Men's gate down to a metal2 wire to the right edge
 gto $MEN 0 $y_lt 1
 hm2 $y_lt [cx [m1g $MEN 0]] $xw
-# y: M5's right diffusion runs up past Mo1's gate (joined to it) to the y wire over M6
-set x_yc [edge $M5 right $y_ut]
-via $x_yc $y_ny
-via $x_yc $y_ut
-hm2 $y_ny $x_m5l $x_yc
-lassign [m1g $MO1 0] ga gb gc ge
-R metal1 $x_yc $gb $gc $ge
-lassign [m1g $MO2 0] ga gb gc ge
-R metal1 $x_yc $gb $gc $ge
-hm2 $y_ut [cx [m1sd $M6 2]] [cx [m1sd $MEN 0]]
-# out to the right edge
-via $x_outt $y_lx
-hm2 $y_lx $x_outt $xw
 
 # ---------------------------------------------------------------- tail row
 set y_tl [place::snap [expr {$y_uv + 0.5}]]
