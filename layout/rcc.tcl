@@ -154,8 +154,8 @@ set colmos {
     boff {Mboff -} tie {Mtie -}
 }
 set outer_left  {{Mbias - 0} {Mienn Mienp 0} {Miphn Miphp 0} {Miphbn Miphbp 0}}
-set outer_right {{Mupn Mupp 1} {Mdumpn Mdumpp 1} {Mshrn Mshrp 1} {Mpren Mprep 1}
-                 {Mhsn Mhsp 1} {Mhln Mhlp 1}}
+set outer_right {{Mhln Mhlp 1} {Mshrn Mshrp 1} {Mupn Mupp 1} {Mpren Mprep 1}
+                 {Mhsn Mhsp 1} {Mdumpn Mdumpp 1}}
 
 # ----------------------------------------------------------- connections
 # One line for each terminal. left/right are the two diffusion strips (source and drain
@@ -172,9 +172,9 @@ term Mbias left  vss
 term Mbias gate  ib
 term Mbias right ib
 tie  Mbias
-term Mboff left  vss
+term Mboff left  ib
 term Mboff gate  enb
-term Mboff right ib
+term Mboff right vss
 tie  Mboff
 # inverters: en -> enb, ph -> phn, phb -> phbn
 term Mienn left  vss
@@ -267,18 +267,18 @@ term Mc8p right vc1
 term Mc8p gate  rw1b
 term Mc8p left  rn
 tie  Mc8p
-term Mtie left  rp
+term Mtie left  vss
 term Mtie gate  enb
-term Mtie right vss
+term Mtie right rp
 tie  Mtie
 # threshold-advance loop
-term Mupn left  icp
+term Mupn left  cs
 term Mupn gate  up
-term Mupn right cs
+term Mupn right icp
 tie  Mupn
-term Mupp left  icp
+term Mupp left  cs
 term Mupp gate  upb
-term Mupp right cs
+term Mupp right icp
 tie  Mupp
 term Mdumpn left  icp
 term Mdumpn gate  upb
@@ -288,13 +288,13 @@ term Mdumpp left  icp
 term Mdumpp gate  up
 term Mdumpp right vref
 tie  Mdumpp
-term Mshrn left  cs
+term Mshrn left  vth
 term Mshrn gate  shr
-term Mshrn right vth
+term Mshrn right cs
 tie  Mshrn
-term Mshrp left  cs
+term Mshrp left  vth
 term Mshrp gate  shrb
-term Mshrp right vth
+term Mshrp right cs
 tie  Mshrp
 term Mpren left  cs
 term Mpren gate  pre
@@ -340,11 +340,15 @@ pin xreplica out r
 set caps {XCr1 vref XCr2 vref XCl vth XCs cs XCr3 vref XCr4 vref}
 
 # channel tracks, bottom (PMOS side) to top (NMOS side); a|b shares one row, a on the
-# left half and b on the right. The quiet analog nets lie together at the bottom (vth
-# between vdd and vref), the comparator inputs between the ramps, vss parts them from the
-# gate lines, and the comparator outputs lie furthest from their inputs.
-set tracks {vdd vth vref cs icp vc1 sp|rp sn|rn vc2 vss ib en enb phn ph phb phbn
-            rw1 rw1b rw2 rw2b up upb pre preb shr shrb vss s|r}
+# left and b on the right, where their stretches do not meet. The PMOS gates' lines lie
+# at the bottom and the NMOS gates' at the top, so that a gate's column stops beside its
+# own row and no switching column runs alongside the columns of vth, cs and the
+# comparator inputs across the channel. Those lie in the middle between vss tracks: sp|rp
+# and sn|rn see vss on their outer sides and each other, the same on both halves; vth
+# lies between vref and the row that vc1 and cs share, the comparator outputs furthest
+# from their inputs; the comparators' bias ib lies between vss and the static enb. Sharing rows keeps the channel, and so every column, short.
+set tracks {vdd en phn|upb phbn|shrb preb rw1b rw2b vss vref vth vc1|cs vss sp|rp sn|rn
+            vss ib|up enb vc2|icp ph|shr phb|pre rw1 rw2 vss s|r}
 # ports: name, edge where its label sits
 set ports {vdd left vss left en left vc1 left vc2 left vref left ib left icp right
            ph left phb left rw1 right rw1b right rw2 right rw2b right up right upb right
@@ -466,7 +470,7 @@ set pwrx_r [expr {$rightedge + 0.6}]
 
 # comparators: a gap of five metal4 columns each side of the axis, 2 um apart, which
 # halves the coupling between neighbouring pins' columns against a 1 um pitch
-set m4pitch 2.0
+set m4pitch 3.5
 set gaph [expr {1.0 + 5 * $m4pitch}]
 # capacitors
 set ck [cap_kind]
@@ -668,7 +672,9 @@ foreach {cname net} $caps {
     getcell [dict get $ck def] child 0 0 parent [um $x] [um $capy]
     identify $cname
     lassign [dict get $ck top] t1 t2 t3 t4
-    set cxm [expr {$x + ($t1 + $t3) / 2.0}]
+    # C_S's column at the right of its plate, nearest the loop's switches, and C_L's at
+    # the same place of its own unit
+    set cxm [expr {$x + $t3 - 1.0}]
     set ty [dict get $trky $net]
     pbox metal4 [expr {$cxm - 0.5}] [expr {$capy + $t4 - 0.5}] [expr {$cxm + 0.5}] $ty
     lappend m4wires [list $net [expr {$cxm - 0.5}] [expr {$capy + $t4}] [expr {$cxm + 0.5}] [expr {$ty + 0.2}]]
