@@ -340,15 +340,22 @@ pin xreplica out r
 set caps {XCr1 vref XCr2 vref XCl vth XCs cs XCr3 vref XCr4 vref}
 
 # channel tracks, bottom (PMOS side) to top (NMOS side); a|b shares one row, a on the
-# left and b on the right, where their stretches do not meet. The PMOS gates' lines lie
-# at the bottom and the NMOS gates' at the top, so that a gate's column stops beside its
-# own row and no switching column runs alongside the columns of vth, cs and the
-# comparator inputs across the channel. Those lie in the middle between vss tracks: sp|rp
-# and sn|rn see vss on their outer sides and each other, the same on both halves; vth
-# lies between vref and the row that vc1 and cs share, the comparator outputs furthest
-# from their inputs; the comparators' bias ib lies between vss and the static enb. Sharing rows keeps the channel, and so every column, short.
-set tracks {vdd en phn|upb phbn|shrb preb rw1b rw2b vss vref vth vc1|cs vss sp|rp sn|rn
-            vss ib|up enb vc2|icp ph|shr phb|pre rw1 rw2 vss s|r}
+# left and b on the right, where their stretches do not meet.
+# - The chopper's PMOS gate lines phn and phbn lie by the PMOS row, parted by the static
+#   en, so that their columns stop short of the channel.
+# - vth lies between vref and vss, sp|rp and sn|rn between vss tracks (the same
+#   neighbours on both halves), cs and the comparators' bias ib share a row between vss
+#   and the static enb.
+# - The loop's gate lines keep the order rw1 rw1b rw2 rw2b up upb pre preb shr shrb: each
+#   beside its complement, and a neighbouring pair's line of the other type beside it, so
+#   that an edge pushes the gate of no other switch on cs towards on.
+# - The ramps vc1 and vc2 run from the left edge to the middle of the cell and all that
+#   they carry adds to the integrators' capacitors: each takes the left of a row among
+#   the loop's gate lines, which stop short of it, so that nothing runs beside it on its
+#   way in.
+# - The comparator outputs lie furthest from their inputs.
+set tracks {vdd phn|icp en phbn vref vth vss sp|rp sn|rn vss ib|cs enb ph phb rw1 rw1b
+            rw2 rw2b vc2|up upb pre vc1|preb shr shrb vss s|r}
 # ports: name, edge where its label sits
 set ports {vdd left vss left en left vc1 left vc2 left vref left ib left icp right
            ph left phb left rw1 right rw1b right rw2 right rw2b right up right upb right
@@ -737,7 +744,8 @@ foreach tr $terms {
     if {![dict exists $trky $net]} { error "no track for net $net" }
     lassign $exitpos($dev,$which) ex ey
     set ty [dict get $trky $net]
-    pbox metal2 [expr {$ex - $w2 / 2}] [expr {min($ey, $ty)}] [expr {$ex + $w2 / 2}] [expr {max($ey, $ty)}]
+    set ww [expr {$net in {sp sn rp rn cs vth vc1 vc2} ? 0.16 : $w2}]
+    pbox metal2 [expr {$ex - $ww / 2}] [expr {min($ey, $ty)}] [expr {$ex + $ww / 2}] [expr {max($ey, $ty)}]
     lappend m2wires [list $net [expr {$ex - 0.2}] [expr {min($ey, $ty) - 0.2}] \
                          [expr {$ex + 0.2}] [expr {max($ey, $ty) + 0.2}]]
     vias $ex $ty 2 3
