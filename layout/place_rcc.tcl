@@ -135,6 +135,19 @@ proc rccgeo::place_pins {pins w x0 y0 flip} {
     return $out
 }
 
+# pins of a cell that is high h, turned upside down: y becomes h - y
+proc rccgeo::flip_pins_y {pins h} {
+    if {![string is double -strict $h] || $h <= 0} { error "flip_pins_y: bad height $h" }
+    set out [dict create]
+    dict for {name p} $pins {
+        if {[llength $p] != 2} { error "flip_pins_y: pin $name has no {x y}: $p" }
+        lassign $p x y
+        if {$y < 0 || $y > $h} { error "flip_pins_y: pin $name at y $y lies outside the cell" }
+        dict set out $name [list $x [expr {$h - $y}]]
+    }
+    return $out
+}
+
 # 1 when every pin of a is the mirror image of the same pin of b about the axis
 proc rccgeo::pins_mirrored {a b axis {tol 0.001}} {
     if {[lsort [dict keys $a]] ne [lsort [dict keys $b]]} {

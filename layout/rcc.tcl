@@ -154,8 +154,8 @@ set colmos {
     boff {Mboff -} tie {Mtie -}
 }
 set outer_left  {{Mbias - 0} {Mienn Mienp 0} {Miphn Miphp 0} {Miphbn Miphbp 0}}
-set outer_right {{Mhln Mhlp 1} {Mshrn Mshrp 1} {Mupn Mupp 1} {Mpren Mprep 1}
-                 {Mhsn Mhsp 1} {Mdumpn Mdumpp 1}}
+set outer_right {{Mupn Mupp 1} {Mdumpn Mdumpp 1} {Mshrn Mshrp 1} {Mpren Mprep 1}
+                 {Mhsn Mhsp 1} {Mhln Mhlp 1}}
 
 # ----------------------------------------------------------- connections
 # One line for each terminal. left/right are the two diffusion strips (source and drain
@@ -272,13 +272,13 @@ term Mtie gate  enb
 term Mtie right rp
 tie  Mtie
 # threshold-advance loop
-term Mupn left  cs
+term Mupn left  icp
 term Mupn gate  up
-term Mupn right icp
+term Mupn right cs
 tie  Mupn
-term Mupp left  cs
+term Mupp left  icp
 term Mupp gate  upb
-term Mupp right icp
+term Mupp right cs
 tie  Mupp
 term Mdumpn left  icp
 term Mdumpn gate  upb
@@ -288,13 +288,13 @@ term Mdumpp left  icp
 term Mdumpp gate  up
 term Mdumpp right vref
 tie  Mdumpp
-term Mshrn left  vth
+term Mshrn left  cs
 term Mshrn gate  shr
-term Mshrn right cs
+term Mshrn right vth
 tie  Mshrn
-term Mshrp left  vth
+term Mshrp left  cs
 term Mshrp gate  shrb
-term Mshrp right cs
+term Mshrp right vth
 tie  Mshrp
 term Mpren left  cs
 term Mpren gate  pre
@@ -340,22 +340,11 @@ pin xreplica out r
 set caps {XCr1 vref XCr2 vref XCl vth XCs cs XCr3 vref XCr4 vref}
 
 # channel tracks, bottom (PMOS side) to top (NMOS side); a|b shares one row, a on the
-# left and b on the right, where their stretches do not meet.
-# - The chopper's PMOS gate lines phn and phbn lie by the PMOS row, parted by the static
-#   en, so that their columns stop short of the channel.
-# - vth lies between vref and vss, sp|rp and sn|rn between vss tracks (the same
-#   neighbours on both halves), cs and the comparators' bias ib share a row between vss
-#   and the static enb.
-# - The loop's gate lines keep the order rw1 rw1b rw2 rw2b up upb pre preb shr shrb: each
-#   beside its complement, and a neighbouring pair's line of the other type beside it, so
-#   that an edge pushes the gate of no other switch on cs towards on.
-# - The ramps vc1 and vc2 run from the left edge to the middle of the cell and all that
-#   they carry adds to the integrators' capacitors: each takes the left of a row among
-#   the loop's gate lines, which stop short of it, so that nothing runs beside it on its
-#   way in.
-# - The comparator outputs lie furthest from their inputs.
-set tracks {vdd phn|icp en phbn vref vth vss sp|rp sn|rn vss ib|cs enb ph phb rw1 rw1b
-            rw2 rw2b vc2|up upb pre vc1|preb shr shrb vss s|r}
+# left half and b on the right. The quiet analog nets lie together at the bottom (vth
+# between vdd and vref), the comparator inputs between the ramps, vss parts them from the
+# gate lines, and the comparator outputs lie furthest from their inputs.
+set tracks {vdd vth vref cs icp vc1 sp|rp sn|rn vc2 vss ib en enb phn ph phb phbn
+            rw1 rw1b rw2 rw2b up upb pre preb shr shrb vss s|r}
 # ports: name, edge where its label sits
 set ports {vdd left vss left en left vc1 left vc2 left vref left ib left icp right
            ph left phb left rw1 right rw1b right rw2 right rw2b right up right upb right
@@ -398,6 +387,10 @@ foreach p {vss vdd} {
 if {$rail(vss) > 0.5 * $comph || $rail(vdd) < 0.5 * $comph} {
     error "comp's vss rail is not at its bottom or its vdd rail not at its top"
 }
+# both comparators stand upside down, so that their inputs, near comp's top, face the
+# channel and their metal4 columns are short: pins and rails as placed
+set comppins [rccgeo::flip_pins_y $comppins $comph]
+foreach p {vss vdd} { set rail($p) [expr {$comph - $rail($p)}] }
 
 # always from an empty cell: a rcc.mag left by an earlier run would be painted over
 file delete -force rcc.mag
@@ -542,7 +535,9 @@ foreach {name type w l} $devices {
     if {![string match n* $type]} continue
     set devy($name) [expr {$ynrail - [lindex [dict get $kind($name) ring] 3]}]
 }
-set ycomp [expr {$ynrail + 1.2}]
+# the vss band over the NMOS rings, then a vdd band under the comparators' vdd rails
+set yvss2 [expr {$ynrail + 0.3}]
+set ycomp [expr {$ynrail + 1.6}]
 set ytop [expr {$ycomp + $comph + 1.5}]
 
 # ------------------------------------------------------------ draw: devices
@@ -620,20 +615,25 @@ foreach {name type w l} $devices {
 }
 pbox nwell [expr {$px1 - 0.4}] [expr {$yprail - 0.4}] [expr {$px2 + 0.4}] [expr {$pytop + 0.4}]
 pbox pwell [expr {$nx1 - 0.4}] [expr {$nybot - 0.4}] [expr {$nx2 + 0.4}] [expr {$ynrail + 0.4}]
-# vdd rail under the PMOS rings, vss band over the NMOS rings up to the comparators
+# vdd rail under the PMOS rings, vss band over the NMOS rings
 pbox metal1 [expr {$pwrx_l + $X0 - 0.3}] [expr {$yprail - 0.3}] \
     [expr {$pwrx_r + $X0 + 0.3}] [expr {$yprail + $pside + 0.06}]
-pbox metal1 0 [expr {$ynrail - $nside - 0.06}] $W [expr {$ycomp + $rail(vss)}]
-# vdd band over the comparators, from the middle of their vdd rail
-pbox metal1 0 [expr {$ycomp + $rail(vdd)}] $W $ytop
+pbox metal1 0 [expr {$ynrail - $nside - 0.06}] $W $yvss2
+# vdd band under the comparators up to the middle of their vdd rail, vss band over them
+# from the middle of their vss rail
+set yvdd1 [expr {$yvss2 + 0.45}]
+set yvdd2 [expr {$ycomp + $rail(vdd)}]
+pbox metal1 0 $yvdd1 $W $yvdd2
+pbox metal1 0 [expr {$ycomp + $rail(vss)}] $W $ytop
 
 # ------------------------------------------------------------ draw: comparators
 
 set xs0 [expr {$X0 - $gaph - $compw}]
 lassign $compll llx lly
-getcell comp child [um $llx] [um $lly] parent [um $xs0] [um $ycomp]
+set yct [expr {$ycomp + $comph}]
+getcell comp child [um $llx] [um $lly] parent [um $xs0] [um $yct] v
 identify xsense
-getcell comp child [um $llx] [um $lly] parent [um [expr {$X0 + $gaph + $compw}]] [um $ycomp] h
+getcell comp child [um $llx] [um $lly] parent [um [expr {$X0 + $gaph + $compw}]] [um $yct] 180
 identify xreplica
 set placed(xsense)   [rccgeo::place_pins $comppins $compw $xs0 $ycomp 0]
 set placed(xreplica) [rccgeo::place_pins $comppins $compw [expr {$X0 + $gaph}] $ycomp 1]
@@ -679,9 +679,7 @@ foreach {cname net} $caps {
     getcell [dict get $ck def] child 0 0 parent [um $x] [um $capy]
     identify $cname
     lassign [dict get $ck top] t1 t2 t3 t4
-    # C_S's column at the right of its plate, nearest the loop's switches, and C_L's at
-    # the same place of its own unit
-    set cxm [expr {$x + $t3 - 1.0}]
+    set cxm [expr {$x + ($t1 + $t3) / 2.0}]
     set ty [dict get $trky $net]
     pbox metal4 [expr {$cxm - 0.5}] [expr {$capy + $t4 - 0.5}] [expr {$cxm + 0.5}] $ty
     lappend m4wires [list $net [expr {$cxm - 0.5}] [expr {$capy + $t4}] [expr {$cxm + 0.5}] [expr {$ty + 0.2}]]
@@ -725,15 +723,17 @@ foreach px [list [expr {$X0 + $pwrx_l}] [expr {$X0 + $pwrx_r}]] {
     lappend conn(vss) $px
     lappend conn(vdd) $px
 }
-# vdd band down the outer edges to the vdd track (metal4)
-foreach vx [list 1.0 [expr {$W - 1.0}]] {
-    set yb [expr {$ytop - 0.75}]
+# the top vss band and the vdd band under the comparators down the outer edges to their
+# tracks (metal4)
+foreach {vx net yb} [list 1.0 vss [expr {$ytop - 0.75}] [expr {$W - 1.0}] vss [expr {$ytop - 0.75}] \
+                         2.0 vdd [expr {($yvdd1 + $yvdd2) / 2.0}] \
+                         [expr {$W - 2.0}] vdd [expr {($yvdd1 + $yvdd2) / 2.0}]] {
     vias $vx $yb 1 4
-    set ty [dict get $trky vdd]
-    pbox metal4 [expr {$vx - $w4 / 2}] $ty [expr {$vx + $w4 / 2}] $yb
-    lappend m4wires [list vdd [expr {$vx - 0.2}] [expr {$ty - 0.2}] [expr {$vx + 0.2}] [expr {$yb + 0.2}]]
+    set ty [dict get $trky $net]
+    pbox metal4 [expr {$vx - $w4 / 2}] [expr {$ty - 0.2}] [expr {$vx + $w4 / 2}] $yb
+    lappend m4wires [list $net [expr {$vx - 0.2}] [expr {$ty - 0.2}] [expr {$vx + 0.2}] [expr {$yb + 0.2}]]
     vias $vx $ty 3 4
-    lappend conn(vdd) $vx
+    lappend conn($net) $vx
 }
 
 # ------------------------------------------------------------ draw: device columns
@@ -787,10 +787,10 @@ foreach {a b} {sp rp sn rn s r} {
 set idx 1
 foreach p $portorder {
     if {$p eq "vdd"} {
-        box 0 [um [expr {$ycomp + $rail(vdd)}]] [um 0.5] [um $ytop]
+        box 0 [um $yvdd1] [um 0.5] [um $yvdd2]
         label vdd w metal1
     } elseif {$p eq "vss"} {
-        box 0 [um [expr {$ynrail - $nside}]] [um 0.5] [um [expr {$ycomp + $rail(vss)}]]
+        box 0 [um [expr {$ynrail - $nside}]] [um 0.5] [um $yvss2]
         label vss w metal1
     } else {
         set ty [dict get $trky $p]
