@@ -46,6 +46,14 @@ test place-pins-garbled {a pin outside the cell is refused} -body {
     rccgeo::place_pins {inp {41 14}} 40 0 0 1
 } -returnCodes error -match glob -result {*outside*}
 
+test flip-pins-y {a cell turned upside down puts a pin near its top near its bottom} -body {
+    rccgeo::flip_pins_y {inp {40 30.5} nb {40 4.5}} 35.0
+} -result {inp {40 4.5} nb {40 30.5}}
+
+test flip-pins-y-garbled {a pin above the cell is refused} -body {
+    rccgeo::flip_pins_y {inp {40 36}} 35.0
+} -returnCodes error -match glob -result {*outside*}
+
 test equal-routes {mirrored L-shaped routes are equally long} -body {
     rccgeo::check_equal_routes inp {{50 19} {53 19} {53 2}} {{62 19} {59 19} {59 2}}
 } -result 20.0
