@@ -296,13 +296,13 @@ term Mshrp left  cs
 term Mshrp gate  shrb
 term Mshrp right vth
 tie  Mshrp
-term Mpren left  cs
+term Mpren left  vref
 term Mpren gate  pre
-term Mpren right vref
+term Mpren right cs
 tie  Mpren
-term Mprep left  cs
+term Mprep left  vref
 term Mprep gate  preb
-term Mprep right vref
+term Mprep right cs
 tie  Mprep
 term Mhsn left  cs
 term Mhsn gate  enb
@@ -343,7 +343,7 @@ set caps {XCr1 vref XCr2 vref XCl vth XCs cs XCr3 vref XCr4 vref}
 # left half and b on the right. The quiet analog nets lie together at the bottom (vth
 # between vdd and vref), the comparator inputs between the ramps, vss parts them from the
 # gate lines, and the comparator outputs lie furthest from their inputs.
-set tracks {vdd vth vref cs icp vc1 sp|rp sn|rn vc2 vss ib en enb phn ph phb phbn
+set tracks {vdd vth vref cs icp vc1 sp|rp sn|rn vc2 - vss ib en enb phn ph phb phbn
             rw1 rw1b rw2 rw2b up upb pre preb shr shrb vss s|r}
 # ports: name, edge where its label sits
 set ports {vdd left vss left en left vc1 left vc2 left vref left ib left icp right
@@ -517,6 +517,8 @@ set i 0
 foreach t $tracks {
     set y [expr {$ytrack0 + $i * $pitch3}]
     foreach net [split $t |] {
+        # "-" leaves the row empty
+        if {$net eq "-"} continue
         # a supply's second row is a shield across the whole cell
         if {[dict exists $trky $net]} { lappend shields $net $y } else { dict set trky $net $y }
     }
