@@ -4,11 +4,12 @@
 # reads build/layout/comp.mag and writes build/layout/rcc.mag and its device cells.
 #
 # Floor plan (y up): the six MIM units at the bottom (Cr1 Cr2 Cl Cs Cr3 Cr4), the PMOS row,
-# a channel of horizontal metal3 tracks (one a net), the NMOS row, a metal1 vss band, the
-# two comparators (xsense, and xreplica flipped left-right about the axis, pin edges facing
-# each other) and a metal1 vdd band on top. Every device terminal leaves its row on a
-# metal2 column to its net's track; comparator pins and capacitor plates reach their
-# tracks on metal4 columns. The chopper sits under the axis in mirrored order.
+# a channel of horizontal metal3 tracks (one a net), the NMOS row, a metal1 vss band, a
+# metal1 vdd band, the two comparators upside down (xsense, and xreplica flipped about the
+# axis as well, pin edges facing each other, inputs next to the channel) and a metal1 vss
+# band on top. Every device terminal leaves its row on a metal2 column to its net's track;
+# comparator pins and capacitor plates reach their tracks on metal4 columns. The chopper
+# sits under the axis in mirrored order.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here place_rcc.tcl]
@@ -296,6 +297,8 @@ term Mshrp left  cs
 term Mshrp gate  shrb
 term Mshrp right vth
 tie  Mshrp
+# Mpre's cs strip on the right, away from its PMOS gate column: preb's column runs the
+# whole channel and would couple 1.4 fF onto cs against 0.3 fF from pre
 term Mpren left  vref
 term Mpren gate  pre
 term Mpren right cs
@@ -340,9 +343,13 @@ pin xreplica out r
 set caps {XCr1 vref XCr2 vref XCl vth XCs cs XCr3 vref XCr4 vref}
 
 # channel tracks, bottom (PMOS side) to top (NMOS side); a|b shares one row, a on the
-# left half and b on the right. The quiet analog nets lie together at the bottom (vth
-# between vdd and vref), the comparator inputs between the ramps, vss parts them from the
-# gate lines, and the comparator outputs lie furthest from their inputs.
+# left half and b on the right; "-" is an empty row. The quiet analog nets lie together at
+# the bottom (vth between vdd and vref), the comparator inputs between the ramps, vss parts
+# them from the gate lines, and the comparator outputs lie furthest from their inputs. The
+# row under vc2 stays empty: all that the ramps carry adds to the integrators' capacitors,
+# and vc2 would otherwise run beside the vss track for 87 um. The loop's gate lines keep
+# their order (each beside its complement): which gate line couples onto cs and vth, and
+# by how much, sets a charge that each period leaves on C_S and C_L (doc/design_notes.rst).
 set tracks {vdd vth vref cs icp vc1 sp|rp sn|rn vc2 - vss ib en enb phn ph phb phbn
             rw1 rw1b rw2 rw2b up upb pre preb shr shrb vss s|r}
 # ports: name, edge where its label sits
@@ -468,8 +475,8 @@ dict for {c v} $colx {
 set pwrx_l [expr {$leftedge - 0.6}]
 set pwrx_r [expr {$rightedge + 0.6}]
 
-# comparators: a gap of five metal4 columns each side of the axis, 2 um apart, which
-# halves the coupling between neighbouring pins' columns against a 1 um pitch
+# comparators: a gap of five metal4 columns each side of the axis, 3.5 um apart, so that
+# neighbouring pins' columns (inp beside inn and nb) couple little
 set m4pitch 3.5
 set gaph [expr {1.0 + 5 * $m4pitch}]
 # capacitors
