@@ -609,3 +609,55 @@ With the drawn comp the script stopped: no pin touched the right edge. One pin's
 metal2 stands 0.16 um out of comp's declared outline (its FIXED_BBOX, 35.32 um wide),
 so the bounding box of the cell's contents is 35.48 um wide and the pins end inside it.
 The script takes the outline from FIXED_BBOX where the cell has one.
+
+rcc layout: the extracted oscillator ran 2.1 % slow
+----------------------------------------------------
+
+With rcc and comp simulated from their layouts, the whole oscillator settled at
+260.2 ns at tt against 254.8 ns on the schematic (``signoff sim signoff/mikosc.toml osc
+--corner tt``, comp as drawn at d21669f). Reruns of the run's ``osc.sp`` by hand on
+edited copies of its ``cells.spice`` (groups of rcc's capacitors taken out, or taken
+from another layout's extraction) found three causes.
+
+1. The ramps. Every femtofarad on vc1 and vc2 adds to the integrators' 2.5 pF: their
+   17.7 fF and 24.1 fF in rcc cost 1.8 ns (258.4 ns without them), about 0.04 ns a
+   femtofarad. vc2 ran beside the vss track for 87 um (12 fF to vss).
+2. The loop's gate lines kick C_S. A gate line on the PMOS side (preb, upb, shrb) runs
+   the whole channel from the PMOS row up to its track among the other gate lines, its
+   NMOS partner only a few rows: on the first layout cs took 1.50 fF from preb against
+   0.29 fF from pre. When pre falls at the sensing edge, C_S keeps 1.8 V x 1.2 fF, about
+   3 mV, and the discharge that sets the threshold starts that much higher. Summed over
+   pre, up and shr this estimate gave +1.1 mV on V_TH; 1 fF more between cs and preb
+   (added by hand to a later netlist) lengthened the period by 1.19 ns against 1.32 ns
+   estimated. The same estimate explained why a first reorder failed: with the PMOS gate
+   lines by the PMOS row and the NMOS ones by the NMOS row, and the loop's switches
+   reordered, the estimate rose to +5.3 mV and the period to 262.3 ns; that layout with
+   the first layout's capacitances on its loop gate lines ran 260.2 ns again. Other
+   reorders of the gate lines that the estimate favoured gave nothing (258.1 ns and
+   259.2 ns against 258.1 ns), so it only ranks changes of one switch's geometry.
+3. The comparator inputs. Their pins sit near comp's top, and their metal4 columns ran
+   50 um down to the channel; the chopper's gate columns ran beside their metal2
+   columns. The inputs of a reordered layout (2.4 fF to 5.0 fF less each) were worth
+   1.0 ns in the first layout's netlist.
+
+Fixes, each a run of the same command:
+
+======================================================================  ==========
+layout                                                                  period, ns
+======================================================================  ==========
+first layout                                                            260.2
+comparators upside down (inputs next to the channel), pin columns       259.3
+3.5 um apart, metal2 columns of the sensitive nets 0.16 um wide,
+Mtie's rp strip outward (vth sees vss on both sides of the axis)
+Mpre's cs strip away from its PMOS gate column (cs-preb 1.37 fF to      258.2
+0.65 fF)
+an empty row between vc2 and the vss track (vc2 23.3 fF to 19.9 fF)     258.1
+======================================================================  ==========
+
+The loss against the schematic falls from 5.4 ns to 3.3 ns. The shr pair still leaves
+an estimated -2.4 mV on V_TH (shrb's column runs beside Mshr's cs strip; with the strips
+swapped it would be +2.3 mV), which shortens the period; with the pre and up pairs it
+sums to -1.0 mV. What is left comes from the ramps (16.9 fF and 19.9 fF), the chopper's
+metal2 columns, which still carry about 8 fF of each input's 22 fF to 24 fF, and the
+comparators' own wiring. The target of 2.5 ns is not reached; the chopper drawn in the
+gap between the comparators, next to their inputs, is the change left to try.
