@@ -141,15 +141,19 @@ the bottom up: the six MIM units in one row (Cr1, Cr2, C_L, C_S, Cr3, Cr4: C_L a
 side by side in the middle, C_L under the chopper and C_S under the loop's switches, the
 vref units two on each side, all bottom plates joined on metal3 to vss), the PMOS row, a
 channel of horizontal metal3 tracks (one a net), the NMOS row, a metal1 vss band that
-ties the NMOS guard rings and the comparators' vss rails, the two comparators, and a
-metal1 vdd band over them. Every transistor stands in its own guard ring, tied to its
-row's rail on the side away from the channel; its terminals leave the row on metal2
-columns to their tracks, and the comparator pins and the capacitor plates reach theirs
-on metal4 columns.
+ties the NMOS guard rings, a metal1 vdd band under the comparators' vdd rails, the two
+comparators upside down, and a metal1 vss band over their vss rails. Every transistor
+stands in its own guard ring, tied to its row's rail on the side away from the channel;
+its terminals leave the row on metal2 columns to their tracks (0.16 um wide for vc1,
+vc2, sp, sn, rp, rn, cs and vth), and the comparator pins and the capacitor plates reach
+theirs on metal4 columns.
 
-xreplica is xsense flipped left-right about the cell's vertical axis, their pin edges
-facing each other across a 22 um gap. Each pin takes the same metal2 stub and metal4
-column on its own side, s leaves at the left edge and r at the right, so the inputs and
+The comparators stand upside down so that their inputs, near comp's top, face the
+channel, whose top rows hold their tracks: the inputs' metal4 columns are 15 um and 11
+um long, against 52 um and 54 um on the first layout. xreplica is xsense flipped
+left-right about the cell's vertical axis, their pin edges facing each other across a 37
+um gap. Each pin takes the same metal2 stub and metal4 column on its own side, the
+columns 3.5 um apart, s leaves at the left edge and r at the right, so the inputs and
 outputs of the two comparators carry mirror-image wires of equal length (the script
 stops when they differ, or when the pins are not mirror images). In the gap the output's
 column lies outermost and en's column separates it from the inputs', so that the
@@ -158,21 +162,32 @@ the chopper's transmission gates stand in mirrored order, c1 Mboff c2 c3 c4 | c8
 Mtie c5: each sensing switch has its replica counterpart at the same distance from the
 axis, so sp and rp (sn and rn) each meet two equal gates on mirrored stretches of one
 track. Mboff stands opposite Mtie, which holds rp while en is low and is the only
-difference between the two comparators' inputs. The inverters and the bias diode sit
-left of the chopper, the loop's switches right of it above C_S and the vref units. The
-tracks keep V_TH between vdd and vref, the comparator inputs between the ramps, vss
-between them and the gate lines, and s and r furthest from the inputs.
+difference between the two comparators' inputs; both turn their vss strip inwards, so
+that the vth columns of c2 and c6 see vss on both sides of the axis. The inverters and
+the bias diode sit left of the chopper, the loop's switches right of it above C_S and
+the vref units; Mpre's cs strip lies away from its PMOS gate column, which runs the
+whole channel (a gate line that couples more onto cs than its complement leaves a charge
+on C_S each period, see the design notes). From the bottom the tracks keep V_TH between
+vdd and vref, vc1 between cs and icp, which stop short of it, and vc2 between two empty
+rows (all that the ramps carry adds to the integrators' capacitors), then the chopper's
+and the loop's gate lines, each of the loop's beside its complement, and at the top the
+comparator inputs between two vss tracks, with s and r beyond the second.
 
-The cell is 132.0 um x 90.0 um (``doc/rcc_layout.png``, drawn by ``make layout_png``).
+The cell is 132.0 um x 92.8 um (``doc/rcc_layout.png``, drawn by ``make layout_png``).
 ``signoff run signoff/rcc.toml --only drc,lvs`` passes: no error in the kit's KLayout
 deck or in Magic's full rules, and the extracted layout matches the schematic (98
 devices, comp included). The wire estimates Cw_* left the schematic with the layout.
 
-``signoff extract signoff/rcc.toml rcc`` gives the flat netlist with its wiring: 27 fF
-on sp, 30 fF on rp (Mtie's column), 24 fF on sn and on rn (comp's own input wiring
-included), 13 fF on s and on r, and about 57 fF on cs and 72 fF on vth. Of these, 27.7
-fF is the capacitance that Magic's extraction puts between a MIM unit's two plates
-beside the device itself (one unit extracted alone shows it), the same on C_S and C_L.
+``signoff extract signoff/rcc.toml rcc`` gives the flat netlist with its wiring: 21.9 fF
+on sp, 22.1 fF on rp (Mtie's column), 19.6 fF on sn and 19.7 fF on rn (comp's own input
+wiring, 8.1 fF and 7.7 fF, included), 11.4 fF on s and 11.7 fF on r, 17.5 fF on vc1 and
+19.3 fF on vc2, and about 53 fF on cs and 71 fF on vth (26.8, 29.6, 24.5, 24.8, 13.2,
+13.5, 17.7, 24.1, 56.9 and 71.8 fF on the first layout). Of these, 27.7 fF is the
+capacitance that Magic's extraction puts between a MIM unit's two plates beside the
+device itself (one unit extracted alone shows it), the same on C_S and C_L. The whole
+oscillator with rcc and comp from their layouts settles at 257.9 ns at tt, against
+254.8 ns on the schematic and 260.2 ns with the first layout (``signoff sim
+signoff/mikosc.toml osc --corner tt``; the design notes give the causes and the steps).
 ``rcc_loop`` at tt on that netlist (``signoff sim`` with rcc's layout, ``-j 1``),
 against the schematic without wire estimates:
 

@@ -652,13 +652,20 @@ Mtie's rp strip outward (vth sees vss on both sides of the axis)
 Mpre's cs strip away from its PMOS gate column (cs-preb 1.37 fF to      258.2
 0.65 fF)
 an empty row between vc2 and the vss track (vc2 23.3 fF to 19.9 fF)     258.1
+the comparator inputs' tracks at the top of the channel, right under    257.8
+the comparators' inputs (pin columns 15 um and 11 um), vss tracks on
+both sides; vc1 between cs and icp, vc2 between empty rows
+comp as redrawn on its own branch (7d80f25, wires 0.2 um wide)          257.9
 ======================================================================  ==========
 
-The loss against the schematic falls from 5.4 ns to 3.3 ns. The shr pair still leaves
+The loss against the schematic falls from 5.4 ns to 3.1 ns. The chopper's columns
+spread from 0.4 um to 1.6 um apart (the inputs' coupling to vth 2.0 fF to 1.2 fF) gave
+257.8 ns again, and the inputs' 4.3 fF to vth taken out of the netlist by hand 0.15 ns:
+not kept. The shr pair still leaves
 an estimated -2.4 mV on V_TH (shrb's column runs beside Mshr's cs strip; with the strips
 swapped it would be +2.3 mV), which shortens the period; with the pre and up pairs it
-sums to -1.0 mV. What is left comes from the ramps (16.9 fF and 19.9 fF), the chopper's
-metal2 columns, which still carry about 8 fF of each input's 22 fF to 24 fF, and the
+sums to -1.5 mV. What is left comes from the ramps (17.5 fF and 19.3 fF), the chopper's
+metal2 columns, which still carry about 8 fF of each input's 20 fF to 22 fF, and the
 comparators' own wiring. The target of 2.5 ns is not reached; the chopper drawn in the
 gap between the comparators, next to their inputs, is the change left to try.
 
