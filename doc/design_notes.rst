@@ -625,16 +625,18 @@ from another layout's extraction) found three causes.
 2. The loop's gate lines kick C_S. A gate line on the PMOS side (preb, upb, shrb) runs
    the whole channel from the PMOS row up to its track among the other gate lines, its
    NMOS partner only a few rows: on the first layout cs took 1.50 fF from preb against
-   0.29 fF from pre. When pre falls at the sensing edge, C_S keeps 1.8 V x 1.2 fF, about
-   3 mV, and the discharge that sets the threshold starts that much higher. Summed over
-   pre, up and shr this estimate gave +1.1 mV on V_TH; 1 fF more between cs and preb
-   (added by hand to a later netlist) lengthened the period by 1.19 ns against 1.32 ns
-   estimated. The same estimate explained why a first reorder failed: with the PMOS gate
-   lines by the PMOS row and the NMOS ones by the NMOS row, and the loop's switches
-   reordered, the estimate rose to +5.3 mV and the period to 262.3 ns; that layout with
-   the first layout's capacitances on its loop gate lines ran 260.2 ns again. Other
-   reorders of the gate lines that the estimate favoured gave nothing (258.1 ns and
-   259.2 ns against 258.1 ns), so it only ranks changes of one switch's geometry.
+   0.29 fF from pre. When pre falls at the sensing edge, C_S keeps 1.8 V x 1.2 fF, 2.2
+   fC or about 3 mV on its 0.68 pF, and the discharge that sets the threshold starts
+   that much higher. Summed over pre, up and shr (for shr, the charge that stays on C_L
+   when it opens, doubled by the loop's sharing) this estimate gave +1.1 mV on V_TH; 1
+   fF more between cs and preb, added by hand to a later netlist, lengthened the period
+   by 1.19 ns against 1.32 ns estimated. It also explained a failed reorder that had
+   turned Mup and Mshr round and moved the loop's switches: +5.3 mV estimated, 262.3 ns,
+   and 260.2 ns again with the first layout's capacitances on the loop's gate lines. It
+   did not explain the first reorder, which grouped the PMOS gate lines by the PMOS row
+   and the NMOS ones by the NMOS row (261.9 ns against -0.8 mV estimated), nor two later
+   reorders of the gate lines (258.1 ns and 259.2 ns against 258.1 ns), so it only ranks
+   changes of one switch's geometry.
 3. The comparator inputs. Their pins sit near comp's top, and their metal4 columns ran
    50 um down to the channel; the chopper's gate columns ran beside their metal2
    columns. The inputs of a reordered layout (2.4 fF to 5.0 fF less each) were worth
@@ -658,16 +660,16 @@ both sides; vc1 between cs and icp, vc2 between empty rows
 comp as redrawn on its own branch (7d80f25, wires 0.2 um wide)          257.9
 ======================================================================  ==========
 
-The loss against the schematic falls from 5.4 ns to 3.1 ns. The chopper's columns
-spread from 0.4 um to 1.6 um apart (the inputs' coupling to vth 2.0 fF to 1.2 fF) gave
-257.8 ns again, and the inputs' 4.3 fF to vth taken out of the netlist by hand 0.15 ns:
-not kept. The shr pair still leaves
-an estimated -2.4 mV on V_TH (shrb's column runs beside Mshr's cs strip; with the strips
-swapped it would be +2.3 mV), which shortens the period; with the pre and up pairs it
-sums to -1.5 mV. What is left comes from the ramps (17.5 fF and 19.3 fF), the chopper's
-metal2 columns, which still carry about 8 fF of each input's 20 fF to 22 fF, and the
-comparators' own wiring. The target of 2.5 ns is not reached; the chopper drawn in the
-gap between the comparators, next to their inputs, is the change left to try.
+The loss against the schematic falls from 5.4 ns to 3.1 ns. The chopper's columns spread
+from 0.4 um to 1.6 um apart (the inputs' coupling to vth 2.0 fF to 1.2 fF) gave 257.8 ns
+again, and taking the inputs' 4.3 fF to vth out of the netlist by hand gained 0.15 ns:
+the spread is not kept. The shr pair still leaves an estimated -2.4 mV on V_TH (shrb's
+column runs beside Mshr's cs strip; with the strips swapped it would be +2.3 mV), which
+shortens the period; with the pre and up pairs it sums to -1.5 mV. What is left comes
+from the ramps (17.5 fF and 19.3 fF), the chopper's metal2 columns, which still carry
+about 8 fF of each input's 20 fF to 22 fF, and the comparators' own wiring. The target
+of 2.5 ns is not reached; the chopper drawn in the gap between the comparators, next to
+their inputs, is the change left to try.
 
 Comparator layout: wire estimates in the schematic
 --------------------------------------------------
