@@ -149,7 +149,7 @@ vc2, sp, sn, rp, rn, cs and vth), and the comparator pins and the capacitor plat
 theirs on metal4 columns.
 
 The comparators stand upside down so that their inputs, near comp's top, face the
-channel, whose top rows hold their tracks: the inputs' metal4 columns are 15 um and 11
+channel, whose top rows hold their tracks: the inputs' metal4 columns are 14 um and 10
 um long, against 52 um and 54 um on the first layout. xreplica is xsense flipped
 left-right about the cell's vertical axis, their pin edges facing each other across a 37
 um gap. Each pin takes the same metal2 stub and metal4 column on its own side, the
@@ -170,23 +170,25 @@ whole channel (a gate line that couples more onto cs than its complement leaves 
 on C_S each period, see the design notes). From the bottom the tracks keep V_TH between
 vdd and vref, vc1 between cs and icp, which stop short of it, and vc2 between two empty
 rows (all that the ramps carry adds to the integrators' capacitors), then the chopper's
-and the loop's gate lines, each of the loop's beside its complement, and at the top the
-comparator inputs between two vss tracks, with s and r beyond the second.
+and the loop's gate lines, each of the loop's beside its complement and rw2 and rw2b
+sharing the rows of ph and phb, and at the top the comparator inputs and above them s
+and r. The rows beside the inputs hold nothing over their stretches (shrb and r start
+right of rp, s ends where sp starts), so they need no vss shields.
 
-The cell is 132.0 um x 92.8 um (``doc/rcc_layout.png``, drawn by ``make layout_png``).
+The cell is 132.0 um x 89.6 um (``doc/rcc_layout.png``, drawn by ``make layout_png``).
 ``signoff run signoff/rcc.toml --only drc,lvs`` passes: no error in the kit's KLayout
 deck or in Magic's full rules, and the extracted layout matches the schematic (98
 devices, comp included). The wire estimates Cw_* left the schematic with the layout.
 
-``signoff extract signoff/rcc.toml rcc`` gives the flat netlist with its wiring: 21.9 fF
-on sp, 22.1 fF on rp (Mtie's column), 19.6 fF on sn and 19.7 fF on rn (comp's own input
-wiring, 8.1 fF and 7.7 fF, included), 11.4 fF on s and 11.7 fF on r, 17.5 fF on vc1 and
-19.3 fF on vc2, and about 53 fF on cs and 71 fF on vth (26.8, 29.6, 24.5, 24.8, 13.2,
-13.5, 17.7, 24.1, 56.9 and 71.8 fF on the first layout). Of these, 27.7 fF is the
-capacitance that Magic's extraction puts between a MIM unit's two plates beside the
-device itself (one unit extracted alone shows it), the same on C_S and C_L. The whole
-oscillator with rcc and comp from their layouts settles at 257.9 ns at tt, against
-254.8 ns on the schematic and 260.2 ns with the first layout (``signoff sim
+``signoff extract signoff/rcc.toml rcc`` gives the flat netlist with its wiring: 20.2 fF
+on sp, 20.4 fF on rp (Mtie's column), 18.3 fF on sn and 18.4 fF on rn (comp's own input
+wiring, 8.1 fF and 7.7 fF, included), 8.9 fF on s and 9.2 fF on r (1.1 fF of it to
+shrb), 16.8 fF on vc1 and 18.6 fF on vc2, and about 52 fF on cs and 69 fF on vth (26.8,
+29.6, 24.5, 24.8, 13.2, 13.5, 17.7, 24.1, 56.9 and 71.8 fF on the first layout). Of
+these, 27.7 fF is the capacitance that Magic's extraction puts between a MIM unit's two
+plates beside the device itself (one unit extracted alone shows it), the same on C_S and
+C_L. The whole oscillator with rcc and comp from their layouts settles at 257.4 ns at
+tt, against 254.8 ns on the schematic and 260.2 ns with the first layout (``signoff sim
 signoff/mikosc.toml osc --corner tt``; the design notes give the causes and the steps).
 ``rcc_loop`` at tt on that netlist (``signoff sim signoff/mikosc.toml rcc_loop --corner tt
 -j 1``), against the schematic without wire estimates and the first layout:

@@ -658,18 +658,24 @@ the comparator inputs' tracks at the top of the channel, right under    257.8
 the comparators' inputs (pin columns 15 um and 11 um), vss tracks on
 both sides; vc1 between cs and icp, vc2 between empty rows
 comp as redrawn on its own branch (7d80f25, wires 0.2 um wide)          257.9
+no vss shields beside the inputs' tracks, whose neighbouring rows hold  257.7
+nothing over their stretches (two rows fewer)
+rw2 and rw2b in the rows of ph and phb, which end left of them (two     257.4
+rows fewer)
 ======================================================================  ==========
 
-The loss against the schematic falls from 5.4 ns to 3.1 ns. The chopper's columns spread
+The loss against the schematic falls from 5.4 ns to 2.6 ns. The chopper's columns spread
 from 0.4 um to 1.6 um apart (the inputs' coupling to vth 2.0 fF to 1.2 fF) gave 257.8 ns
 again, and taking the inputs' 4.3 fF to vth out of the netlist by hand gained 0.15 ns:
-the spread is not kept. The shr pair still leaves an estimated -2.4 mV on V_TH (shrb's
+the spread is not kept. The shr pair still leaves an estimated -2.2 mV on V_TH (shrb's
 column runs beside Mshr's cs strip; with the strips swapped it would be +2.3 mV), which
-shortens the period; with the pre and up pairs it sums to -1.5 mV. What is left comes
-from the ramps (17.5 fF and 19.3 fF), the chopper's metal2 columns, which still carry
-about 8 fF of each input's 20 fF to 22 fF, and the comparators' own wiring. The target
-of 2.5 ns is not reached; the chopper drawn in the gap between the comparators, next to
-their inputs, is the change left to try.
+shortens the period; with the pre and up pairs it sums to -1.2 mV. What is left comes
+from the ramps (16.8 fF and 18.6 fF), the chopper's metal2 columns, which still carry
+about 8 fF of each input's 18 fF to 20 fF, and the comparators' own wiring. The target
+of 2.5 ns is missed by 0.1 ns; the chopper drawn in the gap between the comparators,
+next to their inputs, is the change left to try. A vss shield kept between the inputs'
+tracks and s|r, so that r does not see shrb (1.1 fF), gave 257.8 ns against 257.7 ns
+without it and is left out.
 
 Comparator layout: wire estimates in the schematic
 --------------------------------------------------
