@@ -344,19 +344,20 @@ set caps {XCr1 vref XCr2 vref XCl vth XCs cs XCr3 vref XCr4 vref}
 
 # channel tracks, bottom (PMOS side) to top (NMOS side); a|b shares one row, a on the
 # left half and b on the right; "-" is an empty row. The quiet analog nets lie together at
-# the bottom (vth between vdd and vref). The comparator inputs lie at the top, under the
-# NMOS row next to the comparators' inputs, so that the inputs' metal4 columns are short,
-# and the comparator outputs above them; the rows beside them hold nothing over their
-# stretches (shrb and r start right of rp, s ends left of sp), so no shield is needed.
-# The replica chopper's gate lines rw2 and rw2b share the rows of ph and phb, which end
-# left of where they start, so the channel is two rows shorter. The ramps
-# run from the left edge to the chopper and all that they carry adds to the integrators'
-# capacitors: vc1 lies between cs and icp, which stop short of it, and vc2 between empty
-# rows. The loop's gate lines keep
-# their order (each beside its complement): which gate line couples onto cs and vth, and
-# by how much, sets a charge that each period leaves on C_S and C_L (doc/design_notes.rst).
-set tracks {vdd vth vref cs vc1 icp - vc2 - vss ib en enb phn ph|rw2 phb|rw2b phbn
-            rw1 rw1b up upb pre preb shr shrb sp|rp sn|rn s|r}
+# the bottom (vth between vdd and vref). The ramps run from the left edge to the chopper
+# and all that they carry adds to the integrators' capacitors: vc1 lies between cs and
+# icp, which stop short of it, and vc2 between empty rows. The comparator inputs lie at
+# the top, under the NMOS row next to the comparators' inputs, so that the inputs' metal4
+# columns are short, and the comparator outputs above them; the rows beside them hold
+# nothing over their stretches (shrb and r start right of rp, s ends left of sp), so no
+# shield is needed. The replica chopper's gate lines rw2 and rw2b share the rows of ph
+# and phb, which end left of where they start. Which of the loop's gate lines couples
+# onto cs and vth, and by how much, sets a charge that each period leaves on C_S and C_L
+# (doc/design_notes.rst): pre, preb, shr and shrb keep their order, each beside its
+# complement; up shares the row of ib, low in the channel, so that Mup's NMOS gate column
+# runs beside its cs strip about as far as upb's column does.
+set tracks {vdd vth vref cs vc1 icp - vc2 - vss ib|up en enb phn ph|rw2 phb|rw2b phbn
+            rw1 rw1b upb pre preb shr shrb sp|rp sn|rn s|r}
 # ports: name, edge where its label sits
 set ports {vdd left vss left en left vc1 left vc2 left vref left ib left icp right
            ph left phb left rw1 right rw1b right rw2 right rw2b right up right upb right
