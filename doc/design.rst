@@ -170,28 +170,30 @@ whole channel (a gate line that couples more onto cs than its complement leaves 
 on C_S each period, see the design notes). From the bottom the tracks keep V_TH between
 vdd and vref, vc1 between cs and icp, which stop short of it, and vc2 between two empty
 rows (all that the ramps carry adds to the integrators' capacitors), then the chopper's
-and the loop's gate lines, each of the loop's beside its complement and rw2 and rw2b
-sharing the rows of ph and phb, and at the top the comparator inputs and above them s
-and r. The rows beside the inputs hold nothing over their stretches (shrb and r start
-right of rp, s ends where sp starts), so they need no vss shields.
+and the loop's gate lines (pre, preb, shr and shrb each beside its complement, up in the
+row of ib low in the channel, so that Mup's NMOS gate column runs beside its cs strip
+about as far as upb's column does, and rw2 and rw2b sharing the rows of ph and phb), and
+at the top the comparator inputs and above them s and r. The rows beside the inputs hold
+nothing over their stretches (shrb and r start right of rp, s ends where sp starts), so
+they need no vss shields.
 
-The cell is 132.0 um x 89.6 um (``doc/rcc_layout.png``, drawn by ``make layout_png``).
+The cell is 132.0 um x 88.8 um (``doc/rcc_layout.png``, drawn by ``make layout_png``).
 ``signoff run signoff/rcc.toml --only drc,lvs`` passes: no error in the kit's KLayout
 deck or in Magic's full rules, and the extracted layout matches the schematic (98
 devices, comp included). The wire estimates Cw_* left the schematic with the layout.
 
-``signoff extract signoff/rcc.toml rcc`` gives the flat netlist with its wiring: 20.2 fF
-on sp, 20.4 fF on rp (Mtie's column), 18.3 fF on sn and 18.4 fF on rn (comp's own input
+``signoff extract signoff/rcc.toml rcc`` gives the flat netlist with its wiring: 20.0 fF
+on sp, 20.2 fF on rp (Mtie's column), 18.2 fF on sn and 18.3 fF on rn (comp's own input
 wiring, 8.1 fF and 7.7 fF, included), 8.9 fF on s and 9.2 fF on r (1.1 fF of it to
-shrb), 16.8 fF on vc1 and 18.6 fF on vc2, and about 52 fF on cs and 69 fF on vth (26.8,
+shrb), 16.6 fF on vc1 and 18.4 fF on vc2, and about 51 fF on cs and 69 fF on vth (26.8,
 29.6, 24.5, 24.8, 13.2, 13.5, 17.7, 24.1, 56.9 and 71.8 fF on the first layout). Of
 these, 27.7 fF is the capacitance that Magic's extraction puts between a MIM unit's two
 plates beside the device itself (one unit extracted alone shows it), the same on C_S and
-C_L. The whole oscillator with rcc and comp from their layouts settles at 257.4 ns at
+C_L. The whole oscillator with rcc and comp from their layouts settles at 256.8 ns at
 tt, against 254.8 ns on the schematic and 260.2 ns with the first layout (``signoff sim
 signoff/mikosc.toml osc --corner tt``; the design notes give the causes and the steps).
-``rcc_loop`` at tt on that netlist (``signoff sim signoff/mikosc.toml rcc_loop --corner tt
--j 1``), against the schematic without wire estimates and the first layout:
+``rcc_loop`` at tt on that netlist (``signoff sim signoff/mikosc.toml rcc_loop --corner
+tt -j 1``), against the schematic without wire estimates and the first layout:
 
 ===============================  =============  ============  ============
 figure                           schematic      first layout  extracted

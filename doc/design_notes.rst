@@ -662,20 +662,26 @@ no vss shields beside the inputs' tracks, whose neighbouring rows hold  257.7
 nothing over their stretches (two rows fewer)
 rw2 and rw2b in the rows of ph and phb, which end left of them (two     257.4
 rows fewer)
+up in the row of ib, low in the channel, so that Mup's NMOS gate        256.8
+column runs beside its cs strip about as far as upb's does (one row
+fewer)
 ======================================================================  ==========
 
-The loss against the schematic falls from 5.4 ns to 2.6 ns. The chopper's columns spread
+The loss against the schematic falls from 5.4 ns to 2.0 ns. The chopper's columns spread
 from 0.4 um to 1.6 um apart (the inputs' coupling to vth 2.0 fF to 1.2 fF) gave 257.8 ns
 again, and taking the inputs' 4.3 fF to vth out of the netlist by hand gained 0.15 ns:
-the spread is not kept. The shr pair still leaves an estimated -2.2 mV on V_TH (shrb's
-column runs beside Mshr's cs strip; with the strips swapped it would be +2.3 mV), which
-shortens the period; with the pre and up pairs it sums to -1.2 mV. What is left comes
-from the ramps (16.8 fF and 18.6 fF), the chopper's metal2 columns, which still carry
-about 8 fF of each input's 18 fF to 20 fF, and the comparators' own wiring. The target
-of 2.5 ns is missed by 0.1 ns; the chopper drawn in the gap between the comparators,
-next to their inputs, is the change left to try. A vss shield kept between the inputs'
-tracks and s|r, so that r does not see shrb (1.1 fF), gave 257.8 ns against 257.7 ns
-without it and is left out.
+the spread is not kept. The estimate of the charge the loop's gate lines leave went from
++0.3 mV to -0.7 mV for the up pair with the last step (cs now takes 0.77 fF from up
+against 0.51 fF from upb), and the shr pair still leaves -2.1 mV (shrb's column runs
+beside Mshr's cs strip; with the strips swapped it would be +2.3 mV); with pre's +0.6 mV
+they sum to -2.2 mV, which shortens the period. Part of the gain of the last step is
+thus a charge that scales with the supply and with C_S, not less wiring; the supply and
+corner rows have not been run on this layout. What is left comes from the ramps (16.6 fF
+and 18.4 fF), the chopper's metal2 columns, which still carry about 8 fF of each input's
+18 fF to 20 fF, and the comparators' own wiring. The chopper drawn in the gap between
+the comparators, next to their inputs, is the change left to try. A vss shield kept
+between the inputs' tracks and s|r, so that r does not see shrb (1.1 fF), gave 257.8 ns
+against 257.7 ns without it and is left out.
 
 Comparator layout: wire estimates in the schematic
 --------------------------------------------------
