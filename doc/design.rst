@@ -198,13 +198,13 @@ tt -j 1``), against the schematic without wire estimates and the first layout:
 ===============================  =============  ============  ============
 figure                           schematic      first layout  extracted
 ===============================  =============  ============  ============
-sensing delay, rise / fall (ns)  2.95 / 3.19    5.69 / 5.82   5.45 / 5.58
-replica delay, rise / fall (ns)  2.93 / 3.21    5.65 / 5.87   5.40 / 5.63
-C_S seen by the sink (pF)        0.627          0.679         0.679
-step on C_S (mV)                 71.1           65.7          65.7
-V_TH still while deciding (mV)   0.52, 0.54     1.27, 4.37    1.38, 1.10
-charge on C_L, phase A / B (fC)  -6.8 / -0.6    -9.4 / 0.6    -10.3 / 1.2
-half-period change, A / B (%)    -0.59 / -0.05  -0.80 / 0.05  -0.89 / 0.11
+sensing delay, rise / fall (ns)  2.95 / 3.19    5.69 / 5.82   5.39 / 5.52
+replica delay, rise / fall (ns)  2.93 / 3.21    5.65 / 5.87   5.34 / 5.57
+C_S seen by the sink (pF)        0.627          0.679         0.666
+step on C_S (mV)                 71.1           65.7          67.1
+V_TH still while deciding (mV)   0.52, 0.54     1.27, 4.37    1.30, 1.12
+charge on C_L, phase A / B (fC)  -6.8 / -0.6    -9.4 / 0.6    -10.2 / 1.2
+half-period change, A / B (%)    -0.59 / -0.05  -0.80 / 0.05  -0.88 / 0.10
 ===============================  =============  ============  ============
 
 Most of the longer delay is the comparator's own wiring: on the first layout, with the
@@ -213,7 +213,7 @@ run of the same deck), the delays were 3.36 ns to 3.64 ns, V_TH moved 0.82 mV an
 mV while they decided, and the charge on C_L in phase A was -8.6 fC. What was left
 against the schematic came from rcc's wiring: C_S 8 % larger, and sp, sn, rp and rn
 carrying 22 fF to 28 fF more than the 2 fF each that the schematic estimated. On the
-present layout the charge on C_L in phase A is larger (-10.3 fC against -9.4 fC), while
+present layout the charge on C_L in phase A is larger (-10.2 fC against -9.4 fC), while
 the whole oscillator's period is shorter. The checks of the replica with its pair's
 threshold shifted do not run on the flat netlist, which has no device names.
 
