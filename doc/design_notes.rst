@@ -610,6 +610,80 @@ metal2 stands 0.16 um out of comp's declared outline (its FIXED_BBOX, 35.32 um w
 so the bounding box of the cell's contents is 35.48 um wide and the pins end inside it.
 The script takes the outline from FIXED_BBOX where the cell has one.
 
+
+rcc layout: the extracted oscillator ran 2.1 % slow
+----------------------------------------------------
+
+With rcc and comp simulated from their layouts, the whole oscillator settled at
+260.2 ns at tt against 254.8 ns on the schematic (``signoff sim signoff/mikosc.toml osc
+--corner tt``, comp as drawn at d21669f). Reruns of the run's ``osc.sp`` by hand on
+edited copies of its ``cells.spice`` (groups of rcc's capacitors taken out, or taken
+from another layout's extraction) found three causes.
+
+1. The ramps. Every femtofarad on vc1 and vc2 adds to the integrators' 2.5 pF: their
+   17.7 fF and 24.1 fF in rcc cost 1.8 ns (258.4 ns without them), about 0.04 ns a
+   femtofarad. vc2 ran beside the vss track for 87 um (12 fF to vss).
+2. The loop's gate lines kick C_S. A gate line on the PMOS side (preb, upb, shrb) runs
+   the whole channel from the PMOS row up to its track among the other gate lines, its
+   NMOS partner only a few rows: on the first layout cs took 1.50 fF from preb against
+   0.29 fF from pre. When pre falls at the sensing edge, C_S keeps 1.8 V x 1.2 fF, 2.2
+   fC or about 3 mV on its 0.68 pF, and the discharge that sets the threshold starts
+   that much higher. Summed over pre, up and shr (for shr, the charge that stays on C_L
+   when it opens, doubled by the loop's sharing) this estimate gave +1.1 mV on V_TH; 1
+   fF more between cs and preb, added by hand to a later netlist, lengthened the period
+   by 1.19 ns against 1.32 ns estimated. It also explained a failed reorder that had
+   turned Mup and Mshr round and moved the loop's switches: +5.3 mV estimated, 262.3 ns,
+   and 260.2 ns again with the first layout's capacitances on the loop's gate lines. It
+   did not explain the first reorder, which grouped the PMOS gate lines by the PMOS row
+   and the NMOS ones by the NMOS row (261.9 ns against -0.8 mV estimated), nor two later
+   reorders of the gate lines (258.1 ns and 259.2 ns against 258.1 ns), so it only ranks
+   changes of one switch's geometry.
+3. The comparator inputs. Their pins sit near comp's top, and their metal4 columns ran
+   50 um down to the channel; the chopper's gate columns ran beside their metal2
+   columns. The inputs of a reordered layout (2.4 fF to 5.0 fF less each) were worth
+   1.0 ns in the first layout's netlist.
+
+Fixes, each a run of the same command:
+
+======================================================================  ==========
+layout                                                                  period, ns
+======================================================================  ==========
+first layout                                                            260.2
+comparators upside down (inputs next to the channel), pin columns       259.3
+3.5 um apart, metal2 columns of the sensitive nets 0.16 um wide,
+Mtie's rp strip outward (vth sees vss on both sides of the axis)
+Mpre's cs strip away from its PMOS gate column (cs-preb 1.37 fF to      258.2
+0.65 fF)
+an empty row between vc2 and the vss track (vc2 23.3 fF to 19.9 fF)     258.1
+the comparator inputs' tracks at the top of the channel, right under    257.8
+the comparators' inputs (pin columns 15 um and 11 um), vss tracks on
+both sides; vc1 between cs and icp, vc2 between empty rows
+comp as redrawn on its own branch (7d80f25, wires 0.2 um wide)          257.9
+no vss shields beside the inputs' tracks, whose neighbouring rows hold  257.7
+nothing over their stretches (two rows fewer)
+rw2 and rw2b in the rows of ph and phb, which end left of them (two     257.4
+rows fewer)
+up in the row of ib, low in the channel, so that Mup's NMOS gate        256.8
+column runs beside its cs strip about as far as upb's does (one row
+fewer)
+======================================================================  ==========
+
+The loss against the schematic falls from 5.4 ns to 2.0 ns. The chopper's columns spread
+from 0.4 um to 1.6 um apart (the inputs' coupling to vth 2.0 fF to 1.2 fF) gave 257.8 ns
+again, and taking the inputs' 4.3 fF to vth out of the netlist by hand gained 0.15 ns:
+the spread is not kept. The estimate of the charge the loop's gate lines leave went from
++0.3 mV to -0.7 mV for the up pair with the last step (cs now takes 0.77 fF from up
+against 0.51 fF from upb), and the shr pair still leaves -2.1 mV (shrb's column runs
+beside Mshr's cs strip; with the strips swapped it would be +2.3 mV); with pre's +0.6 mV
+they sum to -2.2 mV, which shortens the period. Part of the gain of the last step is
+thus a charge that scales with the supply and with C_S, not less wiring; the supply and
+corner rows have not been run on this layout. What is left comes from the ramps (16.6 fF
+and 18.4 fF), the chopper's metal2 columns, which still carry about 8 fF of each input's
+18 fF to 20 fF, and the comparators' own wiring. The chopper drawn in the gap between
+the comparators, next to their inputs, is the change left to try. A vss shield kept
+between the inputs' tracks and s|r, so that r does not see shrb (1.1 fF), gave 257.8 ns
+against 257.7 ns without it and is left out.
+
 Comparator layout: wire estimates in the schematic
 --------------------------------------------------
 

@@ -4,11 +4,12 @@
 # reads build/layout/comp.mag and writes build/layout/rcc.mag and its device cells.
 #
 # Floor plan (y up): the six MIM units at the bottom (Cr1 Cr2 Cl Cs Cr3 Cr4), the PMOS row,
-# a channel of horizontal metal3 tracks (one a net), the NMOS row, a metal1 vss band, the
-# two comparators (xsense, and xreplica flipped left-right about the axis, pin edges facing
-# each other) and a metal1 vdd band on top. Every device terminal leaves its row on a
-# metal2 column to its net's track; comparator pins and capacitor plates reach their
-# tracks on metal4 columns. The chopper sits under the axis in mirrored order.
+# a channel of horizontal metal3 tracks (one a net), the NMOS row, a metal1 vss band, a
+# metal1 vdd band, the two comparators upside down (xsense, and xreplica flipped about the
+# axis as well, pin edges facing each other, inputs next to the channel) and a metal1 vss
+# band on top. Every device terminal leaves its row on a metal2 column to its net's track;
+# comparator pins and capacitor plates reach their tracks on metal4 columns. The chopper
+# sits under the axis in mirrored order.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here place_rcc.tcl]
@@ -172,9 +173,9 @@ term Mbias left  vss
 term Mbias gate  ib
 term Mbias right ib
 tie  Mbias
-term Mboff left  vss
+term Mboff left  ib
 term Mboff gate  enb
-term Mboff right ib
+term Mboff right vss
 tie  Mboff
 # inverters: en -> enb, ph -> phn, phb -> phbn
 term Mienn left  vss
@@ -267,9 +268,9 @@ term Mc8p right vc1
 term Mc8p gate  rw1b
 term Mc8p left  rn
 tie  Mc8p
-term Mtie left  rp
+term Mtie left  vss
 term Mtie gate  enb
-term Mtie right vss
+term Mtie right rp
 tie  Mtie
 # threshold-advance loop
 term Mupn left  icp
@@ -296,13 +297,15 @@ term Mshrp left  cs
 term Mshrp gate  shrb
 term Mshrp right vth
 tie  Mshrp
-term Mpren left  cs
+# Mpre's cs strip on the right, away from its PMOS gate column: preb's column runs the
+# whole channel and would couple 1.4 fF onto cs against 0.3 fF from pre
+term Mpren left  vref
 term Mpren gate  pre
-term Mpren right vref
+term Mpren right cs
 tie  Mpren
-term Mprep left  cs
+term Mprep left  vref
 term Mprep gate  preb
-term Mprep right vref
+term Mprep right cs
 tie  Mprep
 term Mhsn left  cs
 term Mhsn gate  enb
@@ -340,11 +343,21 @@ pin xreplica out r
 set caps {XCr1 vref XCr2 vref XCl vth XCs cs XCr3 vref XCr4 vref}
 
 # channel tracks, bottom (PMOS side) to top (NMOS side); a|b shares one row, a on the
-# left half and b on the right. The quiet analog nets lie together at the bottom (vth
-# between vdd and vref), the comparator inputs between the ramps, vss parts them from the
-# gate lines, and the comparator outputs lie furthest from their inputs.
-set tracks {vdd vth vref cs icp vc1 sp|rp sn|rn vc2 vss ib en enb phn ph phb phbn
-            rw1 rw1b rw2 rw2b up upb pre preb shr shrb vss s|r}
+# left half and b on the right; "-" is an empty row. The quiet analog nets lie together at
+# the bottom (vth between vdd and vref). The ramps run from the left edge to the chopper
+# and all that they carry adds to the integrators' capacitors: vc1 lies between cs and
+# icp, which stop short of it, and vc2 between empty rows. The comparator inputs lie at
+# the top, under the NMOS row next to the comparators' inputs, so that the inputs' metal4
+# columns are short, and the comparator outputs above them; the rows beside them hold
+# nothing over their stretches (shrb and r start right of rp, s ends left of sp), so no
+# shield is needed. The replica chopper's gate lines rw2 and rw2b share the rows of ph
+# and phb, which end left of where they start. Which of the loop's gate lines couples
+# onto cs and vth, and by how much, sets a charge that each period leaves on C_S and C_L
+# (doc/design_notes.rst): pre, preb, shr and shrb keep their order, each beside its
+# complement; up shares the row of ib, low in the channel, so that Mup's NMOS gate column
+# runs beside its cs strip about as far as upb's column does.
+set tracks {vdd vth vref cs vc1 icp - vc2 - vss ib|up en enb phn ph|rw2 phb|rw2b phbn
+            rw1 rw1b upb pre preb shr shrb sp|rp sn|rn s|r}
 # ports: name, edge where its label sits
 set ports {vdd left vss left en left vc1 left vc2 left vref left ib left icp right
            ph left phb left rw1 right rw1b right rw2 right rw2b right up right upb right
@@ -387,6 +400,10 @@ foreach p {vss vdd} {
 if {$rail(vss) > 0.5 * $comph || $rail(vdd) < 0.5 * $comph} {
     error "comp's vss rail is not at its bottom or its vdd rail not at its top"
 }
+# both comparators stand upside down, so that their inputs, near comp's top, face the
+# channel and their metal4 columns are short: pins and rails as placed
+set comppins [rccgeo::flip_pins_y $comppins $comph]
+foreach p {vss vdd} { set rail($p) [expr {$comph - $rail($p)}] }
 
 # always from an empty cell: a rcc.mag left by an earlier run would be painted over
 file delete -force rcc.mag
@@ -464,9 +481,9 @@ dict for {c v} $colx {
 set pwrx_l [expr {$leftedge - 0.6}]
 set pwrx_r [expr {$rightedge + 0.6}]
 
-# comparators: a gap of five metal4 columns each side of the axis, 2 um apart, which
-# halves the coupling between neighbouring pins' columns against a 1 um pitch
-set m4pitch 2.0
+# comparators: a gap of five metal4 columns each side of the axis, 3.5 um apart, so that
+# neighbouring pins' columns (inp beside inn and nb) couple little
+set m4pitch 3.5
 set gaph [expr {1.0 + 5 * $m4pitch}]
 # capacitors
 set ck [cap_kind]
@@ -513,6 +530,8 @@ set i 0
 foreach t $tracks {
     set y [expr {$ytrack0 + $i * $pitch3}]
     foreach net [split $t |] {
+        # "-" leaves the row empty
+        if {$net eq "-"} continue
         # a supply's second row is a shield across the whole cell
         if {[dict exists $trky $net]} { lappend shields $net $y } else { dict set trky $net $y }
     }
@@ -531,7 +550,9 @@ foreach {name type w l} $devices {
     if {![string match n* $type]} continue
     set devy($name) [expr {$ynrail - [lindex [dict get $kind($name) ring] 3]}]
 }
-set ycomp [expr {$ynrail + 1.2}]
+# the vss band over the NMOS rings, then a vdd band under the comparators' vdd rails
+set yvss2 [expr {$ynrail + 0.3}]
+set ycomp [expr {$ynrail + 1.6}]
 set ytop [expr {$ycomp + $comph + 1.5}]
 
 # ------------------------------------------------------------ draw: devices
@@ -609,20 +630,25 @@ foreach {name type w l} $devices {
 }
 pbox nwell [expr {$px1 - 0.4}] [expr {$yprail - 0.4}] [expr {$px2 + 0.4}] [expr {$pytop + 0.4}]
 pbox pwell [expr {$nx1 - 0.4}] [expr {$nybot - 0.4}] [expr {$nx2 + 0.4}] [expr {$ynrail + 0.4}]
-# vdd rail under the PMOS rings, vss band over the NMOS rings up to the comparators
+# vdd rail under the PMOS rings, vss band over the NMOS rings
 pbox metal1 [expr {$pwrx_l + $X0 - 0.3}] [expr {$yprail - 0.3}] \
     [expr {$pwrx_r + $X0 + 0.3}] [expr {$yprail + $pside + 0.06}]
-pbox metal1 0 [expr {$ynrail - $nside - 0.06}] $W [expr {$ycomp + $rail(vss)}]
-# vdd band over the comparators, from the middle of their vdd rail
-pbox metal1 0 [expr {$ycomp + $rail(vdd)}] $W $ytop
+pbox metal1 0 [expr {$ynrail - $nside - 0.06}] $W $yvss2
+# vdd band under the comparators up to the middle of their vdd rail, vss band over them
+# from the middle of their vss rail
+set yvdd1 [expr {$yvss2 + 0.45}]
+set yvdd2 [expr {$ycomp + $rail(vdd)}]
+pbox metal1 0 $yvdd1 $W $yvdd2
+pbox metal1 0 [expr {$ycomp + $rail(vss)}] $W $ytop
 
 # ------------------------------------------------------------ draw: comparators
 
 set xs0 [expr {$X0 - $gaph - $compw}]
 lassign $compll llx lly
-getcell comp child [um $llx] [um $lly] parent [um $xs0] [um $ycomp]
+set yct [expr {$ycomp + $comph}]
+getcell comp child [um $llx] [um $lly] parent [um $xs0] [um $yct] v
 identify xsense
-getcell comp child [um $llx] [um $lly] parent [um [expr {$X0 + $gaph + $compw}]] [um $ycomp] h
+getcell comp child [um $llx] [um $lly] parent [um [expr {$X0 + $gaph + $compw}]] [um $yct] 180
 identify xreplica
 set placed(xsense)   [rccgeo::place_pins $comppins $compw $xs0 $ycomp 0]
 set placed(xreplica) [rccgeo::place_pins $comppins $compw [expr {$X0 + $gaph}] $ycomp 1]
@@ -712,15 +738,17 @@ foreach px [list [expr {$X0 + $pwrx_l}] [expr {$X0 + $pwrx_r}]] {
     lappend conn(vss) $px
     lappend conn(vdd) $px
 }
-# vdd band down the outer edges to the vdd track (metal4)
-foreach vx [list 1.0 [expr {$W - 1.0}]] {
-    set yb [expr {$ytop - 0.75}]
+# the top vss band and the vdd band under the comparators down the outer edges to their
+# tracks (metal4)
+foreach {vx net yb} [list 1.0 vss [expr {$ytop - 0.75}] [expr {$W - 1.0}] vss [expr {$ytop - 0.75}] \
+                         2.0 vdd [expr {($yvdd1 + $yvdd2) / 2.0}] \
+                         [expr {$W - 2.0}] vdd [expr {($yvdd1 + $yvdd2) / 2.0}]] {
     vias $vx $yb 1 4
-    set ty [dict get $trky vdd]
-    pbox metal4 [expr {$vx - $w4 / 2}] $ty [expr {$vx + $w4 / 2}] $yb
-    lappend m4wires [list vdd [expr {$vx - 0.2}] [expr {$ty - 0.2}] [expr {$vx + 0.2}] [expr {$yb + 0.2}]]
+    set ty [dict get $trky $net]
+    pbox metal4 [expr {$vx - $w4 / 2}] [expr {$ty - 0.2}] [expr {$vx + $w4 / 2}] $yb
+    lappend m4wires [list $net [expr {$vx - 0.2}] [expr {$ty - 0.2}] [expr {$vx + 0.2}] [expr {$yb + 0.2}]]
     vias $vx $ty 3 4
-    lappend conn(vdd) $vx
+    lappend conn($net) $vx
 }
 
 # ------------------------------------------------------------ draw: device columns
@@ -731,7 +759,8 @@ foreach tr $terms {
     if {![dict exists $trky $net]} { error "no track for net $net" }
     lassign $exitpos($dev,$which) ex ey
     set ty [dict get $trky $net]
-    pbox metal2 [expr {$ex - $w2 / 2}] [expr {min($ey, $ty)}] [expr {$ex + $w2 / 2}] [expr {max($ey, $ty)}]
+    set ww [expr {$net in {sp sn rp rn cs vth vc1 vc2} ? 0.16 : $w2}]
+    pbox metal2 [expr {$ex - $ww / 2}] [expr {min($ey, $ty)}] [expr {$ex + $ww / 2}] [expr {max($ey, $ty)}]
     lappend m2wires [list $net [expr {$ex - 0.2}] [expr {min($ey, $ty) - 0.2}] \
                          [expr {$ex + 0.2}] [expr {max($ey, $ty) + 0.2}]]
     vias $ex $ty 2 3
@@ -773,10 +802,10 @@ foreach {a b} {sp rp sn rn s r} {
 set idx 1
 foreach p $portorder {
     if {$p eq "vdd"} {
-        box 0 [um [expr {$ycomp + $rail(vdd)}]] [um 0.5] [um $ytop]
+        box 0 [um $yvdd1] [um 0.5] [um $yvdd2]
         label vdd w metal1
     } elseif {$p eq "vss"} {
-        box 0 [um [expr {$ynrail - $nside}]] [um 0.5] [um [expr {$ycomp + $rail(vss)}]]
+        box 0 [um [expr {$ynrail - $nside}]] [um 0.5] [um $yvss2]
         label vss w metal1
     } else {
         set ty [dict get $trky $p]
