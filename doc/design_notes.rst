@@ -574,7 +574,11 @@ the corner's process (0.463 V at tt, 0.457 V at ss, 0.464 V at ff). The first pe
 error falls to 1 ns at tt and 0.8 ns at ss_cold, the drift of the last two periods at
 2.0 us to 0.008 % at tt, 0.092 % at ss_cold and 0.053 % at ff_hot, and to 0.07 % for
 sample 12 at 1.8 us (runs by hand). The frequency runs are now 2.0 us long from the
-preset and the mismatch runs 1.8 us, against 2.4 us and 2.0 us before.
+preset and the mismatch runs 1.8 us, against 2.4 us and 2.0 us before. With rcc
+extracted the loop settles 7 mV to 10 mV lower (0.4555 V at tt, 0.4475 V at ss_cold,
+0.4545 V at ff_hot), and from the schematic's presets ``osc_trim`` at ss_cold and
+``rcc_bias`` at ss_cold failed the settle check at 2.0 us (drift 0.36 %); the presets now
+follow the extracted values.
 
 rcc layout: device cells without metal1
 ---------------------------------------

@@ -248,3 +248,69 @@ logic and benches and from whole-oscillator runs with the inner nodes saved.
      - a switch operating point run by hand at tt, ff and 105 C, ss and -40 C
      - reason recorded, no change
 
+
+Review of the drawn comparator
+------------------------------
+
+Cases that the layout of rcc and comp raised, each found by comparing a run on the
+extracted netlist (``signoff extract``, Magic, capacitance only) with the same run on the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 16 14
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - latest result
+   * - R17
+     - The comparator's own wiring, mostly on the first stage's drains d1 and x, made its
+       delay on the 4 mV/ns ramp 5.69 ns on the first drawing, against 2.87 ns on the
+       schematic without wire estimates and the plan's 4 ns (R2).
+     - medium
+     - The mirror under the pair, y and y2 on short facing drains, 0.2 um wires: 4.95 ns.
+       The loop cancels the delay itself; what it leaves grows with it (R19).
+     - ``comp_delay`` on the extracted comp, ``signoff sim`` by hand
+     - 4.95 ns at tt, 1.73 ns more at half bias (the 2 ns bound holds); the 4 ns bound is
+       open (``signoff/pending``)
+   * - R18
+     - rcc's wiring slowed the oscillator by 2.2 % at tt (260.3 ns against 254.8 ns) and
+       took the trim margin at ss_cold from 1.6 % to 0.03 %: 30 fF on each comparator
+       input, charge coupled onto C_S by the loop's gate lines, and 35 fF more on cs.
+     - high
+     - Comparators upside down with their inputs facing the channel, short input and ramp
+       tracks, the loop's gate lines in balanced pairs beside cs (258.2 ns, 256.8 ns).
+     - ``osc`` and ``osc_trim`` at every corner (CI)
+     - CI_R18
+   * - R19
+     - Halving the bias moved the half-period of rcc with its integrators by 0.28 % at
+       ff_hot on the first layout (0.017 % on the schematic), against 0.3 %: the larger
+       delay change at half bias is not cancelled in full; without the comparators' inner
+       wiring it was 0.11 %, without the input nodes' 0.18 % (by hand).
+     - high
+     - The input and comparator wiring cuts of R17 and R18.
+     - ``rcc_bias`` (row ``bias_halved_block``) and ``bias_half`` at every corner (CI)
+     - CI_R19
+   * - R20
+     - R1 (res_high_po, 0.35 um by 160 um) is drawn as 20 segments of 8 um; each segment
+       brings its own head resistance in the kit's model, so the extracted R1 simulates
+       at about 179 kOhm against the schematic's 160 kOhm (+11.4 %). LVS compares the
+       total length only and passes.
+     - low
+     - None yet: fewer, longer segments need a taller comp, or the schematic can draw the
+       same 20 segments.
+     - ``comp_delay`` on both netlists (by hand)
+     - open; the rows simulate the extracted R1
+   * - R21
+     - Magic's extraction puts 27.7 fF between the two plates of each MIM unit beside the
+       device itself, so C_S and C_L of the extracted rcc are 4.4 % above the schematic
+       integrators' units, whose C is not extracted; the loop's sink ratio then enters f
+       as 0.08 times 4.4 %, about 0.35 %.
+     - low
+     - None in rcc: the same units in the integrators carry the same share once they are
+       drawn.
+     - ``signoff extract`` of one unit alone (by hand)
+     - open until the integrators are drawn

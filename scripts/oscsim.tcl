@@ -5,7 +5,11 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 namespace eval oscsim {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
-    # Run lengths in us: the first segment from enable, and each later one after a step
+    # Run lengths in us: the first segment from the preset, and each later one after a
+    # step; longer at the slow process, whose loop settles over more periods with rcc
+    # extracted (set by lengths below from the process that signoff runs at)
+    variable lengths {ss {2.6 1.8}}
+    variable lengths_other {2.0 1.3}
     variable first_us 2.0
     variable next_us 1.3
 
@@ -14,11 +18,12 @@ namespace eval oscsim {
     variable code_us 1.2
 
     # Preset threshold for runs that start enabled, by process: near where the loop
-    # settles at code 64 (0.4630 V at tt, 0.4564 V at ss_cold, 0.4640 V at ff_hot, osc_trim
-    # runs by hand), so that it settles within a few periods; and a guess of the gate line
-    # that keeps the operating point off the converter's zero-current state
-    variable preset_vth {tt 0.463 ss 0.457 ff 0.464}
-    variable preset_vth_other 0.462
+    # settles at code 64 with rcc extracted (0.4555 V at tt, 0.4475 V at ss_cold, 0.4545 V
+    # at ff_hot at the clock's rising edges, osc_trim runs by hand), so that it settles
+    # within a few periods; and a guess of the gate line that keeps the operating point
+    # off the converter's zero-current state
+    variable preset_vth {tt 0.455 ss 0.447 ff 0.454}
+    variable preset_vth_other 0.452
     variable preset_pg 1.2
 
     # Periods averaged for a figure, and the drift against as many before them that
@@ -62,6 +67,18 @@ proc oscsim::preset_threshold {} {
         return [dict get $preset_vth $process]
     }
     return $preset_vth_other
+}
+
+# the run lengths for the process that signoff runs at, into first_us and next_us
+proc oscsim::lengths {} {
+    variable lengths
+    variable lengths_other
+    variable first_us
+    variable next_us
+    set process [env SIGNOFF_PROCESS]
+    lassign [expr {[dict exists $lengths $process] ? [dict get $lengths $process] : $lengths_other}] \
+        first_us next_us
+    return [list $first_us $next_us]
 }
 
 # write and run one deck; returns the path of its table
@@ -305,4 +322,9 @@ proc oscsim::code_in_use {{target 4.0}} {
     set code [measure::nearest [code_table $f64 [read_taps [log_of $table]]] $target]
     puts "oscsim: code in use $code ($f64 MHz at code 64)"
     return $code
+}
+
+# benches take their lengths from the corner they run at; outside signoff the defaults stand
+if {[info exists ::env(SIGNOFF_PROCESS)]} {
+    oscsim::lengths
 }

@@ -51,7 +51,14 @@ test preset-process {the slow process starts from a lower threshold than the fas
     set fast [oscsim::preset_threshold]
     set ::env(SIGNOFF_PROCESS) sf
     list $slow $fast [oscsim::preset_threshold]
-} -result {0.457 0.464 0.462}
+} -result {0.447 0.454 0.452}
+
+test lengths-process {the slow process runs longer than the typical one} -body {
+    set ::env(SIGNOFF_PROCESS) ss
+    set slow [oscsim::lengths]
+    set ::env(SIGNOFF_PROCESS) tt
+    list $slow [oscsim::lengths] $oscsim::first_us
+} -result {{2.6 1.8} {2.0 1.3} 2.0}
 
 test preset-outside {a preset without a process fails} -body {
     unset -nocomplain ::env(SIGNOFF_PROCESS)
