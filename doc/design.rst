@@ -217,6 +217,37 @@ present layout the charge on C_L in phase A is larger (-10.2 fC against -9.4 fC)
 the whole oscillator's period is shorter. The checks of the replica with its pair's
 threshold shifted do not run on the flat netlist, which has no device names.
 
+rcc on its own
+--------------
+
+``signoff/rcc.toml`` signs off the drawn rcc: DRC in the kit's KLayout deck and Magic's
+full rules, LVS, and the specification's row 2 on the block alone, ``bias_halved_block``
+(``rcc_bias.shift_pct``, at most 0.3 % at every corner). ``benches/rcc_bias.tcl`` runs rcc
+extracted inside ``benches/rcc_fixture.spice``: mikosc's top level without the
+converter, so rcc is fed by its two integrators' ramps (their switches and MIM units),
+the mirror feeds the integrators, the loop sink and the comparators' bias at ibc, and
+the logic and timer close the loop; the mirror's gate lines come from a bench reference
+of two mirror units at I_REF = 2.5 uA. A ``tests/netcmp.test`` case fails when the
+fixture's top level differs from mikosc's other than by the converter and that
+reference. The run starts from the preset, halves the comparators' bias with the same
+switched copy of their bias diode as ``bias_half`` after the first segment, and prints
+the shift of the settled half-period.
+
+A half-period is the ramp's rise to V_REF, V_REF C / I, which no comparator bears on,
+plus the compensated decision time (the comparator's and logic's delay less the
+threshold advance), so with I and C held by the fixture the decision time moves as the
+half-period does. Taken between edges inside the block the figure mixes in other
+effects: from the ramp's crossing of V_REF to s the decision moved by 0.5 ns at tt, as
+the sensing output's own edge slows at half bias, and to the next ramp's start at 20 mV
+by 0.13 ns, as the ramp's start kick changes with the comparators' input capacitance,
+while the half-period moved by 0.005 ns (schematic, tt, by hand).
+
+On the schematic the shift was 0.0035 % at tt, 0.013 % at ss_cold and 0.017 % at ff_hot
+(``signoff sim``, by hand); extracted it is RCC_BIAS_CI. With the loop sink drawn as two
+units instead of one (the threshold advance doubled) the shift was 0.86 % at tt and the
+frequency 8.1 % higher (by hand, schematic), so the bench sees an error of the loop's
+ratio.
+
 The timer
 ---------
 

@@ -54,15 +54,11 @@ set pitch3 0.8
 # ------------------------------------------------------------- devices
 
 # one device cell for each kind; its terminals read back from the .mag the generator wrote
-proc mos_kind {type w l gateside} {
-    global kinds
-    set key "$type $w $l $gateside"
-    if {[info exists kinds($key)]} { return $kinds($key) }
+# a device cell from the kit's generator, written to the layout folder; returns its
+# name and the text of its .mag file
+proc generated {device args} {
     box 0 0 0 0
-    set top [expr {$gateside eq "top"}]
-    magic::gencell sky130::sky130_fd_pr__$type gen_tmp w $w l $l nf 1 m 1 \
-        guard 1 glc 1 grc 1 gtc 1 gbc 1 topc $top botc [expr {1 - $top}] \
-        full_metal 1 viasrc 100 viadrn 100 viagate 100
+    magic::gencell $device gen_tmp {*}$args
     set def [instance list celldef gen_tmp]
     select cell gen_tmp
     delete
@@ -70,6 +66,17 @@ proc mos_kind {type w l gateside} {
     set f [open $def.mag]
     set text [read $f]
     close $f
+    return [list $def $text]
+}
+
+proc mos_kind {type w l gateside} {
+    global kinds
+    set key "$type $w $l $gateside"
+    if {[info exists kinds($key)]} { return $kinds($key) }
+    set top [expr {$gateside eq "top"}]
+    lassign [generated sky130::sky130_fd_pr__$type w $w l $l nf 1 m 1 \
+        guard 1 glc 1 grc 1 gtc 1 gbc 1 topc $top botc [expr {1 - $top}] \
+        full_metal 1 viasrc 100 viadrn 100 viagate 100] def text
     set terms [rccgeo::mos_terms [rccgeo::mag_rects $text metal1] $gateside]
     set tap [expr {[string match n* $type] ? "psubdiff" : "nsubdiff"}]
     set ring [rccgeo::bbox [concat [rccgeo::mag_rects $text $tap] \
@@ -84,15 +91,7 @@ proc mos_kind {type w l gateside} {
 proc cap_kind {} {
     global capkind
     if {[info exists capkind]} { return $capkind }
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 gen_tmp w 17.5 l 17.5 nx 1 ny 1
-    set def [instance list celldef gen_tmp]
-    select cell gen_tmp
-    delete
-    writeall force $def
-    set f [open $def.mag]
-    set text [read $f]
-    close $f
+    lassign [generated sky130::sky130_fd_pr__cap_mim_m3_1 w 17.5 l 17.5 nx 1 ny 1] def text
     set m4 [rccgeo::merge_groups [rccgeo::mag_rects $text metal4]]
     # the top plate is the widest metal4 group, the bottom-plate strip the other one
     set m4 [lsort -real -index 0 $m4]
