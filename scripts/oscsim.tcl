@@ -14,7 +14,8 @@ namespace eval oscsim {
     variable next_us 1.3
 
     # Length of the short run that finds the code in use, in us: from the preset, the
-    # code at 1.2 us equals the one at 1.4 us at all three corners (supply runs by hand)
+    # code at 1.2 us equals the one at 1.4 us at all three corners (supply runs by hand on
+    # the schematic)
     variable code_us 1.2
 
     # Preset threshold for runs that start enabled, by process: near where the loop
