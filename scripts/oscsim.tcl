@@ -7,11 +7,12 @@ namespace eval oscsim {
 
     # Run lengths in us: the first segment from the preset, and each later one after a
     # step; longer at the slow process, whose loop settles over more periods with rcc
-    # extracted (set by lengths below from the process that signoff runs at)
+    # extracted (set by lengths below from the process that signoff runs at). With rcc
+    # extracted the periods after a bias step still moved by 0.19 % after 1.3 us at tt.
     variable lengths {ss {2.6 1.8}}
-    variable lengths_other {2.0 1.3}
+    variable lengths_other {2.0 1.8}
     variable first_us 2.0
-    variable next_us 1.3
+    variable next_us 1.8
 
     # Length of the short run that finds the code in use, in us: from the preset, the
     # code at 1.2 us equals the one at 1.4 us at all three corners (supply runs by hand on

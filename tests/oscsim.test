@@ -58,7 +58,7 @@ test lengths-process {the slow process runs longer than the typical one} -body {
     set slow [oscsim::lengths]
     set ::env(SIGNOFF_PROCESS) tt
     list $slow [oscsim::lengths] $oscsim::first_us
-} -result {{2.6 1.8} {2.0 1.3} 2.0}
+} -result {{2.6 1.8} {2.0 1.8} 2.0}
 
 test preset-outside {a preset without a process fails} -body {
     unset -nocomplain ::env(SIGNOFF_PROCESS)
