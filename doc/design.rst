@@ -243,7 +243,12 @@ by 0.13 ns, as the ramp's start kick changes with the comparators' input capacit
 while the half-period moved by 0.005 ns (schematic, tt, by hand).
 
 On the schematic the shift was 0.0035 % at tt, 0.013 % at ss_cold and 0.017 % at ff_hot
-(``signoff sim``, by hand); extracted it is RCC_BIAS_CI. With the loop sink drawn as two
+(``signoff sim``, by hand); with rcc extracted it is 0.152 % at tt, 0.161 % at ss_cold and 0.156 % at ff_hot (CI). Because the
+integrators, the mirror, the logic and the timer in the bench are schematics, signoff
+judges the row on the schematic and it stays in ``signoff/pending``: a bench of rcc
+alone needs the integrators and the mirror as stand-ins of the bench's own and a window
+that closes on the replica's decision without the project's logic, which is not built
+yet. With the loop sink drawn as two
 units instead of one (the threshold advance doubled) the shift was 0.86 % at tt and the
 frequency 8.1 % higher (by hand, schematic), so the bench sees an error of the loop's
 ratio.
@@ -374,10 +379,12 @@ resistor and MIM mismatch       0.13      -         -         0.097 % (string 0.
 charge reaching C_L and ramps   -         0.03      0.05      see R1 and R3 of the review
 vref loading                    -         0.03      0.03      icp dumps into vref: 1.25 uA
 total                           0.47      0.19      0.30      0.378 % by root-sum-square;
-                                                              whole oscillator 0.351 %
-                                                              (``osc_mc``, CI), at most
-                                                              0.030 % at half bias, supply
-                                                              0.184 % (``supply``, tt)
+                                                              whole oscillator 0.421 %
+                                                              (``osc_mc``, CI, extracted
+                                                              rcc; 0.351 % schematic), at
+                                                              most 0.269 % at half bias,
+                                                              supply 0.318 % (``supply``,
+                                                              ss_cold)
 ==============================  ========  ========  ========  ==================================
 
 The current terms enter one for one, because f = I/(2 C V_REF). Both comparators'

@@ -5,7 +5,8 @@ The plan was reviewed before any design work, by reading and hand calculation, a
 second set of cases was raised later against the plan and the specification. Each
 finding below keeps its failing case, its severity, the fix or the reason for none, the
 test or run that would show the fault again, and the latest result with the run that
-made it. Every figure is from the schematic.
+made it. Every figure is from the schematic unless it says extracted (rcc and comp
+from their layouts, the other blocks from their schematics).
 
 First review
 ------------
@@ -29,8 +30,9 @@ First review
        with C_L afterwards, so V_TH is still while any comparator decides.
      - ``startup.vth_droop_mv``, printed against the review's 0.1 mV; an unmet figure is
        listed in ``signoff/pending``
-     - 2.50 mV at tt, 2.08 mV at ss_cold, 3.96 mV at ff_hot, open (``startup``,
-       ``signoff sim``); three attempts in the design notes, the best 1.32 mV at tt
+     - extracted rcc: 3.07 mV at tt, 7.14 mV at ss_cold, 4.41 mV at ff_hot, open
+       (``startup``, CI); schematic 2.50 mV, 2.08 mV and 3.96 mV; three attempts in the
+       design notes, the best 1.32 mV at tt on the schematic
    * - R2
      - The replica sees a common-mode step 13 ns before its crossing while the sensing
        comparator approaches over 100 ns; at 12 ns of delay, halving the bias moved f by
@@ -39,8 +41,10 @@ First review
      - Comparator delay at most 4 ns on the 4 mV/ns ramp and at most 2 ns change when the
        bias halves.
      - ``comp_delay`` bench (delay against bias, slope and history)
-     - 3.20 ns, 1.08 ns more at half bias, tt (``comp_delay``, ``signoff sim``); the
-       whole oscillator moves 0.030 % at most when the bias halves (``bias_half``, CI)
+     - extracted: 4.95 ns, 1.73 ns more at half bias, tt (``comp_delay``, ``signoff
+       sim``, by hand; schematic 3.20 ns and 1.08 ns with wire estimates), over 4 ns (R17,
+       open); the whole oscillator moves 0.269 % at most when the bias halves
+       (``bias_half``, CI, extracted rcc)
    * - R3
      - Each chopper swap moved a comparator input from 0 V onto V_TH, taking 4.5 fC to
        9 fC from C_L each half-period (0.35 % to 0.7 % of f).
@@ -50,9 +54,9 @@ First review
        C_in times the ramp overshoot (see the chopper section of the design document).
      - ``startup.cl_charge_fc``, printed against the budget's 0.625 fC a half-period (the
        0.05 % line); an unmet figure is listed in ``signoff/pending``
-     - 2.53 fC at tt, 1.62 fC at ss_cold, 3.70 fC at ff_hot, with opposite signs in the
-       two phases, open (``startup``, ``signoff sim``); three attempts in the design
-       notes
+     - extracted rcc: 6.94 fC at tt, 6.82 fC at ss_cold, 8.95 fC at ff_hot, open
+       (``startup``, CI); schematic 2.53 fC, 1.62 fC and 3.70 fC, with opposite signs in
+       the two phases; three attempts in the design notes
    * - R4
      - An integrator still in reset when the chopper moves a comparator input onto it
        sinks C_in*V_TH to vss; a skew change of 0.1 ns moved f by 0.5 % to 1.5 %.
@@ -74,8 +78,8 @@ First review
      - high
      - pg's load in the compensation and the start-up budget.
      - ``startup.iref_us`` at every corner; ``v2i_loop`` with pg's load
-     - 1.53 us at tt and 1.87 us at ss_cold, open; 1.41 us at ff_hot (``startup``,
-       ``signoff sim``)
+     - 1.52 us at tt and 1.87 us at ss_cold, open; 1.40 us at ff_hot (``startup``, CI,
+       extracted rcc)
    * - R7
      - Start-up was budgeted at 4 MHz; at ss_cold (3.2 MHz) it came to 4.9 us to 5.7 us
        against 5 us.
@@ -83,8 +87,8 @@ First review
      - alpha = 0.5 (C_L = C_S), both held at vref while en is low, I_REF settled within
        0.7 us at ss_cold.
      - ``startup`` at every corner
-     - 3.68 us at tt, 3.77 us at ss_cold, 3.82 us at ff_hot, met (``startup``,
-       ``signoff sim``)
+     - 3.70 us at tt, 4.04 us at ss_cold, 3.84 us at ff_hot, met (``startup``, CI,
+       extracted rcc)
    * - R8
      - One shift column served rows 2 and 5 and came to 133 % of row 2's limit.
      - medium
@@ -176,9 +180,11 @@ logic and benches and from whole-oscillator runs with the inner nodes saved.
        copies a corner, ``signoff sim``). Start margin 36.7 mV at tt, 41.2 mV at ss_cold,
        37.5 mV at ff_hot (``osc_trim``, ``signoff sim``). With the replica's pair shifted
        by 26.3 mV at tt, 24.3 mV at ss_cold and 30.5 mV at ff_hot, either sign, every window outlasts the
-       blanking and f moves by at most 0.06 % (``osc`` deck by hand). Over the 40
-       ``osc_mc`` samples (CI) the windows last 14.7 ns to 23.1 ns against a blanking of
-       7.6 ns and the start margin is 26.7 mV to 37.9 mV. Fixed
+       blanking and f moves by at most 0.06 % (``osc`` deck by hand). With rcc extracted
+       (CI) the start margin is 45.0 mV at tt, 49.9 mV at ss_cold and 48.8 mV at ff_hot,
+       and over the 40 ``osc_mc`` samples the windows last 19.3 ns to 27.9 ns against a
+       blanking of 7.6 ns and the start margin is 38.8 mV to 48.3 mV (26.7 mV to 37.9 mV
+       on the schematic). Fixed
    * - R13
      - In phase A rn was tied to V_TH, so at the swap both replica inputs sat at V_TH; if r
        rose first, rb fell, the ramp switch never closed and the window measured nothing.
@@ -201,10 +207,11 @@ logic and benches and from whole-oscillator runs with the inner nodes saved.
        operating point with the ramps held at 0 V and the threshold preset, so only the
        threshold loop has to settle.
      - the settle check and its tcltests (``measure.test``); every frequency run in CI
-     - Every frequency figure in CI passed the settle check; sigma/mean 0.351 % over 40
-       samples (CI); supply spread 0.184 % (tt), 0.181 % (ss_cold), 0.110 % (ff_hot), each
-       point its own run (``supply``, ``signoff sim``), after the idle sinks were moved
-       off vdd (design notes); the settle check's tcltests pass. Fixed
+     - Every frequency figure in CI passed the settle check, after the runs were made
+       longer where the extracted loop settles more slowly (two mismatch samples and one
+       bias step failed it in the CI run before); with rcc extracted sigma/mean 0.421 %
+       over 40 samples and supply spread 0.163 % (tt), 0.318 % (ss_cold), 0.165 % (ff_hot),
+       each point its own run (CI); the settle check's tcltests pass. Fixed
    * - R15
      - After enable the string top dipped to -0.2 V and rose to 1.3 V against 0.64 V;
        I_REF overshot 177 % and settled within 1 % after 1.67 us, driving the advance 59 %
@@ -231,10 +238,11 @@ logic and benches and from whole-oscillator runs with the inner nodes saved.
        frequency runs start preset and last 2.4 us.
      - CI prints each bench's time and the CPU time of the whole run; ``make test``
        fails when the mapped logic has more than 349 MOS
-     - One whole-oscillator microsecond at tt costs 38.0 s of CPU run alone (a 1 us run
-       by hand; 31.0 s of it the analysis); CI took 145.6, 134.2 and 157.5 core-minutes
-       in its last three runs of the same benches (20 min 51 s on 8 cores for the last),
-       the last over the 150 core-minute budget; the logic maps to 341 MOS
+     - One whole-oscillator microsecond at tt costs 38.0 s of CPU run alone on the
+       schematic (a 1 us run by hand; 31.0 s of it the analysis) and about 21 % more with
+       rcc extracted (0.5 us runs by hand); CI took 145.6, 134.2 and 157.5 core-minutes on
+       the schematic and 209.5 core-minutes with rcc extracted (28 min 42 s on 8 cores),
+       over the 150 core-minute budget; the logic maps to 341 MOS
        (``tests/count_mos.test`` fails over 349). The logic and time step are fixed; the
        CI budget is open (``signoff/pending``)
    * - minor
@@ -284,7 +292,9 @@ schematic.
      - Comparators upside down with their inputs facing the channel, short input and ramp
        tracks, the loop's gate lines in balanced pairs beside cs (258.2 ns, 256.8 ns).
      - ``osc`` and ``osc_trim`` at every corner (CI)
-     - CI_R18
+     - 256.8 ns at tt by hand after the cuts; in CI 3.895 MHz at tt (3.925 MHz on the
+       schematic), trim margin 1.19 % at ss_cold, 23.9 % at tt, 4.11 % at ff_hot, met
+       (``osc``, ``osc_trim``, extracted rcc)
    * - R19
      - Halving the bias moved the half-period of rcc with its integrators by 0.28 % at
        ff_hot on the first layout (0.017 % on the schematic), against 0.3 %: the larger
@@ -293,7 +303,9 @@ schematic.
      - high
      - The input and comparator wiring cuts of R17 and R18.
      - ``rcc_bias`` (row ``bias_halved_block``) and ``bias_half`` at every corner (CI)
-     - CI_R19
+     - ``rcc_bias`` 0.152 % at tt, 0.161 % at ss_cold, 0.156 % at ff_hot; ``bias_half``
+       0.141 %, 0.132 % and 0.269 % at the code in use (CI, extracted rcc), met, with
+       little to spare at ff_hot; the residual is not reduced further
    * - R20
      - R1 (res_high_po, 0.35 um by 160 um) is drawn as 20 segments of 8 um; each segment
        brings its own head resistance in the kit's model, so the extracted R1 simulates

@@ -22,45 +22,57 @@ is set by R and C alone. A 7-bit segment trim on the reference resistor sets it 
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and comes from the CI
-run of `signoff run signoff/mikosc.toml` unless another run is named. Corners: tt
-(1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ff_hot (ff, 1.98 V,
-105 C, res and cap low). Rows marked open are listed, with their reasons, in
-`signoff/pending`.
+Every figure below comes from the CI run of `signoff run signoff/mikosc.toml` and
+`signoff run signoff/rcc.toml` unless another run is named. The replica chopped
+comparator rcc and its two comparators are simulated from their drawn layouts, extracted
+by Magic with their wiring capacitance ("extracted rcc"); the converter, mirror,
+integrators, timer and logic are simulated from their schematics with estimated wire
+loads. Figures marked "schematic" are from runs with rcc on its schematic too, before it
+was drawn. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high),
+ff_hot (ff, 1.98 V, 105 C, res and cap low). Rows marked open are listed, with their
+reasons, in `signoff/pending`.
 
-| specification row | limit | figure | run |
+| specification row | limit | figure (extracted rcc) | run |
 |---|---|---|---|
-| 1. frequency at the best trim code | within 0.25 % | 0.066 % (code 69, 4.0026 MHz), tt | `trim_search` |
-| 2. comparator bias halved | at most 0.3 % | 0.004 % (tt), 0.030 % (ss_cold), 0.007 % (ff_hot), at the code in use | `bias_half` |
-| 3. mismatch sigma before trim | at most 0.6 % | 0.351 % (40 samples, 3.896 to 3.951 MHz), tt | `osc_mc` |
-| 4. trim range covers 4.00 MHz | margin at least 0 % | 23.3 % (tt), 1.61 % (ss_cold), 3.28 % (ff_hot); at least 22.8 % over 40 samples | `osc_trim`, `osc_mc` |
-| 4. trim step at typical | at most 0.4 % | 0.386 %, tt | `trim_steps` |
-| 5. supply range at fixed trim | at most 0.4 % | 0.184 % (tt, code 69), 0.181 % (ss_cold, code 124), 0.110 % (ff_hot, code 9) | `supply`, code in use |
-| 6. start-up, ten good periods | at most 5 us | 3.68 us (tt), 3.77 us (ss_cold), 3.82 us (ff_hot) | `startup`, code in use |
-| 7. supply current at typical | at most 200 uA | 135.9 uA | `osc`, tt |
-| untrimmed frequency at typical | 3.8 to 4.2 MHz | 3.925 MHz (3.184 MHz at ss_cold, 4.941 MHz at ff_hot) | `osc` |
-| duty cycle | 40 to 60 % | 49.96 % (tt), 50.07 % (ss_cold), 49.71 % (ff_hot) | `osc` |
-| I_REF within 1 % after enable | at most 1.5 us | 1.53 us (tt), 1.87 us (ss_cold), open; 1.41 us (ff_hot) | `startup` |
-| threshold-advance overshoot | at most 10 % | 69.8 % (tt), 242 % (ff_hot), open; 3.1 % (ss_cold) | `startup` |
-| converter phase margin, worst code | at least 45 deg | 51.2 deg (ss_cold, code 127) | `v2i_loop` |
-| replica start margin (the project's row) | at least 30.5 mV | 36.7 mV (tt), 41.2 mV (ss_cold), 37.5 mV (ff_hot); 26.7 mV to 37.9 mV over 40 samples | `osc_trim`, `osc_mc` |
+| 1. frequency at the best trim code | within 0.25 % | 0.043 % (code 71, 3.9983 MHz), tt | `trim_search` |
+| 2. comparator bias halved | at most 0.3 % | 0.141 % (tt), 0.132 % (ss_cold), 0.269 % (ff_hot), at the code in use; schematic 0.004 %, 0.030 %, 0.007 % | `bias_half` |
+| 2. the same on rcc alone | at most 0.3 % | 0.152 % (tt), 0.161 % (ss_cold), 0.156 % (ff_hot); open, as the bench holds the integrators', mirror's and logic's schematics | `rcc_bias` (signoff/rcc.toml) |
+| 3. mismatch sigma before trim | at most 0.6 % | 0.421 % (40 samples, 3.862 to 3.927 MHz), tt; schematic 0.351 % | `osc_mc` |
+| 4. trim range covers 4.00 MHz | margin at least 0 % | 23.9 % (tt), 1.19 % (ss_cold), 4.11 % (ff_hot); at least 23.0 % over 40 samples | `osc_trim`, `osc_mc` |
+| 4. trim step at typical | at most 0.4 % | 0.386 %, tt (the converter alone, schematic) | `trim_steps` |
+| 5. supply range at fixed trim | at most 0.4 % | 0.163 % (tt, code 71), 0.318 % (ss_cold, code 125), 0.165 % (ff_hot, code 11) | `supply`, code in use |
+| 6. start-up, ten good periods | at most 5 us | 3.70 us (tt), 4.04 us (ss_cold), 3.84 us (ff_hot) | `startup`, code in use |
+| 7. supply current at typical | at most 200 uA | 137.2 uA | `osc`, tt |
+| untrimmed frequency at typical | 3.8 to 4.2 MHz | 3.895 MHz (3.171 MHz at ss_cold, 4.899 MHz at ff_hot) | `osc` |
+| duty cycle | 40 to 60 % | 50.05 % (tt), 50.15 % (ss_cold), 49.80 % (ff_hot) | `osc` |
+| I_REF within 1 % after enable | at most 1.5 us | 1.52 us (tt), 1.87 us (ss_cold), open; 1.40 us (ff_hot) | `startup` |
+| threshold-advance overshoot | at most 10 % | 52.5 % (tt), 186 % (ff_hot), open; 0.57 % (ss_cold) | `startup` |
+| converter phase margin, worst code | at least 45 deg | 51.2 deg (ss_cold, code 127; the converter alone, schematic) | `v2i_loop` |
+| replica start margin (the project's row) | at least 30.5 mV | 45.0 mV (tt), 49.9 mV (ss_cold), 48.8 mV (ff_hot); 38.8 mV to 48.3 mV over 40 samples | `osc_trim`, `osc_mc` |
 | logic bench failures, unknowns after reset | 0 and 0 | 0 and 0 (seed 1; seeds 1 to 8 by hand) | `logic_bench`, Icarus |
 | stock flow violations and slack (slow, fast) | 0; at least 0 ns | 0; 1.77 ns, 3.98 ns | `flow`, sky130hd |
+| rcc and comp DRC (KLayout deck, Magic) and LVS | no error; match | no error; match (98 devices) | signoff/rcc.toml |
 | model agreement | at most 0.5 % | not built, open | |
-| stretch: drift from -40 C to 105 C | at most 1 % | 7.02 %, missed | `temp_drift`, tt |
+| stretch: drift from -40 C to 105 C | at most 1 % | 7.31 %, missed | `temp_drift`, tt |
+
+The drawn rcc is 132.0 um x 88.8 um (11,658 um2; `doc/rcc_layout.png`, made by
+`make layout_png`), each comparator 30.2 um x 33.7 um (1,018 um2). The layout moved the
+figures against the schematic; the review's third part (`doc/design_review.rst`, R17 to
+R21) gives each change with its run: the comparator takes 4.95 ns on the 4 mV/ns ramp
+extracted against 2.87 ns on its schematic (`comp_delay`, by hand; over the plan's 4 ns,
+open), the untrimmed frequency at tt is 3.895 MHz against 3.925 MHz, and the trim margin
+at ss_cold 1.19 % against 1.61 %.
+
+CI took 209.5 core-minutes in its last run (28 min 42 s on 8 cores), with rcc
+extracted, against the 150 core-minutes that it is meant to stay under:
+this is open (`signoff/pending`, `ci_time`). A whole-oscillator microsecond costs about
+21 % more on the extraction (a 0.5 us run at tt by hand: 20.7 s of analysis against
+16.2 s), and the runs had to grow where the extracted loop settles more slowly (2.4 us
+for the mismatch samples, 1.8 us after a bias step, 2.6 us at ss).
 
 The whole oscillator runs at every corner and at tt and -40 C (`temp_drift`) without
-stopping. The logic maps to 341 MOS and its timer has 32. One simulated microsecond of
-the whole oscillator at tt costs 38.0 s of CPU run alone (31.0 s of it the analysis; a
-1 us run of the `osc` deck by hand), and CI took 145.6, 134.2 and 157.5 core-minutes in
-its last three runs of the same benches (19 min 22 s, 17 min 32 s and 20 min 51 s on 8
-cores). Each run's CPU time varies with the load on the machine; the last one is over the
-150 core-minutes that CI is meant to stay under, and cutting the cost further (for
-example fewer ngspice runs for the code in use) is still open.
-
-The comparator itself takes 3.20 ns on the 4 mV/ns ramp and 1.08 ns more at half bias
-(`comp_delay`, tt, `signoff sim`). The whole set of figures at every corner is written
-by `signoff run` to `build/signoff/mikosc/spec/table.md`.
+stopping. The logic maps to 341 MOS and its timer has 32. The whole set of figures at
+every corner is written by `signoff run` to `build/signoff/mikosc/spec/table.md`.
 
 ## Use
 
@@ -79,13 +91,14 @@ design review is in `doc/design_review.rst` and the failures met while designing
 
 ## Build and test
 
-The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45, xschem, Yosys (with
-read_slang), Icarus Verilog, tclsh with tcllib, OpenROAD's flow in `$FLOW_HOME`, and the
-sign-off command `signoff`. `signoff` is the project's sign-off: its last line is the
+The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45, xschem, Magic, Netgen,
+KLayout, Yosys (with read_slang), Icarus Verilog, tclsh with tcllib, OpenROAD's flow in
+`$FLOW_HOME`, and the sign-off command `signoff`. `signoff` is the project's sign-off: its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 that failed is on the list of open items, `signoff/pending`.
 
-Run the oscillator at typical (builds the netlists, then the whole oscillator at code 64):
+Run the oscillator at typical (builds the netlists and draws rcc and comp in Magic, then
+runs the whole oscillator at code 64 with rcc extracted):
 
     make all && signoff sim signoff/mikosc.toml osc --corner tt
 
@@ -101,11 +114,12 @@ each configuration in `signoff/` and prints `signoff/pending`.
 | folder | contents |
 |---|---|
 | `xschem/` | leaf schematics: v2i, mirror, integ, rcc, mikosc_timer and their sub-cells |
+| `layout/` | Tcl scripts that draw comp and rcc in Magic (`make layout`, into `build/layout/`) |
 | `spice/` | the top level `mikosc` |
 | `rtl/` | the sequencing logic |
 | `benches/` | signoff benches (decks and Tcl command benches) |
 | `scripts/` | synthesis, SPICE conversion and the measurement library |
 | `flow/` | the stock OpenROAD flow set-up for the logic |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `tests/` | tcltest tests of the measurements, logic testbenches, cases |
+| `tests/` | tcltest tests of the measurements and layout geometry, logic testbenches, cases, planted faults |
 | `doc/` | design, review and design notes |
