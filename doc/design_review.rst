@@ -223,9 +223,9 @@ logic and benches and from whole-oscillator runs with the inner nodes saved.
        were tried on the converter alone (see the design notes).
      - ``startup`` at every corner with the string top's lowest and highest voltage;
        ``v2i_start`` at every corner
-     - ``startup`` (``signoff sim``): string top -0.02 mV to 1.12 V at tt, -5.8 mV to
-       0.88 V at ss_cold, 0.1 mV to 1.33 V at ff_hot; I_REF within 1 % after 1.53 us,
-       1.87 us and 1.41 us; advance overshoot 69.8 %, 3.1 % and 242 %. The string top is
+     - ``startup`` (CI, extracted rcc): string top -0.02 mV to 1.12 V at tt, -5.8 mV to
+       0.89 V at ss_cold, 0.1 mV to 1.33 V at ff_hot; I_REF within 1 % after 1.52 us,
+       1.87 us and 1.40 us; advance overshoot 52.5 %, 0.57 % and 186 %. The string top is
        fixed; the overshoot is open
    * - R16
      - Each whole-oscillator microsecond cost about 100 s of CPU; CI took 64 minutes on
