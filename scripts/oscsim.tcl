@@ -11,8 +11,9 @@ namespace eval oscsim {
     # extracted the periods after a bias step still moved by 0.19 % after 1.3 us at tt.
     variable lengths {ss {2.6 1.8}}
     variable lengths_other {2.0 1.8}
-    variable first_us 2.0
-    variable next_us 1.8
+    variable first_us
+    variable next_us
+    lassign $lengths_other first_us next_us
 
     # Length of the short run that finds the code in use, in us: from the preset, the
     # code at 1.2 us equals the one at 1.4 us at all three corners (supply runs by hand on
@@ -60,15 +61,17 @@ proc oscsim::pwl {levels lengths ramp {delay 0}} {
     return "pwl([join $points])"
 }
 
+# the entry of a table by process for the process that signoff runs at, or other
+proc oscsim::by_process {table other} {
+    set process [env SIGNOFF_PROCESS]
+    return [expr {[dict exists $table $process] ? [dict get $table $process] : $other}]
+}
+
 # the preset threshold for the process that signoff runs at
 proc oscsim::preset_threshold {} {
     variable preset_vth
     variable preset_vth_other
-    set process [env SIGNOFF_PROCESS]
-    if {[dict exists $preset_vth $process]} {
-        return [dict get $preset_vth $process]
-    }
-    return $preset_vth_other
+    return [by_process $preset_vth $preset_vth_other]
 }
 
 # the run lengths for the process that signoff runs at, into first_us and next_us
@@ -77,9 +80,7 @@ proc oscsim::lengths {} {
     variable lengths_other
     variable first_us
     variable next_us
-    set process [env SIGNOFF_PROCESS]
-    lassign [expr {[dict exists $lengths $process] ? [dict get $lengths $process] : $lengths_other}] \
-        first_us next_us
+    lassign [by_process $lengths $lengths_other] first_us next_us
     return [list $first_us $next_us]
 }
 
@@ -131,7 +132,7 @@ proc oscsim::run {name args} {
     append text "vload vdd_load 0 [pwl $supplies $lengths 300e-9]\n"
     if {[dict get $options -preset]} {
         # Enabled from the operating point, with both ramps at 0 V, C_S at vref and the
-        # threshold preset near its advance (38 mV below vref at tt), so only the
+        # threshold preset near where the loop settles (preset_threshold), so only the
         # threshold loop has to settle.
         # Without the ramps held the oscillator has no operating point, and C_S would
         # float wherever the solver leaves it. Both phase latches and the taken latch
