@@ -781,3 +781,16 @@ from 128 fF to 127 fF and the delay to 4.95 ns (1.73 ns more at half bias), stil
 the comparator's 4 ns target. On this drawing, leaving out the capacitors on the tail
 gives 4.83 ns and leaving out those on d1 and x gives 4.06 ns: d1 (12.1 fF, 4.5 fF of it
 to vss and 2.6 fF to the tail) and x (8.2 fF, 2.7 fF to vss) hold most of what is left.
+
+Whole oscillator: runs on the extracted rcc failed the settle check
+-------------------------------------------------------------------
+
+The first CI run with rcc extracted failed the settle check in two of the 40 mismatch
+samples at 1.8 us (samples 12 and 35, the last two periods 0.19 % and 0.17 % below the two
+before) and in ``bias_half`` at tt 1.3 us after the bias step (0.19 %), where the
+schematic had settled. The periods keep falling by about 0.2 ns a period after the first
+few, a slower tail than the schematic's; its cause was not found (runs by hand with the
+comparators' or rcc's wiring capacitance taken out were not repeated for the tail). The
+mismatch runs now last 2.4 us, every segment after a bias step 1.8 us and the runs at the
+slow process 2.6 us and 1.8 us; the next CI run passed the settle check everywhere, at a
+cost of 209.5 core-minutes against 169.4 (CI).
