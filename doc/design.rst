@@ -222,36 +222,43 @@ rcc on its own
 
 ``signoff/rcc.toml`` signs off the drawn rcc: DRC in the kit's KLayout deck and Magic's
 full rules, LVS, and the specification's row 2 on the block alone, ``bias_halved_block``
-(``rcc_bias.shift_pct``, at most 0.3 % at every corner). ``benches/rcc_bias.tcl`` runs rcc
-extracted inside ``benches/rcc_fixture.spice``: mikosc's top level without the
-converter, so rcc is fed by its two integrators' ramps (their switches and MIM units),
-the mirror feeds the integrators, the loop sink and the comparators' bias at ibc, and
-the logic and timer close the loop; the mirror's gate lines come from a bench reference
-of two mirror units at I_REF = 2.5 uA. A ``tests/netcmp.test`` case fails when the
-fixture's top level differs from mikosc's other than by the converter and that
-reference. The run starts from the preset, halves the comparators' bias with the same
-switched copy of their bias diode as ``bias_half`` after the first segment, and prints
-the shift of the settled half-period.
+(``rcc_bias.shift_pct``, at most 0.3 % at every corner). ``benches/rcc_bias.tcl`` runs
+the extracted rcc alone inside ``benches/rcc_alone.spice``, whose stand-ins belong to the
+bench and not to the IP:
 
-A half-period is the ramp's rise to V_REF, V_REF C / I, which no comparator bears on,
-plus the compensated decision time (the comparator's and logic's delay less the
-threshold advance), so with I and C held by the fixture the decision time moves as the
-half-period does. Taken between edges inside the block the figure mixes in other
-effects: from the ramp's crossing of V_REF to s the decision moved by 0.5 ns at tt, as
-the sensing output's own edge slows at half bias, and to the next ramp's start at 20 mV
-by 0.13 ns, as the ramp's start kick changes with the comparators' input capacitance,
-while the half-period moved by 0.005 ns (schematic, tt, by hand).
+* two integrators of four unit MIM capacitors each, with PMOS and NMOS copies of 10 uA
+  bench references and kit NMOS switches;
+* the I/8 loop sink as an NMOS copy of a 1.25 uA diode, and the comparators' bias at ib
+  as a PMOS copy of a bench reference;
+* a sequencer of kit logic cells (``sky130_fd_sc_hd``) driven by s and r alone. It keeps
+  the logic's order: the phase follows s with one delay stage of non-overlap, a window
+  (up) runs from each sensing edge to the replica edge that follows it, the finished ramp
+  keeps rising for a margin of four delay stages and then falls until r, shr runs from
+  the first to the fifth tap of a delay line after r, the finished ramp is reset until
+  the eighth tap, and pre rises there until the next sensing edge.
 
-On the schematic the shift was 0.0035 % at tt, 0.013 % at ss_cold and 0.017 % at ff_hot
-(``signoff sim``, by hand); with rcc extracted it is 0.152 % at tt, 0.161 % at ss_cold and 0.156 % at ff_hot (CI). Because the
-integrators, the mirror, the logic and the timer in the bench are schematics, signoff
-judges the row on the schematic and it stays in ``signoff/pending``: a bench of rcc
-alone needs the integrators and the mirror as stand-ins of the bench's own and a window
-that closes on the replica's decision without the project's logic, which is not built
-yet. With the loop sink drawn as two
-units instead of one (the threshold advance doubled) the shift was 0.86 % at tt and the
-frequency 8.1 % higher (by hand, schematic), so the bench sees an error of the loop's
-ratio.
+Because the window ends on the replica's own decision, the threshold advance follows
+the replica's delay, as in the oscillator. The deck runs 4.0 us at full bias (5 uA into
+ib) and again with the reference halved, and prints the shift of the settled
+half-period from the sensing edges. With I and C held by the stand-ins, a half-period is
+V_REF C / I plus the compensated decision time (delay less advance), so the half-period
+moves as the decision time does.
+
+=========  ===============  ===========  ===========
+corner     half-period      shift (ns)   shift (%)
+=========  ===============  ===========  ===========
+tt         127.98 ns        0.253        0.198
+ss_cold    143.50 ns        0.379        0.264
+ff_hot     112.81 ns        0.110        0.098
+=========  ===============  ===========  ===========
+
+These are extracted rcc figures from ``signoff sim signoff/rcc.toml rcc_bias`` by hand
+(tt with runs of 2.0 us, the other two with 4.0 us); the CI run prints its own. With rcc
+inside its integrators, mirror, logic and timer from their schematics, the same bench
+gave 0.152 %, 0.161 % and 0.156 % before, a figure that signoff judged on the
+schematic. The stand-in sequencer is faster than the project's logic and has no blanking
+or back filter, so the two benches do not give the same figure; the row at ss_cold
+keeps about 12 % of its limit.
 
 The timer
 ---------

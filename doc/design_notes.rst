@@ -794,3 +794,19 @@ comparators' or rcc's wiring capacitance taken out were not repeated for the tai
 mismatch runs now last 2.4 us, every segment after a bias step 1.8 us and the runs at the
 slow process 2.6 us and 1.8 us; the next CI run passed the settle check everywhere, at a
 cost of 209.5 core-minutes against 169.4 (CI).
+
+rcc alone: ramps that started at 0.2 V, and a slow settle
+---------------------------------------------------------
+
+The first run of ``rcc_bias`` with rcc alone (``benches/rcc_alone.spice``) at tt gave a
+period of about 150 ns that jittered by 2 %. The plotted ramps showed why: the stand-in
+integrator's reset switch (W = 1 um) held only from r to the fifth tap, about 2 ns, and
+left each ramp at 0.19 V to 0.21 V, which then set the next half-period. The reset
+switch is now 10 um wide and holds until the eighth tap, and every ramp starts from
+0 V (half-period 128.0 ns at tt).
+
+At 2.0 us the runs at ss_cold and ff_hot failed the settle check: their periods still
+fell by about 0.5 ns to 1.6 ns a period, shrinking by a ratio of about 0.8 a period (the
+same slow tail as the whole oscillator's on the extracted rcc, cause not found). Both
+runs of the bench now last 4.0 us, and the settle check passes at all three corners
+(``signoff sim signoff/rcc.toml rcc_bias``, by hand).

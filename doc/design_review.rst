@@ -303,9 +303,11 @@ schematic.
      - high
      - The input and comparator wiring cuts of R17 and R18.
      - ``rcc_bias`` (row ``bias_halved_block``) and ``bias_half`` at every corner (CI)
-     - ``rcc_bias`` 0.152 % at tt, 0.161 % at ss_cold, 0.156 % at ff_hot; ``bias_half``
-       0.141 %, 0.132 % and 0.269 % at the code in use (CI, extracted rcc), met, with
-       little to spare at ff_hot; the residual is not reduced further
+     - ``rcc_bias`` on rcc alone with the bench's stand-ins 0.198 % at tt, 0.264 % at
+       ss_cold, 0.098 % at ff_hot (by hand, extracted rcc); ``bias_half`` 0.141 %,
+       0.132 % and 0.269 % at the code in use (CI, extracted rcc), met, with little to
+       spare at ff_hot on the whole oscillator and at ss_cold on rcc alone; the residual
+       is not reduced further
    * - R20
      - R1 (res_high_po, 0.35 um by 160 um) is drawn as 20 segments of 8 um; each segment
        brings its own head resistance in the kit's model, so the extracted R1 simulates

@@ -47,10 +47,4 @@ test v2i-loop-bench {v2i_loop rebuilds v2i exactly, with vst and vsa for vs} -bo
         [netcmp::bench [file join $root benches v2i_loop.sp] xie c4 {vst vs vsa vs}]
 } -result {}
 
-test rcc-fixture {rcc_fixture keeps mikosc's top level but the converter, which its bench reference replaces} -body {
-    set diff [netcmp::differences [netcmp::subckt [file join $root spice mikosc.spice] mikosc] \
-        [netcmp::subckt [file join $root benches rcc_fixture.spice] rcc_core]]
-    list [lsearch -all -inline -glob $diff {<*}] [lsort [lmap d [lsearch -all -inline -glob $diff {>*}] {lindex $d 1}]]
-} -result {{{< xv2i vdd vss en vref trim0 trim1 trim2 trim3 trim4 trim5 trim6 pg pc v2i}} {cref_pc cref_pg ipc iref xpc xref_c xref_m}}
-
 cleanupTests

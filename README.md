@@ -23,7 +23,7 @@ is set by R and C alone. A 7-bit segment trim on the reference resistor sets it 
 ## Results
 
 Every figure below comes from the CI run of `signoff run signoff/mikosc.toml` and
-`signoff run signoff/rcc.toml` unless another run is named. The replica chopped
+`signoff run signoff/rcc.toml` unless another run is named ("by hand" is `signoff sim`). The replica chopped
 comparator rcc and its two comparators are simulated from their drawn layouts, extracted
 by Magic with their wiring capacitance ("extracted rcc"); the converter, mirror,
 integrators, timer and logic are simulated from their schematics with estimated wire
@@ -36,7 +36,7 @@ reasons, in `signoff/pending`.
 |---|---|---|---|
 | 1. frequency at the best trim code | within 0.25 % | 0.043 % (code 71, 3.9983 MHz), tt | `trim_search` |
 | 2. comparator bias halved | at most 0.3 % | 0.141 % (tt), 0.132 % (ss_cold), 0.269 % (ff_hot), at the code in use; schematic 0.004 %, 0.030 %, 0.007 % | `bias_half` |
-| 2. the same on rcc alone | at most 0.3 % | 0.152 % (tt), 0.161 % (ss_cold), 0.156 % (ff_hot); open, as the bench holds the integrators', mirror's and logic's schematics | `rcc_bias` (signoff/rcc.toml) |
+| 2. the same on rcc alone | at most 0.3 % | 0.198 % (tt), 0.264 % (ss_cold), 0.098 % (ff_hot), rcc alone with bench stand-ins, by hand | `rcc_bias` (signoff/rcc.toml) |
 | 3. mismatch sigma before trim | at most 0.6 % | 0.421 % (40 samples, 3.862 to 3.927 MHz), tt; schematic 0.351 % | `osc_mc` |
 | 4. trim range covers 4.00 MHz | margin at least 0 % | 23.9 % (tt), 1.19 % (ss_cold), 4.11 % (ff_hot); at least 23.0 % over 40 samples | `osc_trim`, `osc_mc` |
 | 4. trim step at typical | at most 0.4 % | 0.386 %, tt (the converter alone, schematic) | `trim_steps` |
