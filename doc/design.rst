@@ -247,13 +247,13 @@ moves as the decision time does.
 =========  ===============  ===========  ===========
 corner     half-period      shift (ns)   shift (%)
 =========  ===============  ===========  ===========
-tt         127.98 ns        0.253        0.198
+tt         127.93 ns        0.234        0.183
 ss_cold    143.50 ns        0.379        0.264
 ff_hot     112.81 ns        0.110        0.098
 =========  ===============  ===========  ===========
 
-These are extracted rcc figures from ``signoff sim signoff/rcc.toml rcc_bias`` by hand
-(tt with runs of 2.0 us, the other two with 4.0 us); the CI run prints its own. With rcc
+These are extracted rcc figures from the CI run of ``signoff run signoff/rcc.toml``
+(runs of 4.0 us, about 140 s each); by hand with runs of 2.0 us tt gave 0.198 %. With rcc
 inside its integrators, mirror, logic and timer from their schematics, the same bench
 gave 0.152 %, 0.161 % and 0.156 % before, a figure that signoff judged on the
 schematic. The stand-in sequencer is faster than the project's logic and has no blanking

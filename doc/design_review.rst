@@ -303,8 +303,8 @@ schematic.
      - high
      - The input and comparator wiring cuts of R17 and R18.
      - ``rcc_bias`` (row ``bias_halved_block``) and ``bias_half`` at every corner (CI)
-     - ``rcc_bias`` on rcc alone with the bench's stand-ins 0.198 % at tt, 0.264 % at
-       ss_cold, 0.098 % at ff_hot (by hand, extracted rcc); ``bias_half`` 0.141 %,
+     - ``rcc_bias`` on rcc alone with the bench's stand-ins 0.183 % at tt, 0.264 % at
+       ss_cold, 0.098 % at ff_hot (CI, extracted rcc); ``bias_half`` 0.141 %,
        0.132 % and 0.269 % at the code in use (CI, extracted rcc), met, with little to
        spare at ff_hot on the whole oscillator and at ss_cold on rcc alone; the residual
        is not reduced further

@@ -36,7 +36,7 @@ reasons, in `signoff/pending`.
 |---|---|---|---|
 | 1. frequency at the best trim code | within 0.25 % | 0.043 % (code 71, 3.9983 MHz), tt | `trim_search` |
 | 2. comparator bias halved | at most 0.3 % | 0.141 % (tt), 0.132 % (ss_cold), 0.269 % (ff_hot), at the code in use; schematic 0.004 %, 0.030 %, 0.007 % | `bias_half` |
-| 2. the same on rcc alone | at most 0.3 % | 0.198 % (tt), 0.264 % (ss_cold), 0.098 % (ff_hot), rcc alone with bench stand-ins, by hand | `rcc_bias` (signoff/rcc.toml) |
+| 2. the same on rcc alone | at most 0.3 % | 0.183 % (tt), 0.264 % (ss_cold), 0.098 % (ff_hot), rcc alone with bench stand-ins | `rcc_bias` (signoff/rcc.toml) |
 | 3. mismatch sigma before trim | at most 0.6 % | 0.421 % (40 samples, 3.862 to 3.927 MHz), tt; schematic 0.351 % | `osc_mc` |
 | 4. trim range covers 4.00 MHz | margin at least 0 % | 23.9 % (tt), 1.19 % (ss_cold), 4.11 % (ff_hot); at least 23.0 % over 40 samples | `osc_trim`, `osc_mc` |
 | 4. trim step at typical | at most 0.4 % | 0.386 %, tt (the converter alone, schematic) | `trim_steps` |
@@ -63,8 +63,9 @@ extracted against 2.87 ns on its schematic (`comp_delay`, by hand; over the plan
 open), the untrimmed frequency at tt is 3.895 MHz against 3.925 MHz, and the trim margin
 at ss_cold 1.19 % against 1.61 %.
 
-CI took 209.5 core-minutes in its last run (28 min 42 s on 8 cores), with rcc
-extracted, against the 150 core-minutes that it is meant to stay under:
+CI took 227.1 core-minutes in its last run (31 min 2 s on 8 cores, of which 28 min 32 s
+in `signoff run signoff/mikosc.toml`), with rcc extracted, against the 150 core-minutes
+that it is meant to stay under and the 30 minutes that it must finish in:
 this is open (`signoff/pending`, `ci_time`). A whole-oscillator microsecond costs about
 21 % more on the extraction (a 0.5 us run at tt by hand: 20.7 s of analysis against
 16.2 s), and the runs had to grow where the extracted loop settles more slowly (2.4 us
