@@ -10,13 +10,15 @@
 .subckt rcc_alone vdd vss en vc1 vc2 vref ib s r
 + ph phb rw1 rw1b rw2 rw2b up upb pre preb shr shrb
 
-* comparators' bias: a PMOS copy of the bench reference ibc (parameter)
+* comparators' bias: a PMOS copy of the bench reference ibc (parameter); L=2 W=8 as the
+* mirror's units, so ib sees a long-channel output
 iref_bias bias_g vss {ibc}
 xbias_d bias_g bias_g vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
 xbias_o ib bias_g vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
 cw_ib ib vss 8f
 
-* I/8 loop sink: NMOS copy of a 1.25 uA diode
+* I/8 loop sink: NMOS copy of a 1.25 uA diode; L=4 W=2 keeps it saturated down to about
+* 0.2 V on C_S
 isink_ref vdd sink_g 1.25u
 xsink_d sink_g sink_g vss vss sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xsink_o icp sink_g vss vss sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
@@ -39,8 +41,9 @@ xseq vdd vss en s r ph phb rw1 rw1b rw2 rw2b up upb pre preb shr shrb
 .ends rcc_alone
 
 * integrator: 4 unit MIM capacitors, PMOS source and NMOS sink of 10 uA from bench
-* references, NMOS switches (the ramp stays under 0.7 V); the reset switch is wide enough
-* to empty C in the 4 ns from r to the last tap at every corner
+* references (L=2 copies, as in rcc_loop), minimum-length NMOS switches of W=1 (the ramp
+* stays under 0.7 V); the reset switch is W=10 to empty C in the 4 ns from r to the last
+* tap at every corner; 20 fF of wire on vc
 .subckt integ_stand_in vdd vss vc chg chgb dis disb rst dump
 iref_p pg vss 10u
 xpd pg pg vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
@@ -62,8 +65,9 @@ cw_vc vc vss 20f
 
 * Sequencer of kit cells, all from s and r: phase B while s is high; a window from each
 * sensing edge until r follows it (up = s xor r); the finished ramp falls from the margin
-* delay after the sensing edge until r; shr from tap 1 to tap 5 after r, the finished ramp reset
-* until tap 8, and pre from tap 8 until the next sensing edge (about 0.5 ns a tap at tt). Delays are chains of dlygate4sd3.
+* delay after the sensing edge until r; shr from tap 1 to tap 5 after r, the finished
+* ramp reset until tap 8, and pre from tap 8 until the next sensing edge (about 0.5 ns a
+* tap at tt). Delays are chains of dlygate4sd3, gates the smallest kit cells.
 .subckt sequencer_stand_in vdd vss en s r ph phb rw1 rw1b rw2 rw2b up upb pre preb shr shrb
 + chg1 chg1b dis1 dis1b rst1 rst1b chg2 chg2b dis2 dis2b rst2 rst2b
 

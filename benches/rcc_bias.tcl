@@ -34,25 +34,9 @@ append text "run\nwrdata [lindex $tables 0] [join $save]\n"
 append text "alterparam ibc=2.5u\nreset\n"
 append text "run\nwrdata [lindex $tables 1] [join $save]\n"
 append text ".endc\n.end\n"
-set f [open $deck w]
-puts -nonewline $f $text
-close $f
 
 # run it; any ngspice error fails the bench
-puts "rcc_bias: running rcc alone at full and half bias"
-set start [clock milliseconds]
-if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-    error "rcc_bias: ngspice failed ($message); see $log"
-}
-set f [open $log r]
-foreach line [split [read $f] "\n"] {
-    if {[regexp -nocase {^\s*(error|fatal)} $line] || [string match "*could not find*" $line]
-            || [string match "*Timestep too small*" $line] || [string match "*singular matrix*" $line]} {
-        error "rcc_bias: $line (see $log)"
-    }
-}
-close $f
-puts [format "rcc_bias: took %.1f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
+oscsim::simulate rcc_bias $deck $log $text
 
 # Settled half-period from the sensing edges. With I and C held by the stand-ins, the
 # half-period moves only as the compensated decision time does (the comparator's delay

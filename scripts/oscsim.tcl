@@ -84,6 +84,29 @@ proc oscsim::lengths {} {
     return [list $first_us $next_us]
 }
 
+# write a deck and run it in ngspice; any error in its log fails the run
+proc oscsim::simulate {name deck log text} {
+    set f [open $deck w]
+    puts -nonewline $f $text
+    close $f
+
+    puts "oscsim: running $name"
+    set start [clock milliseconds]
+    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+        error "oscsim: ngspice failed on $name ($message); see $log"
+    }
+    set f [open $log r]
+    set output [read $f]
+    close $f
+    foreach line [split $output "\n"] {
+        if {[regexp -nocase {^\s*(error|fatal)} $line] || [string match "*could not find*" $line]
+                || [string match "*Timestep too small*" $line] || [string match "*singular matrix*" $line]} {
+            error "oscsim: $name: $line (see $log)"
+        }
+    }
+    puts [format "oscsim: %s took %.1f s" $name [expr {([clock milliseconds] - $start) / 1000.0}]]
+}
+
 # write and run one deck; returns the path of its table
 # Each segment is {length_us code vdd half}: the run steps the trim code, the supply and
 # the bias copy at the segment boundaries. A run starts enabled from its operating point
@@ -185,28 +208,10 @@ proc oscsim::run {name args} {
     append text "wrdata $table [join [dict get $options -save]]\n"
     append text "[dict get $options -control]\n"
     append text ".endc\n.end\n"
-    set f [open $deck w]
-    puts -nonewline $f $text
-    close $f
-
-    puts "oscsim: running $name"
-    set start [clock milliseconds]
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        error "oscsim: ngspice failed on $name ($message); see $log"
-    }
-    set f [open $log r]
-    set output [read $f]
-    close $f
-    foreach line [split $output "\n"] {
-        if {[regexp -nocase {^\s*(error|fatal)} $line] || [string match "*could not find*" $line]
-                || [string match "*Timestep too small*" $line] || [string match "*singular matrix*" $line]} {
-            error "oscsim: $name: $line (see $log)"
-        }
-    }
+    simulate $name $deck $log $text
     if {![file exists $table]} {
         error "oscsim: $name wrote no table; see $log"
     }
-    puts [format "oscsim: %s took %.1f s" $name [expr {([clock milliseconds] - $start) / 1000.0}]]
     return $table
 }
 
