@@ -10,7 +10,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 
 export TMPDIR := /tmp
 
-.PHONY: all netlist logic test clean crossings layout
+.PHONY: all netlist logic test clean crossings layout noise area datasheet
 
 all: netlist logic layout
 
@@ -56,6 +56,24 @@ $(BUILD)/spice/mikosc_logic.spice: $(BUILD)/logic/mikosc_logic.v scripts/logic_s
 # that crossings/mikosc.toml adds, outside CI; logs in build/crossings/
 crossings: netlist logic
 	tclsh scripts/crossings.tcl
+
+# noise: the period jitter at tt on the schematic, ESTIMATED from .noise of the blocks at
+# their operating points (ngspice has no periodic noise analysis), outside CI; decks,
+# logs and noise.log in build/noise/
+noise: netlist
+	tclsh benches/noise.tcl $(BUILD)/noise
+
+# area: bounding boxes of the drawn comp and rcc (Magic), and the core's area estimated
+# from the schematic netlists, outside CI; log in build/area/
+area: netlist logic layout
+	tclsh scripts/area.tcl
+
+# datasheet plots (doc/datasheet_*.png) from the folder that signoff run
+# signoff/mikosc.toml wrote and from the timed model over every trim code, outside CI;
+# needs gnuplot (RUN names another run's folder)
+RUN ?= $(BUILD)/signoff/mikosc
+datasheet:
+	tclsh scripts/datasheet.tcl $(RUN) doc
 
 # layout of rcc: drawn by layout/rcc.tcl over comp (build/layout/comp.mag)
 PYTHON_EXE ?= python3

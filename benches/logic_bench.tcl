@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# mikosc_logic bench in Icarus, on the RTL and on the synthesised netlist
+# mikosc_logic bench in Icarus, on the RTL and on the synthesised netlist, driven by the
+# analog core of the timed model (model/mikosc_core.sv)
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cells $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
@@ -20,9 +21,11 @@ proc run {what args} {
 set failures 0
 set unknowns 0
 foreach {view source} [list rtl $root/rtl/mikosc_logic.sv netlist $netlist] {
-    if {![file exists $source]} {
-        puts stderr "logic_bench: $source is missing"
-        exit 1
+    foreach file [list $source $root/model/mikosc_core.sv] {
+        if {![file exists $file]} {
+            puts stderr "logic_bench: $file is missing"
+            exit 1
+        }
     }
 
     # Build the bench around this view with the kit's cell models
@@ -31,7 +34,7 @@ foreach {view source} [list rtl $root/rtl/mikosc_logic.sv netlist $netlist] {
     run "iverilog on the $view" iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 \
         -s tb_mikosc_logic -o $image \
         $root/tests/logic/timer_model.v $root/tests/logic/delay_cells.v $cells/primitives.v $cells/sky130_fd_sc_hd.v \
-        $source $root/tests/logic/tb_mikosc_logic.sv
+        $source $root/model/mikosc_core.sv $root/tests/logic/tb_mikosc_logic.sv
 
     # Run it and read its counts
     puts "logic_bench: running on the $view, seed $seed"

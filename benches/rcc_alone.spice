@@ -17,9 +17,9 @@ xbias_d bias_g bias_g vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.
 xbias_o ib bias_g vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
 cw_ib ib vss 8f
 
-* I/8 loop sink: NMOS copy of a 1.25 uA diode; L=4 W=2 keeps it saturated down to about
-* 0.2 V on C_S
-isink_ref vdd sink_g 1.25u
+* I/8 loop sink: NMOS copy of a diode at an eighth of the ramp current iint (parameter);
+* L=4 W=2 keeps it saturated down to about 0.2 V on C_S
+isink_ref vdd sink_g {iint/8}
 xsink_d sink_g sink_g vss vss sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xsink_o icp sink_g vss vss sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 cw_icp icp vss 8f
@@ -40,15 +40,15 @@ xseq vdd vss en s r ph phb rw1 rw1b rw2 rw2b up upb pre preb shr shrb
 
 .ends rcc_alone
 
-* integrator: 4 unit MIM capacitors, PMOS source and NMOS sink of 10 uA from bench
-* references (L=2 copies, as in rcc_loop), minimum-length NMOS switches of W=1 (the ramp
-* stays under 0.7 V); the reset switch is W=10 to empty C in the 4 ns from r to the last
-* tap at every corner; 20 fF of wire on vc
+* integrator: 4 unit MIM capacitors, PMOS source and NMOS sink of iint (parameter, 10 uA
+* in rcc_bias) from bench references (L=2 copies, as in rcc_loop), minimum-length NMOS
+* switches of W=1 (the ramp stays under 0.7 V); the reset switch is W=10 to empty C in
+* the 4 ns from r to the last tap at every corner; 20 fF of wire on vc
 .subckt integ_stand_in vdd vss vc chg chgb dis disb rst dump
-iref_p pg vss 10u
+iref_p pg vss {iint}
 xpd pg pg vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
 xpo ps pg vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
-iref_n vdd ng 10u
+iref_n vdd ng {iint}
 xnd ng ng vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xno ns ng vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xsc ps chg vc vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0

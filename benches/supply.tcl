@@ -14,4 +14,6 @@ foreach vdd {1.62 1.8 1.98} {
     puts "supply: code $code at $vdd V: $f MHz"
     lappend freqs $f
 }
-measure::report df_pct [measure::spread_pct $freqs] trim_code $code
+lassign $freqs f_low f_mid f_high
+measure::report df_pct [measure::spread_pct $freqs] trim_code $code \
+    f_low_mhz $f_low f_mid_mhz $f_mid f_high_mhz $f_high

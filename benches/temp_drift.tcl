@@ -10,4 +10,6 @@ foreach temp {-40 27 105} {
     puts "temp_drift: $f MHz at $temp C"
     lappend freqs $f
 }
-measure::report df_pct [measure::spread_pct $freqs]
+lassign $freqs f_cold f_room f_hot
+measure::report df_pct [measure::spread_pct $freqs] f_cold_mhz $f_cold f_room_mhz $f_room \
+    f_hot_mhz $f_hot

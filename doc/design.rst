@@ -681,3 +681,102 @@ at ss and 105 C, against 0.483 at -40 C, so a rising RC node crosses it later an
 falling one earlier. The taps timed from the window's close (shr, end and arm) come
 earlier there, while the blanking, timed from its opening, keeps 4.5 ns over the replica's
 delay at half bias.
+
+The timed model
+---------------
+
+``model/mikosc.sv`` is the oscillator for the transceiver chip's simulations: module
+``mikosc`` with the IP's ports (en, trim[6:0], clk, and vref and vdd as real inputs). It
+reads like the period equation: each half-period of clk is
+
+    T_half = (vref + V_OFF) * C / I(code) + T_DEL,  I(code) = I * (vref / VREF) * (1 + STEP/100)^(code - 64)
+
+the time the integrator's ramp takes to reach the threshold at vref, plus the residual of
+offset and delay. clk starts low, T_START after en rises, and stays low while en is low;
+below VDD_MIN, with no vref or with an unknown code it is x. The supply's small effect on
+the frequency (row 5) and temperature between the corners are not modelled.
+
+Its parameters come from runs of the blocks at the corner that CI runs, by the command
+bench ``model`` (``benches/model.tcl``), which writes them into ``model_params.txt`` in
+its run folder, runs the model in Icarus (``benches/model_tb.sv``) at code 64 and prints
+``err_pct`` against the whole oscillator at the same corner and code:
+
+- **ramp run**: the converter, the mirror and both integrators with rcc as their load,
+  enabled at 20 ns. I is the mirror's current into integrator 1 over its ramp to vref;
+  STEP is the geometric step from the current at codes 0 and 127 (operating points);
+  T_START is when the charge current has settled within 1 % after en. The same run
+  gives the sink's current and C_S (from the slope on C_S while the sink runs), the
+  comparators' bias current and the mirror's park voltage for the core run.
+- **core run** (``benches/core_alone.spice``): rcc, the logic and its timer and both
+  integrators, as drawn and synthesised, fed by bench copies of the ramp run's currents
+  in place of the converter and mirror, preset like the whole oscillator and run as long.
+  From its last periods: the threshold where each ramp crosses it, each ramp's level as
+  its charge switch closes (the charge that the chopper left on it when it connected it
+  to the sensing input), the sensing delay t_d1, the delay c from a sensing edge to the
+  charge switch of the ramp that starts, the advance dV that the sink took from C_S in a
+  window, and C, from each ramp's charge over its swing from its switch to its crossing.
+  The core's own ramps are not used for their slope: its copies' output conductance
+  bends them (design notes).
+- ``scripts/modelparam.tcl`` turns these into V_OFF (the threshold's kick while the
+  comparators decide, less the ramp's pedestal) and T_DEL = t_d1 + c - dV * C / I, with
+  dV scaled by the oscillator's sink current over the core's. Its tests are in
+  ``tests/modelparam.test``.
+
+.. list-table:: Model parameters and agreement (``signoff sim signoff/mikosc.toml model``, rcc extracted)
+   :header-rows: 1
+
+   * - corner
+     - I (uA)
+     - C (pF)
+     - STEP (%)
+     - V_OFF (mV)
+     - T_DEL (ns)
+     - T_START (us)
+     - model (MHz)
+     - transistors (MHz)
+     - err_pct
+   * - tt
+     - 9.924
+     - 2.632
+     - 0.3844
+     - -15.71
+     - 0.347
+     - 1.452
+     - 3.89268
+     - 3.89498
+     - 0.059
+   * - ss_cold
+     - 9.067
+     - 2.945
+     - 0.3868
+     - -15.58
+     - 0.792
+     - 1.827
+     - 3.16975
+     - 3.17110
+     - 0.042
+   * - ff_hot
+     - 11.026
+     - 2.343
+     - 0.3818
+     - -20.09
+     - 0.257
+     - 1.024
+     - 4.90561
+     - 4.89889
+     - 0.137
+
+The residual is large against the plan's: V_OFF of -16 mV to -20 mV is 3.2 % to 4.0 % of
+the half-period. Most of it is the pedestal that the chopper leaves on a ramp as it
+connects it to the sensing input, which sat at V_TH: 12.1 mV on vc1 and 18.4 mV on vc2
+at tt (the core and whole-oscillator waveforms of ``model``, by hand). The
+threshold-advance loop does not see it, because it acts on the ramp before the sensing
+edge and not on the threshold, so it shortens each half-period by about 4 ns; it is the
+same in every period and is trimmed out with the rest of R*C. The two ramps also differ:
+vc2 drives the sensing comparator's negative input in phase B, and its effective
+capacitance over the swing is 1.2 % above vc1's at tt (2.648 pF against 2.616 pF). The
+model takes the mean, as only the full period is compared.
+
+The model's core for the logic's bench, ``model/mikosc_core.sv``, turns the logic's
+switch lines into the comparators' events with the same equations; the logic bench runs
+the RTL and the netlist against it (``benches/logic_bench.tcl``).

@@ -810,3 +810,47 @@ fell by about 0.5 ns to 1.6 ns a period, shrinking by a ratio of about 0.8 a per
 same slow tail as the whole oscillator's on the extracted rcc, cause not found). Both
 runs of the bench now last 4.0 us, and the settle check passes at all three corners
 (``signoff sim signoff/rcc.toml rcc_bias``, by hand).
+
+Noise estimate: a comparator deck that wrote no spectrum
+--------------------------------------------------------
+
+The first comparator deck for the noise estimate (a scratch deck, before
+``benches/noise.tcl`` and ``make noise``) wrote no noise spectrum: it runs two DC
+sweeps, an operating point and an AC analysis before ``noise``, and ngspice named that
+run's plots noise2 and noise3, so ``setplot noise1`` found nothing (the same line had
+worked in a deck with only an operating point before it). Both decks of the bench now
+take the spectrum with ``setplot previous`` straight after each ``noise`` and the
+summary with ``setplot next``, and the bench fails on any "no such" line in an ngspice
+log.
+
+Timed model: a residual taken from the slope of bent ramps
+----------------------------------------------------------
+
+The first cut of the model bench (``benches/model.tcl``) took the residual of the
+decision core as its half-period less vref over the slope of its ramps between 0.1 V
+and 0.4 V, with I and C from the converter run's ramp to vref. At tt (by hand, with the
+CI netlists of the tt corner) the model gave 3.9594 MHz against 3.8921 MHz on the whole
+oscillator, 1.7 % high. Cause: the core's ramps come from plain L=2 copies of the bench
+reference, whose output conductance bends each ramp (faster at its start), so the slope
+in the middle is not the ramp's mean; and the two integrators differ: the ramp on vc2
+rose at 3.68 mV/ns against 3.81 mV/ns on vc1 in the core and in the whole oscillator
+alike, because in phase B it drives the sensing comparator's negative input, whose
+capacitance changes over the swing. A second cut took the threshold where each ramp
+crosses it and each ramp's level as its charge switch closes (the charge that the
+chopper leaves on it) as voltages, which agreed with the whole oscillator's within
+0.5 mV, but kept C from the converter run's single ramp: 3.9196 MHz, 0.7 % high. Fix:
+C is taken from the core's own two ramps, each from its charge switch to its crossing,
+with the current that its ammeter saw (2.6179 pF and 2.6463 pF against 2.6121 pF from
+the converter run), and the converter run gives only I; the model then gave 3.8933 MHz,
+0.03 % from the whole oscillator (tt, by hand).
+
+Planted logic fault: a patched logic that did not build
+-------------------------------------------------------
+
+The first patch of the fault ``chopper_phases_overlap`` (each chopper phase follows the
+phase at once, without the other phase's feedback) was not caught: ``make logic`` failed
+in the patched copy. Yosys left the now unused inputs ph_fb_n and phb_fb_n unconnected,
+``scripts/logic_spice.tcl`` stops on a port that is not connected, and a build that fails
+is no catch. The patch now ends both feedback inputs on a kept nand2, as the logic does
+for its load match; the patched copy builds, and the logic bench counts 579 failures on
+each view (seed 1), every one a phase that rises without a gap after the other fell.

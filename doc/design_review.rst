@@ -328,3 +328,42 @@ schematic.
        drawn.
      - ``signoff extract`` of one unit alone (by hand)
      - open until the integrators are drawn
+
+
+Review of the timed model
+-------------------------
+
+Cases that building the timed model raised, each found by comparing the model's parts
+with the whole oscillator at the same corner (the model bench's own runs, by hand and
+``signoff sim``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 16 14
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - latest result
+   * - M1
+     - The period equation of the plan, V_REF*C/I + (t_d1 - t_d2)/2, misses the
+       oscillator by 2.5 % at tt (128.4 ns against 131.3 ns for the ramp to vref alone):
+       the chopper leaves 12 mV to 19 mV of charge on a ramp as it connects it to the
+       sensing input, which sat at V_TH, and the threshold-advance loop does not see it.
+     - low (trimmed out with R*C)
+     - None in the circuit. The model carries it as an offset V_OFF, taken from the
+       decision core's levels, with C from the core's own ramps.
+     - ``model`` at every corner (CI)
+     - err_pct 0.059 % (tt), 0.042 % (ss_cold), 0.137 % (ff_hot), ``signoff sim`` by
+       hand on the commit before CI, met
+   * - M2
+     - The two integrators' ramps differ: vc2 rises 3.5 % slower than vc1 between 0.1 V
+       and 0.4 V at tt and its mean capacitance over its swing is 1.2 % higher, as it
+       drives the sensing comparator's negative input in phase B.
+     - low
+     - None: the half-periods differ by about 0.2 % (duty 50.05 % at tt) and the
+       period holds both; the model takes the mean C.
+     - ``osc`` duty cycle (CI), ``model`` (C of each ramp in its log)
+     - 50.05 % at tt, met

@@ -74,6 +74,21 @@ proc oscsim::preset_threshold {} {
     return [by_process $preset_vth $preset_vth_other]
 }
 
+# .ic lines that start the core enabled and near its settled state (see oscsim::run):
+# both ramps at 0 V, C_S at vref, the threshold and the replica's floating input at vth,
+# and the phase, replica phase and taken latches low at their outputs and storage nodes
+# (the kit cells' own node names); high is the supply
+proc oscsim::preset_ic {high vth} {
+    set text ".ic v(xdut.vc1)=0 v(xdut.vc2)=0 v(xdut.xrcc.vth)=$vth v(xdut.xrcc.cs)=0.5\n"
+    append text "+ v(xdut.xrcc.rp)=$vth\n"
+    foreach latch {phase rphase} {
+        append text "+ v(xdut.xlogic.$latch)=0 v(xdut.xlogic.xu_$latch.a_561_413#)=0"
+        append text " v(xdut.xlogic.xu_$latch.a_724_21#)=$high\n"
+    }
+    append text "+ v(xdut.xlogic.taken)=0 v(xdut.xlogic.xu_taken.a_711_21#)=$high\n"
+    return $text
+}
+
 # the run lengths for the process that signoff runs at, into first_us and next_us
 proc oscsim::lengths {} {
     variable lengths
@@ -170,16 +185,8 @@ proc oscsim::run {name args} {
         # too: left to the solver it sat at 0.72 V, and the first chopper swap shared it
         # onto C_L, a 17 mV step of the threshold that the loop took five periods to
         # take back (a 6 ns error of the first period at tt, 1 ns with rp held).
-        set high [lindex $supplies 0]
-        set vth [preset_threshold]
         append text "ven en_src 0 [pwl $supplies $lengths 300e-9]\n"
-        append text ".ic v(xdut.vc1)=0 v(xdut.vc2)=0 v(xdut.xrcc.vth)=$vth v(xdut.xrcc.cs)=0.5\n"
-        append text "+ v(xdut.xrcc.rp)=$vth\n"
-        foreach latch {phase rphase} {
-            append text "+ v(xdut.xlogic.$latch)=0 v(xdut.xlogic.xu_$latch.a_561_413#)=0"
-            append text " v(xdut.xlogic.xu_$latch.a_724_21#)=$high\n"
-        }
-        append text "+ v(xdut.xlogic.taken)=0 v(xdut.xlogic.xu_taken.a_711_21#)=$high\n"
+        append text [preset_ic [lindex $supplies 0] [preset_threshold]]
         append text ".nodeset v(xdut.pg)=$oscsim::preset_pg\n"
     } else {
         append text "ven en_src 0 [pwl $supplies $lengths 300e-9 20e-9]\n"

@@ -1,16 +1,11 @@
-// mikosc_logic testbench with a model of the analog core
+// mikosc_logic testbench around the analog core of the timed model (model/mikosc_core.sv)
 
 `timescale 1ns/1ps
 
 module tb_mikosc_logic;
 
-  // Core model, in V and ns
-  localparam real VREF = 0.5;
-  localparam real SLOPE = 0.004;
+  // Time grid of the bench's own behaviour and rule checks, in ns
   localparam real STEP = 0.1;
-  localparam real TAU_RESET = 0.5;
-  localparam real TAU_SWITCH = 1.0;
-  localparam real VMAX = 1.8;
 
   // Rule limits, in ns of this simulation (kit cells 1 ns, timer as at tt)
   localparam real GAP_MIN = 0.2;
@@ -29,6 +24,8 @@ module tb_mikosc_logic;
   localparam real MARGIN_TOL = 1.2;
   localparam real HALF_MIN = 115.0;
   localparam real HALF_MAX = 140.0;
+  // Settled half-periods against the period equation of the core's parameters
+  localparam real HALF_TOL = 0.02;
   localparam real STALL_MAX = 400.0;
   localparam int  MESSAGES_MAX = 40;
 
@@ -94,93 +91,86 @@ module tb_mikosc_logic;
     messages++;
   endtask
 
-  // Integrators and the threshold loop
-  real vc1 = 0.0, vc2 = 0.0, vcs = VREF, vcl = VREF;
-  real sp_v = 0.0, sn_v = VREF, rp_v = 0.0, rn_v = VREF;
-  real offset_s = 0.002, offset_r = -0.003;
+  // Analog core: the model's integrators, chopper, threshold loop and comparators, driven
+  // by the logic's switches. The typical core drives the logic except in the case of
+  // unequal comparator delays, which takes the core with a short sensing delay or the one
+  // with a short replica delay; all three follow the same switches.
+  localparam real T_D_SHORT = 2.0e-9;
+  localparam real T_D_LONG = 8.0e-9;
+  // The comparators place each crossing inside their step, which lies on a linear ramp,
+  // so a step of 0.5 ns gives the same events as 0.1 ns in less time
+  localparam real T_LOOK = 0.5e-9;
+  localparam int  CORE_TYPICAL = 0, CORE_SHORT_SENSE = 1, CORE_SHORT_REPLICA = 2;
+  int  core_in_use = CORE_TYPICAL;
+  wire s_typical, r_typical, s_short_sense, r_short_sense, s_short_replica, r_short_replica;
+  wire real vc1, vc2, vth, vcs;   // the typical core's states, for a look at the waveforms
+  string core_names [3] = '{"typical", "short sensing delay", "short replica delay"};
 
-  always #(STEP) begin
-    real share;
-    if (rst1) vc1 -= vc1 * STEP / TAU_RESET;
-    else vc1 += SLOPE * STEP * ((chg1 ? 1.0 : 0.0) - (dis1 ? 1.0 : 0.0));
-    if (rst2) vc2 -= vc2 * STEP / TAU_RESET;
-    else vc2 += SLOPE * STEP * ((chg2 ? 1.0 : 0.0) - (dis2 ? 1.0 : 0.0));
-    if (vc1 < 0.0) vc1 = 0.0;
-    if (vc1 > VMAX) vc1 = VMAX;
-    if (vc2 < 0.0) vc2 = 0.0;
-    if (vc2 > VMAX) vc2 = VMAX;
+  mikosc_core #(.T_STEP(T_LOOK)) core (
+    .en(en), .ph(ph), .phb(phb), .rw1(rw1), .rw2(rw2), .up(up), .pre(pre), .shr(shr),
+    .chg1(chg1), .dis1(dis1), .rst1(rst1), .chg2(chg2), .dis2(dis2), .rst2(rst2),
+    .s(s_typical), .r(r_typical), .vc1(vc1), .vc2(vc2), .vth(vth), .vcs(vcs)
+  );
 
-    if (!en) begin
-      vcs = VREF;
-      vcl = VREF;
-    end else begin
-      if (pre) vcs += (VREF - vcs) * STEP / TAU_SWITCH;
-      if (up) vcs -= SLOPE / 2.0 * STEP;
-      if (vcs < 0.0) vcs = 0.0;
-      if (shr) begin
-        share = (vcs - vcl) * STEP / TAU_SWITCH / 2.0;
-        vcs -= share;
-        vcl += share;
-      end
-    end
+  mikosc_core #(.T_D1(T_D_SHORT), .T_D2(T_D_LONG), .T_STEP(T_LOOK)) core_short_sense (
+    .en(en), .ph(ph), .phb(phb), .rw1(rw1), .rw2(rw2), .up(up), .pre(pre), .shr(shr),
+    .chg1(chg1), .dis1(dis1), .rst1(rst1), .chg2(chg2), .dis2(dis2), .rst2(rst2),
+    .s(s_short_sense), .r(r_short_sense), .vc1(), .vc2(), .vth(), .vcs()
+  );
 
-    // Chopper: an input whose switches are all open holds its voltage
-    if (phb === 1'b1 && ph === 1'b0) begin
-      sp_v = vc1;
-      sn_v = vcl;
-    end else if (ph === 1'b1 && phb === 1'b0) begin
-      sp_v = vcl;
-      sn_v = vc2;
-    end
-    if (!en) begin
-      rp_v = 0.0;
-      rn_v = vcl;
-    end else begin
-      if (phb === 1'b1) rn_v = vcl;
-      if (ph === 1'b1) rp_v = vcl;
-      if (rw2 === 1'b1) rp_v = vc2;
-      if (rw1 === 1'b1) rn_v = vc1;
-    end
-  end
+  mikosc_core #(.T_D1(T_D_LONG), .T_D2(T_D_SHORT), .T_STEP(T_LOOK)) core_short_replica (
+    .en(en), .ph(ph), .phb(phb), .rw1(rw1), .rw2(rw2), .up(up), .pre(pre), .shr(shr),
+    .chg1(chg1), .dis1(dis1), .rst1(rst1), .chg2(chg2), .dis2(dis2), .rst2(rst2),
+    .s(s_short_replica), .r(r_short_replica), .vc1(), .vc2(), .vth(), .vcs()
+  );
 
-  // Comparators: delay, chatter after each decision, junk while unbiased
-  logic s_ideal = 1'b0, r_ideal = 1'b0;
-  logic s_late = 1'b0, r_late = 1'b0;
+  wire s_core = core_in_use == CORE_SHORT_SENSE ? s_short_sense
+              : core_in_use == CORE_SHORT_REPLICA ? s_short_replica : s_typical;
+  wire r_core = core_in_use == CORE_SHORT_SENSE ? r_short_sense
+              : core_in_use == CORE_SHORT_REPLICA ? r_short_replica : r_typical;
+
+  // The period equation of a core, with its own parameters, in ns:
+  // VREF*C/I + (T_D1 - T_D2)/2
+  function automatic real half_equation(input int which);
+    case (which)
+      CORE_SHORT_SENSE:
+        return (core_short_sense.VREF * core_short_sense.C / core_short_sense.I
+                + (core_short_sense.T_D1 - core_short_sense.T_D2) / 2.0) * 1.0e9;
+      CORE_SHORT_REPLICA:
+        return (core_short_replica.VREF * core_short_replica.C / core_short_replica.I
+                + (core_short_replica.T_D1 - core_short_replica.T_D2) / 2.0) * 1.0e9;
+      default:
+        return (core.VREF * core.C / core.I + (core.T_D1 - core.T_D2) / 2.0) * 1.0e9;
+    endcase
+  endfunction
+
+  // Comparator outputs: chatter after each decision, junk while unbiased
   logic s_cmp = 1'b0, r_cmp = 1'b0;
   logic s_junk = 1'bx, r_junk = 1'bx;
   logic awake = 1'b0;
   logic junk_toggle = 1'b0;
-  int   delay_s = 40, delay_r = 45;
   int   chatter_s = 0, chatter_r = 0;
 
   // A bounce comes no sooner than the unit delay of the kit's flop and latch
   // models after an edge; on transistors the lockout takes about 0.3 ns.
   localparam int BOUNCE_MIN = 12;
 
-  always #(STEP) begin
-    s_ideal = sp_v > sn_v + offset_s;
-    r_ideal = rp_v > rn_v + offset_r;
-  end
-
-  always @(s_ideal) s_late <= #(delay_s * STEP) s_ideal;
-  always @(r_ideal) r_late <= #(delay_r * STEP) r_ideal;
-
-  always @(s_late) begin : s_bounce
-    s_cmp = s_late;
+  always @(s_core) begin : s_bounce
+    s_cmp = s_core;
     repeat (pick(0, chatter_s)) begin
-      #(pick(BOUNCE_MIN, 30) * STEP) s_cmp = ~s_late;
-      #(pick(1, 15) * STEP) s_cmp = s_late;
+      #(pick(BOUNCE_MIN, 30) * STEP) s_cmp = ~s_core;
+      #(pick(1, 15) * STEP) s_cmp = s_core;
     end
-    s_cmp = s_late;
+    s_cmp = s_core;
   end
 
-  always @(r_late) begin : r_bounce
-    r_cmp = r_late;
+  always @(r_core) begin : r_bounce
+    r_cmp = r_core;
     repeat (pick(0, chatter_r)) begin
-      #(pick(BOUNCE_MIN, 30) * STEP) r_cmp = ~r_late;
-      #(pick(1, 15) * STEP) r_cmp = r_late;
+      #(pick(BOUNCE_MIN, 30) * STEP) r_cmp = ~r_core;
+      #(pick(1, 15) * STEP) r_cmp = r_core;
     end
-    r_cmp = r_late;
+    r_cmp = r_core;
   end
 
   always begin
@@ -228,6 +218,8 @@ module tb_mikosc_logic;
   real t_pre_rose = -1.0e9;
   real half_last = 0.0;
   int  half_count = 0;
+  real settled_min [3], settled_max [3], settled_sum [3] = '{0.0, 0.0, 0.0};
+  int  settled_count [3] = '{0, 0, 0};
   logic [N_OUT-1:0] last_outs;
   int  skew_pair [12];
   int  skew_rw = 0, skew_chg = 0, skew_dis = 0;
@@ -381,6 +373,14 @@ module tb_mikosc_logic;
         if (now > t_regular) begin
           if (half < HALF_MIN || half > HALF_MAX)
             fail($sformatf("half-period of %0.1f ns", half));
+          if (half < (1.0 - HALF_TOL) * half_equation(core_in_use)
+              || half > (1.0 + HALF_TOL) * half_equation(core_in_use))
+            fail($sformatf("half-period of %0.2f ns against %0.2f ns from the period equation",
+                           half, half_equation(core_in_use)));
+          if (settled_count[core_in_use] == 0 || half < settled_min[core_in_use]) settled_min[core_in_use] = half;
+          if (settled_count[core_in_use] == 0 || half > settled_max[core_in_use]) settled_max[core_in_use] = half;
+          settled_sum[core_in_use] += half;
+          settled_count[core_in_use]++;
           if (half_count > 0 && (half - half_last > 0.1 * half || half_last - half > 0.1 * half))
             fail($sformatf("duty: half-periods of %0.1f and %0.1f ns", half_last, half));
           half_last = half;
@@ -534,20 +534,20 @@ module tb_mikosc_logic;
     $display("tb_mikosc_logic: unequal comparator delays");
     chatter_s = 0;
     chatter_r = 0;
-    delay_s = 20; delay_r = 80;
     disable_for(1000);
+    core_in_use = CORE_SHORT_SENSE;
     enable(0);
     run_for(3000.0);
-    delay_s = 80; delay_r = 20;
     disable_for(1000);
+    core_in_use = CORE_SHORT_REPLICA;
     enable(0);
     run_for(3000.0);
 
     $display("tb_mikosc_logic: replica decided when its window opens");
-    delay_s = 40; delay_r = 45;
     chatter_s = 0;
     chatter_r = 0;
     disable_for(1000);
+    core_in_use = CORE_TYPICAL;
     enable(0);
     run_for(1500.0);
     repeat (3) begin
@@ -579,7 +579,7 @@ module tb_mikosc_logic;
     end
 
     $display("tb_mikosc_logic: short en pulses");
-    delay_s = 40; delay_r = 45;
+    core_in_use = CORE_TYPICAL;
     chatter_s = 2;
     chatter_r = 2;
     repeat (10) begin
@@ -596,6 +596,13 @@ module tb_mikosc_logic;
     end
     run_for(3000.0);
 
+    // Settled half-periods of each core against its period equation
+    for (int k = 0; k < 3; k++) begin
+      if (settled_count[k] == 0) fail({"no settled half-period with the core of ", core_names[k]});
+      else $display("tb_mikosc_logic: core of %s: %0d settled half-periods of %0.2f to %0.2f ns, mean %0.3f ns, period equation %0.3f ns",
+                    core_names[k], settled_count[k], settled_min[k], settled_max[k],
+                    settled_sum[k] / settled_count[k], half_equation(k));
+    end
     $display("failures = %0d", failures);
     $display("unknowns = %0d", unknowns);
     $finish;

@@ -1,0 +1,6 @@
+# one kit cell's size, as the kit's LEF gives it
+MACRO sky130_fd_sc_hd__inv_1
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.380 BY 2.720 ;
+END sky130_fd_sc_hd__inv_1

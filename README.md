@@ -52,7 +52,7 @@ reasons, in `signoff/pending`.
 | logic bench failures, unknowns after reset | 0 and 0 | 0 and 0 (seed 1; seeds 1 to 8 by hand) | `logic_bench`, Icarus |
 | stock flow violations and slack (slow, fast) | 0; at least 0 ns | 0; 1.77 ns, 3.98 ns | `flow`, sky130hd |
 | rcc and comp DRC (KLayout deck, Magic) and LVS | no error; match | no error; match (98 devices) | signoff/rcc.toml |
-| model agreement | at most 0.5 % | not built, open | |
+| model agreement, code 64 | at most 0.5 % | 0.059 % (tt), 0.042 % (ss_cold), 0.137 % (ff_hot): the timed model with its parameters from block runs at each corner, against the whole oscillator | `model` |
 | stretch: drift from -40 C to 105 C | at most 1 % | 7.31 %, missed | `temp_drift`, tt |
 
 The drawn rcc is 132.0 um x 88.8 um (11,658 um2; `doc/rcc_layout.png`, made by
@@ -86,9 +86,13 @@ every corner is written by `signoff run` to `build/signoff/mikosc/spec/table.md`
 | clk | out | 4 MHz clock, about 50 % duty, drives a kit buffer |
 | ibc | test | comparator bias node |
 
-The design, its operating point and its switch order are in `doc/design.rst`; the
-design review is in `doc/design_review.rst` and the failures met while designing are in
-`doc/design_notes.rst`.
+The datasheet is `doc/datasheet.rst`, with its plots made by `make datasheet` from a
+CI run's folder. The timed SystemVerilog model for the chip's simulations is
+`model/mikosc.sv` (the same ports, vref and vdd as `real` inputs); its parameters at each
+corner are written by the `model` bench into `model_params.txt` in its run folder. The
+design, its operating point, its switch order and the model's equation are in
+`doc/design.rst`; the design review is in `doc/design_review.rst` and the failures met
+while designing are in `doc/design_notes.rst`.
 
 ## Build and test
 
@@ -108,7 +112,17 @@ Run the tests:
     make test
 
 CI (`.ci/run`) builds everything from source, runs `make test`, runs `signoff run` on
-each configuration in `signoff/` and prints `signoff/pending`.
+each configuration in `signoff/` and prints `signoff/pending`. Four planted faults, each a
+patch in `tests/faults/` that signoff applies to a copy, must be caught: the converter's
+Miller capacitor a quarter of its size (`converter_stability`), an integrator MIM unit
+drawn at half its length, which moves the model's C (`function_tt`), the chopper phases
+allowed to overlap (`logic_bench`), and a chopper gate wired to the wrong phase in the
+rcc layout (LVS, `signoff/rcc.toml`).
+
+Outside CI, recorded make targets: `make crossings` (block benches at five more corners),
+`make noise` (the period jitter, estimated from `.noise`), `make area` (drawn and
+estimated areas), `make layout_png` and `make datasheet` (the datasheet's plots, from
+`RUN=build/signoff/mikosc` by default; needs gnuplot).
 
 ## Layout of the repository
 
@@ -118,9 +132,10 @@ each configuration in `signoff/` and prints `signoff/pending`.
 | `layout/` | Tcl scripts that draw comp and rcc in Magic (`make layout`, into `build/layout/`) |
 | `spice/` | the top level `mikosc` |
 | `rtl/` | the sequencing logic |
+| `model/` | the timed SystemVerilog model and its analog core for the logic bench |
 | `benches/` | signoff benches (decks and Tcl command benches) |
 | `scripts/` | synthesis, SPICE conversion and the measurement library |
 | `flow/` | the stock OpenROAD flow set-up for the logic |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `tests/` | tcltest tests of the measurements and layout geometry, logic testbenches, cases, planted faults |
-| `doc/` | design, review and design notes |
+| `doc/` | datasheet and its plots, design, review and design notes |
