@@ -30,6 +30,11 @@ Every figure names the run that made it and what it was simulated on:
 tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff,
 1.98 V, 105 C, resistors and capacitors low).
 
+The figures and the four plots below come from the CI run of commit 965a151 (a clean
+clone, ``.ci/run``). The plots ``datasheet_*.png`` are generated files: ``make datasheet
+RUN=<that run's build/signoff/mikosc>`` (``scripts/datasheet.tcl``) draws them from the
+figures the benches printed, the start-up run's table and the timed model.
+
 Ports
 -----
 
@@ -138,7 +143,7 @@ Electrical characteristics
    * - timed model against the transistors, code 64
      - 0.5 % max
      - 0.059 % (tt), 0.042 % (ss_cold), 0.137 % (ff_hot)
-     - model against extracted, ``model``
+     - model against extracted, CI ``model``
    * - period jitter, tt, code 64
      - none
      - about 182 ps rms, 728 ppm of the period

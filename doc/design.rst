@@ -722,7 +722,7 @@ its run folder, runs the model in Icarus (``benches/model_tb.sv``) at code 64 an
   dV scaled by the oscillator's sink current over the core's. Its tests are in
   ``tests/modelparam.test``.
 
-.. list-table:: Model parameters and agreement (``signoff sim signoff/mikosc.toml model``, rcc extracted)
+.. list-table:: Model parameters and agreement (``model``, CI, rcc extracted; ``signoff sim`` by hand gave the same figures)
    :header-rows: 1
 
    * - corner
@@ -777,6 +777,10 @@ vc2 drives the sensing comparator's negative input in phase B, and its effective
 capacitance over the swing is 1.2 % above vc1's at tt (2.648 pF against 2.616 pF). The
 model takes the mean, as only the full period is compared.
 
-The model's core for the logic's bench, ``model/mikosc_core.sv``, turns the logic's
-switch lines into the comparators' events with the same equations; the logic bench runs
-the RTL and the netlist against it (``benches/logic_bench.tcl``).
+The model's analog core for the logic's bench, ``model/mikosc_core.sv``, turns the
+logic's switch lines into the comparators' events: two ramps, the chopper, the
+threshold-advance loop with C_S, C_L and the sink, and two comparators with delay and
+offset, at the design's typical values. The logic bench (``benches/logic_bench.tcl``)
+runs the RTL and the netlist against it, with its hostile cases wrapped around the
+core's s and r, and counts a failure for each settled half-period more than 2 % from the
+period equation with the core's values (0 on both views in CI).

@@ -356,8 +356,8 @@ with the whole oscillator at the same corner (the model bench's own runs, by han
      - None in the circuit. The model carries it as an offset V_OFF, taken from the
        decision core's levels, with C from the core's own ramps.
      - ``model`` at every corner (CI)
-     - err_pct 0.059 % (tt), 0.042 % (ss_cold), 0.137 % (ff_hot), ``signoff sim`` by
-       hand on the commit before CI, met
+     - err_pct 0.059 % (tt), 0.042 % (ss_cold), 0.137 % (ff_hot) (``model``, CI,
+       extracted rcc), met
    * - M2
      - The two integrators' ramps differ: vc2 rises 3.5 % slower than vc1 between 0.1 V
        and 0.4 V at tt and its mean capacitance over its swing is 1.2 % higher, as it

@@ -63,10 +63,14 @@ extracted against 2.87 ns on its schematic (`comp_delay`, by hand; over the plan
 open), the untrimmed frequency at tt is 3.895 MHz against 3.925 MHz, and the trim margin
 at ss_cold 1.19 % against 1.61 %.
 
-CI took 227.1 core-minutes in its last run (31 min 2 s on 8 cores, of which 28 min 32 s
-in `signoff run signoff/mikosc.toml`), with rcc extracted, against the 150 core-minutes
-that it is meant to stay under and the 30 minutes that it must finish in:
-this is open (`signoff/pending`, `ci_time`). A whole-oscillator microsecond costs about
+CI took 306.1 core-minutes in its last run (57 min 53 s on 8 cores, of which 54 min 55 s
+in `signoff run signoff/mikosc.toml`), with rcc extracted, the timed model's bench and four
+planted faults, against the 150 core-minutes that it is meant to stay under and the 30
+minutes that it must finish in: this is open (`signoff/pending`, `ci_time`). For about
+40 minutes of that run another `signoff run` of two ngspice jobs shared the machine, so
+its time is not a clean measure; the run before, without the model and two of the
+faults, took 227.1 core-minutes and 31 min 2 s. The `model` bench takes about 5 minutes
+of CPU a corner (a converter run, a core run and a whole-oscillator run). A whole-oscillator microsecond costs about
 21 % more on the extraction (a 0.5 us run at tt by hand: 20.7 s of analysis against
 16.2 s), and the runs had to grow where the extracted loop settles more slowly (2.4 us
 for the mismatch samples, 1.8 us after a bias step, 2.6 us at ss).
@@ -115,7 +119,8 @@ CI (`.ci/run`) builds everything from source, runs `make test`, runs `signoff ru
 each configuration in `signoff/` and prints `signoff/pending`. Four planted faults, each a
 patch in `tests/faults/` that signoff applies to a copy, must be caught: the converter's
 Miller capacitor a quarter of its size (`converter_stability`), an integrator MIM unit
-drawn at half its length, which moves the model's C (`function_tt`), the chopper phases
+drawn at half its length, which moves the model's C (`function_tt`: 4.375 MHz at tt
+in the last CI run), the chopper phases
 allowed to overlap (`logic_bench`), and a chopper gate wired to the wrong phase in the
 rcc layout (LVS, `signoff/rcc.toml`).
 
