@@ -63,7 +63,7 @@ Ports
      - in
      - Static trim code 0 to 127, trim0 the least significant bit. The frequency rises
        by about 0.385 % a code; code 64 is untrimmed. Hold the code steady while en is
-       high; a new code takes effect at the next ramp.
+       high; a new code changes I_REF through the converter, which settles within about 2 us.
    * - clk
      - out
      - About 50 % duty. The benches load it with a kit buffer (sky130_fd_sc_hd__buf_2).
