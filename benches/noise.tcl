@@ -251,14 +251,6 @@ proc noise::check_totals {text} {
     return $found
 }
 
-proc noise::read_text {path} {
-    if {[catch {open $path r} handle]} {
-        error "noise: cannot read $path"
-    }
-    set text [read $handle]
-    close $handle
-    return $text
-}
 
 # write a deck, run it in ngspice (one thread, set in the deck) and return its log;
 # any error in the log fails
@@ -272,7 +264,7 @@ proc noise::simulate {dir name text} {
     if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
         error "noise: ngspice failed on $name ($message); see $log"
     }
-    set output [read_text $log]
+    set output [measure::read_text $log]
     foreach line [split $output \n] {
         if {[regexp -nocase {^\s*(error|fatal)} $line] || [string match -nocase "*failed*" $line]
                 || [string match "*could not find*" $line] || [string match "*Timestep too small*" $line]
@@ -292,7 +284,7 @@ proc noise::header {} {
     if {![file readable $lib]} {
         error "noise: no model library $lib"
     }
-    if {![regexp -line {^\.lib\s+tt\s*$} [read_text $lib]]} {
+    if {![regexp -line {^\.lib\s+tt\s*$} [measure::read_text $lib]]} {
         error "noise: $lib has no section tt"
     }
     return ".lib $lib tt\n.temp $temp_c\n"

@@ -3,6 +3,7 @@
 # core from the schematic netlists (device footprints times a layout overhead)
 
 source [file join [file dirname [file normalize [info script]]] netcmp.tcl]
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval area {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -41,14 +42,6 @@ namespace eval area {
     variable overhead_mim 1.17
 }
 
-proc area::read_text {path} {
-    if {[catch {open $path r} handle]} {
-        error "area: cannot read $path"
-    }
-    set text [read $handle]
-    close $handle
-    return $text
-}
 
 # the number in a value field; anything else is a garbled line
 proc area::number {value line} {
@@ -210,7 +203,7 @@ proc area::device {line} {
 proc area::lef_sizes {path} {
     set sizes [dict create]
     set macro {}
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [measure::read_text $path] \n] {
         if {[regexp {^\s*MACRO\s+(\S+)} $line -> macro]} {
             continue
         }
@@ -303,7 +296,7 @@ proc area::estimate {sums utilization} {
 
 # the placement utilization of the logic that the stock flow uses, from its config.mk
 proc area::flow_utilization {config} {
-    if {![regexp -line {^\s*export\s+CORE_UTILIZATION\s*=\s*(\S+)\s*$} [read_text $config] -> percent]} {
+    if {![regexp -line {^\s*export\s+CORE_UTILIZATION\s*=\s*(\S+)\s*$} [measure::read_text $config] -> percent]} {
         error "area: no CORE_UTILIZATION in $config"
     }
     return [expr {[number $percent $config] / 100.0}]
@@ -361,7 +354,7 @@ proc area::drawn {names dir work} {
     if {[catch {exec magic -dnull -noconsole -rcfile $rc $script < /dev/null > $log 2>@1} message]} {
         error "area: Magic failed ($message); see $log"
     }
-    return [parse_bboxes [read_text $log] $names]
+    return [parse_bboxes [measure::read_text $log] $names]
 }
 
 # Estimates of the core's blocks: the instances of the top level, each with its sums

@@ -2,20 +2,13 @@
 # MOS count of a netlist of kit cells
 
 source [file join [file dirname [file normalize [info script]]] netcmp.tcl]
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval count_mos {
     variable kit_spice [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] \
         sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 }
 
-proc count_mos::read_text {path} {
-    if {[catch {open $path r} handle]} {
-        error "count_mos: cannot read $path"
-    }
-    set text [read $handle]
-    close $handle
-    return $text
-}
 
 # MOS devices of each subcircuit in a SPICE text
 proc count_mos::cell_counts {text} {
@@ -41,7 +34,7 @@ proc count_mos::count {netlist top {kit {}}} {
     if {$kit eq {}} {
         set kit $kit_spice
     }
-    set kit_counts [cell_counts [read_text $kit]]
+    set kit_counts [cell_counts [measure::read_text $kit]]
     if {[dict size $kit_counts] == 0} {
         error "count_mos: no cells in $kit"
     }

@@ -4,6 +4,16 @@ namespace eval measure {
     namespace export *
 }
 
+# the whole text of a file; a file that cannot be opened fails
+proc measure::read_text {path} {
+    if {[catch {open $path r} handle]} {
+        error "measure: cannot read $path"
+    }
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # read a wrdata table with a name row
 proc measure::read_table {path} {
     if {![file exists $path]} {

@@ -20,7 +20,7 @@ test count-cells {each kind of cell is counted once per instance} -body {
 } -result {2 1}
 
 test count-appended {cell definitions after the subcircuit are not instances} -body {
-    set counts [count_mos::cell_counts [count_mos::read_text [case logic_small.spice]]]
+    set counts [count_mos::cell_counts [measure::read_text [case logic_small.spice]]]
     list [dict get $counts sky130_fd_sc_hd__inv_1] [dict get [count_mos::count [case logic_small.spice] small] total]
 } -result {2 22}
 
