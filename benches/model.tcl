@@ -233,19 +233,11 @@ dict for {key value} $params {
     puts $f [format "%-8s %.9g" $key $value]
 }
 close $f
-set image [file join $dir model.vvp]
-set command [list iverilog -g2012 -s tb_mikosc_model -o $image]
-dict for {key value} $params {
-    lappend command -Ptb_mikosc_model.$key=[format %.9g $value]
-}
-lappend command -Ptb_mikosc_model.CODE=$code -Ptb_mikosc_model.VREF_IN=$vref_node \
-    -Ptb_mikosc_model.VDD_IN=$vdd [file join $root model mikosc.sv] [file join $root benches model_tb.sv]
-if {[catch {exec {*}$command 2>@1} message]} {
-    error "model: iverilog failed: $message"
-}
-if {[catch {exec vvp -n $image} output]} {
-    error "model: vvp failed: $output"
-}
+set overrides [dict map {key value} $params {format %.9g $value}]
+dict set overrides CODE $code
+dict set overrides VREF_IN $vref_node
+dict set overrides VDD_IN $vdd
+set output [modelparam::icarus [file join $dir model.vvp] $overrides]
 puts $output
 if {![regexp -line {^f_mhz = (\S+)$} $output -> f_model]} {
     error "model: the model bench printed no frequency"

@@ -13,7 +13,7 @@
 #     datasheet_startup.png  clock and converter from enable at tt (transistors)
 # Each plot's title names where its points come from.
 
-source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] modelparam.tcl]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set run [file normalize [expr {$argc > 0 ? [lindex $argv 0] : [file join $root build signoff mikosc]}]]
@@ -74,18 +74,11 @@ proc model_params {corner} {
 
 # the model's frequency at every code, {code f_mhz ...}
 proc model_sweep {corner} {
-    global root work
+    global work
     set params [model_params $corner]
-    set image [file join $work sweep_$corner.vvp]
-    set command [list iverilog -g2012 -s tb_mikosc_model -o $image -Ptb_mikosc_model.SWEEP=1]
-    dict for {key value} $params {
-        lappend command -Ptb_mikosc_model.$key=$value
-    }
-    lappend command -Ptb_mikosc_model.VREF_IN=[dict get $params VREF] \
-        [file join $root model mikosc.sv] [file join $root benches model_tb.sv]
-    exec {*}$command
+    set overrides [dict merge $params [dict create SWEEP 1 VREF_IN [dict get $params VREF]]]
     set result {}
-    foreach line [split [exec vvp -n $image] \n] {
+    foreach line [split [modelparam::icarus [file join $work sweep_$corner.vvp] $overrides] \n] {
         if {[regexp {^code (\d+) f_mhz (\S+)$} $line -> code f]} {
             lappend result $code $f
         }

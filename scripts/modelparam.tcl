@@ -19,7 +19,9 @@
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
-namespace eval modelparam {}
+namespace eval modelparam {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
 
 proc modelparam::number {name value} {
     if {![string is double -strict $value] || [string match -nocase *n* $value]} {
@@ -163,6 +165,25 @@ proc modelparam::residual {vref v_cross v_ped dv_core sink_ratio t_d1 c c_over_i
     set v_off [expr {$v_kick - $v_ped}]
     set t_del [expr {$t_d1 + $c - $dv_core * $sink_ratio * $c_over_i}]
     return [dict create v_kick $v_kick v_off $v_off t_del $t_del]
+}
+
+# run the model's bench (benches/model_tb.sv around model/mikosc.sv) in Icarus with a
+# dict of parameter overrides, the image at the given path; returns what it printed, and
+# fails with Icarus's words when it fails to build or run
+proc modelparam::icarus {image overrides} {
+    variable root
+    set command [list iverilog -g2012 -s tb_mikosc_model -o $image]
+    dict for {key value} $overrides {
+        lappend command -Ptb_mikosc_model.$key=$value
+    }
+    lappend command [file join $root model mikosc.sv] [file join $root benches model_tb.sv]
+    if {[catch {exec {*}$command 2>@1} message]} {
+        error "modelparam: iverilog failed: $message"
+    }
+    if {[catch {exec vvp -n $image} output]} {
+        error "modelparam: the model bench failed: $output"
+    }
+    return $output
 }
 
 # the model's half-period at a code, in s (the period equation above)

@@ -3,21 +3,16 @@
 package require tcltest
 namespace import tcltest::*
 
+source [file join [file dirname [file normalize [info script]]] .. scripts modelparam.tcl]
+
 set root [file normalize [file join [file dirname [info script]] ..]]
 set work [file join $root build tests model]
 file mkdir $work
 
 # run the model bench with parameter overrides; returns its output
 proc model_bench {args} {
-    global root work
-    set image [file join $work tb.vvp]
-    set command [list iverilog -g2012 -s tb_mikosc_model -o $image]
-    foreach {key value} $args {
-        lappend command -Ptb_mikosc_model.$key=$value
-    }
-    lappend command [file join $root model mikosc.sv] [file join $root benches model_tb.sv]
-    exec {*}$command
-    return [exec vvp -n $image]
+    global work
+    return [modelparam::icarus [file join $work tb.vvp] $args]
 }
 
 proc figure {output name} {
