@@ -10,7 +10,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 
 export TMPDIR := /tmp
 
-.PHONY: all netlist logic test clean crossings layout noise area datasheet
+.PHONY: all netlist logic test clean crossings trim_reach layout noise area datasheet
 
 all: netlist logic layout
 
@@ -56,6 +56,11 @@ $(BUILD)/spice/mikosc_logic.spice: $(BUILD)/logic/mikosc_logic.v scripts/logic_s
 # that crossings/mikosc.toml adds, outside CI; logs in build/crossings/
 crossings: netlist logic
 	tclsh scripts/crossings.tcl
+
+# trim reach: both trim ends of the whole oscillator, each from its own run, at the
+# crossings of crossings/trim_reach.toml, outside CI; runs in build/signoff/trim_reach/
+trim_reach: all
+	signoff sim crossings/trim_reach.toml trim_reach -j 4
 
 # noise: the period jitter at tt on the schematic, ESTIMATED from .noise of the blocks at
 # their operating points (ngspice has no periodic noise analysis), outside CI; decks,
