@@ -47,15 +47,13 @@ vibc ibc b1 0
 xbias b1 b1 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 .ends
 
-* capacitor pair as in integ and rcc: C = 4 unit MIM capacitors, C_S = 1,
+* capacitor pair as in integ and rcc: C = 2 MIM units of 24.75 um, C_S = 1 of 17.5 um,
 * both driven through 1 kOhm
 .subckt cpair ac
 rsrc ac a 1k
 vc a c 0
-xc1 c 0 sky130_fd_pr__cap_mim_m3_1 W=17.5 L=17.5 MF=1
-xc2 c 0 sky130_fd_pr__cap_mim_m3_1 W=17.5 L=17.5 MF=1
-xc3 c 0 sky130_fd_pr__cap_mim_m3_1 W=17.5 L=17.5 MF=1
-xc4 c 0 sky130_fd_pr__cap_mim_m3_1 W=17.5 L=17.5 MF=1
+xc1 c 0 sky130_fd_pr__cap_mim_m3_1 W=24.75 L=24.75 MF=1
+xc2 c 0 sky130_fd_pr__cap_mim_m3_1 W=24.75 L=24.75 MF=1
 vs a s 0
 xs s 0 sky130_fd_pr__cap_mim_m3_1 W=17.5 L=17.5 MF=1
 .ends
@@ -185,7 +183,7 @@ else
   print ratio_sigma_pct ravg_sigma_pct ich12_sigma_pct slope_sigma_pct sink_sigma_pct iavg_sigma_pct
 end
 
-* capacitors at 1 MHz: C = imag(i/v)/(2 pi f); C_S/C, and one C of 4 units
+* capacitors at 1 MHz: C = imag(i/v)/(2 pi f); C_S/C, and one C of 2 units
 * (a new plot: the vectors above are not seen from it)
 ac lin 1 1meg 1meg
 let n = 40

@@ -40,7 +40,7 @@ xseq vdd vss en s r ph phb rw1 rw1b rw2 rw2b up upb pre preb shr shrb
 
 .ends rcc_alone
 
-* integrator: 4 unit MIM capacitors, PMOS source and NMOS sink of iint (parameter, 10 uA
+* integrator: 2 MIM units of 24.75 um as in integ, PMOS source and NMOS sink of iint (parameter, 10 uA
 * in rcc_bias) from bench references (L=2 copies, as in rcc_loop), minimum-length NMOS
 * switches of W=1 (the ramp stays under 0.7 V); the reset switch is W=10 to empty C in
 * the 4 ns from r to the last tap at every corner; 20 fF of wire on vc
@@ -56,10 +56,8 @@ xscd ps chgb dump vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd
 xsd ns dis vc vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 xsdd ns disb dump vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 xsr vc rst vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=11.58 ps=23.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0
-xc1 vc vss sky130_fd_pr__cap_mim_m3_1 W=17.5 L=17.5 MF=1
-xc2 vc vss sky130_fd_pr__cap_mim_m3_1 W=17.5 L=17.5 MF=1
-xc3 vc vss sky130_fd_pr__cap_mim_m3_1 W=17.5 L=17.5 MF=1
-xc4 vc vss sky130_fd_pr__cap_mim_m3_1 W=17.5 L=17.5 MF=1
+xc1 vc vss sky130_fd_pr__cap_mim_m3_1 W=24.75 L=24.75 MF=1
+xc2 vc vss sky130_fd_pr__cap_mim_m3_1 W=24.75 L=24.75 MF=1
 cw_vc vc vss 20f
 .ends integ_stand_in
 

@@ -16,7 +16,7 @@ xsinkd nsink nsink 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4
 xsink icp_m nsink 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 vicp icp icp_m 0
 
-* integrator stand-in: 4 unit MIM capacitors, PMOS source and NMOS sink of 10 uA
+* integrator stand-in: 2 MIM units of 24.75 um as in integ, PMOS source and NMOS sink of 10 uA
 .subckt integ_tb vdd vc chg chgb dis disb rst dump
 irefp pg 0 10u
 xpd pg pg vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
@@ -29,10 +29,8 @@ xscd ps chgb dump 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2
 xsd ns dis vc 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 xsdd ns disb dump 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 xsr vc rst 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-xc1 vc 0 sky130_fd_pr__cap_mim_m3_1 W=17.5 L=17.5 MF=1
-xc2 vc 0 sky130_fd_pr__cap_mim_m3_1 W=17.5 L=17.5 MF=1
-xc3 vc 0 sky130_fd_pr__cap_mim_m3_1 W=17.5 L=17.5 MF=1
-xc4 vc 0 sky130_fd_pr__cap_mim_m3_1 W=17.5 L=17.5 MF=1
+xc1 vc 0 sky130_fd_pr__cap_mim_m3_1 W=24.75 L=24.75 MF=1
+xc2 vc 0 sky130_fd_pr__cap_mim_m3_1 W=24.75 L=24.75 MF=1
 .ends
 vdump dump 0 0.25
 xint1 vdd vc1 chg1 chg1b dis1 dis1b rst1 dump integ_tb

@@ -22,7 +22,7 @@ module mikosc #(
   parameter real VREF    = 0.5,      // V, reference at which I was taken
   parameter real I       = 9.9e-6,   // A, integrator current at code 64 and VREF
   parameter real C       = 2.61e-12, // F, integrator capacitance with its switch's charge
-  parameter real STEP    = 0.38,     // %, trim step of the current, a code
+  parameter real STEP    = 0.398,    // %, trim step of the current, a code
   parameter real V_OFF   = 0.0,      // V, residual offset of the threshold on the ramps
   parameter real T_DEL   = 0.0,      // s, residual delay in each half-period
   parameter real T_START = 1.5e-6,   // s, from the rise of en to the first clock edge

@@ -24,7 +24,7 @@ module mikosc_core #(
   parameter real VREF = 0.5,        // V, precharge of C_S and C_L; V_TH sits the advance below it
   parameter real VDD = 1.8,         // V, a ramp stops at the supply
   parameter real I = 10.0e-6,       // A, each integrator's source and sink: 8 units of I_REF/2
-  parameter real C = 2.6e-12,       // F, each integrator: 4 unit MIM capacitors and their wiring
+  parameter real C = 2.6e-12,       // F, each integrator: 2 MIM units and their wiring
   parameter real K_SINK = 0.125,    // loop sink over I: 1 unit against 8
   parameter real C_S = C / 4.0,     // F, sampling capacitor: 1 unit MIM capacitor
   parameter real C_L = C_S,         // F, loop capacitor: 1 unit, so each share moves V_TH by half its error

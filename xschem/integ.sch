@@ -17,22 +17,14 @@ C {ipin.sym} 0 -200 0 0 {name=p9 lab=disb}
 C {ipin.sym} 0 -180 0 0 {name=p10 lab=rst}
 C {ipin.sym} 0 -160 0 0 {name=p11 lab=rstb}
 C {ipin.sym} 0 -140 0 0 {name=p12 lab=park}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 0 0 0 {name=C1 model=cap_mim_m3_1 W=17.5 L=17.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 0 0 0 {name=C1 model=cap_mim_m3_1 W=24.75 L=24.75 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 -30 0 0 {name=l12 lab=vc}
 C {lab_pin.sym} 100 30 0 0 {name=l13 lab=vss}
-T {unit MIM, C = 4 units (about 2.5 pF) so C_S/C = 1/4 by construction} 140 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=C2 model=cap_mim_m3_1 W=17.5 L=17.5 MF=1 spiceprefix=X}
+T {MIM unit of 24.75 um, two of them: the area of four 17.5 um units (C_S/C near 1/4), with less edge per area, so less spread at the cap corners} 140 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=C2 model=cap_mim_m3_1 W=24.75 L=24.75 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 0 {name=l14 lab=vc}
 C {lab_pin.sym} 200 30 0 0 {name=l15 lab=vss}
 T {unit MIM} 240 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C3 model=cap_mim_m3_1 W=17.5 L=17.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 300 -30 0 0 {name=l16 lab=vc}
-C {lab_pin.sym} 300 30 0 0 {name=l17 lab=vss}
-T {unit MIM} 340 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=C4 model=cap_mim_m3_1 W=17.5 L=17.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 400 -30 0 0 {name=l18 lab=vc}
-C {lab_pin.sym} 400 30 0 0 {name=l19 lab=vss}
-T {unit MIM} 440 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=MC L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -230 0 0 {name=l20 lab=ich}
 C {lab_pin.sym} 580 -200 0 0 {name=l21 lab=chg}
