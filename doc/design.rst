@@ -16,19 +16,24 @@ quantity               value           note
 =====================  ==============  ===========================================
 V_REF                  0.5 V           from outside, source 1 kOhm or less
 I_REF                  2.5 uA          V_REF across the string below the tap
-R (code 64)            about 200 kOhm  res_high_po, 127 geometric segments
+R (code 64)            about 199 kOhm  res_high_po, 127 geometric segments
 unit current           1.25 uA         I_REF/2, one unit PMOS of the mirror
 I (each integrator)    10 uA           8 units
 I/8 (loop sink)        1.25 uA         1 unit, NMOS turn-around
 I_BC (comparators)     5 uA            4 units, into the bias diode at ibc
-C (each integrator)    about 2.5 pF    4 unit MIM capacitors
-C_S, C_L               C/4 each        1 unit MIM capacitor each
+C (each integrator)    about 2.5 pF    2 MIM units of 24.75 um
+C_S, C_L               C/4 each        1 MIM unit of 17.5 um each
 ramp slope I/C         4 mV/ns
 half period            V_REF*C/I       125 ns
 =====================  ==============  ===========================================
 
-The unit MIM capacitor is cap_mim_m3_1 with W = L = 17.5 um. C, C_S and C_L are
-all built from it, so C_S/C = 1/4 holds by construction.
+C_S and C_L are each one cap_mim_m3_1 unit of 17.5 um x 17.5 um, and each integrator's C
+is two units of 24.75 um x 24.75 um, the area of four small units. The kit's model widens
+every plate by 0.15 um, so C_S/C is 0.5 % above 1/4 at typical, and it moves by 0.3 %
+either way at the capacitor corners, which moves the threshold advance by as much. The
+larger units carry less edge for their area: the kit's 95 nm edge shift at cap high and
+low moves a 24.75 um unit by 0.76 % against 1.08 % for a 17.5 um unit, and the trim range
+needs that 0.6 % less spread of C (see "Trim range").
 
 While a sink is not discharging its integrator, its current comes from park, a node
 that a follower in the mirror holds about one V_GS above vss (0.46 V at tt, 0.53 V at
@@ -189,9 +194,10 @@ shrb), 16.6 fF on vc1 and 18.4 fF on vc2, and about 51 fF on cs and 69 fF on vth
 29.6, 24.5, 24.8, 13.2, 13.5, 17.7, 24.1, 56.9 and 71.8 fF on the first layout). Of
 these, 27.7 fF is the capacitance that Magic's extraction puts between a MIM unit's two
 plates beside the device itself (one unit extracted alone shows it), the same on C_S and
-C_L. The whole oscillator with rcc and comp from their layouts settles at 256.8 ns at
-tt, against 254.8 ns on the schematic and 260.2 ns with the first layout (``signoff sim
-signoff/mikosc.toml osc --corner tt``; the design notes give the causes and the steps).
+C_L. Before the trim range was reworked, the whole oscillator with rcc and comp from
+their layouts settled at 256.8 ns at tt, against 254.8 ns on the schematic and 260.2 ns
+with the first layout (``signoff sim signoff/mikosc.toml osc --corner tt``; the design
+notes give the causes and the steps); it now settles at 254.3 ns (``osc``, CI).
 ``rcc_loop`` at tt on that netlist (``signoff sim signoff/mikosc.toml rcc_loop --corner
 tt -j 1``), against the schematic without wire estimates and the first layout:
 
@@ -226,7 +232,7 @@ full rules, LVS, and the specification's row 2 on the block alone, ``bias_halved
 the extracted rcc alone inside ``benches/rcc_alone.spice``, whose stand-ins belong to the
 bench and not to the IP:
 
-* two integrators of four unit MIM capacitors each, with PMOS and NMOS copies of 10 uA
+* two integrators of two 24.75 um MIM units each, with PMOS and NMOS copies of 10 uA
   bench references and kit NMOS switches;
 * the I/8 loop sink as an NMOS copy of a 1.25 uA diode, and the comparators' bias at ib
   as a PMOS copy of a bench reference;
@@ -247,18 +253,20 @@ moves as the decision time does.
 =========  ===============  ===========  ===========
 corner     half-period      shift (ns)   shift (%)
 =========  ===============  ===========  ===========
-tt         127.93 ns        0.234        0.183
-ss_cold    143.50 ns        0.379        0.264
-ff_hot     112.81 ns        0.110        0.098
+tt         127.35 ns        0.202        0.159
+ss_cold    142.49 ns        0.329        0.231
+ff_hot     112.63 ns        0.274        0.243
 =========  ===============  ===========  ===========
 
 These are extracted rcc figures from the CI run of ``signoff run signoff/rcc.toml``
-(runs of 4.0 us, about 140 s each); by hand with runs of 2.0 us tt gave 0.198 %. With rcc
-inside its integrators, mirror, logic and timer from their schematics, the same bench
-gave 0.152 %, 0.161 % and 0.156 % before, a figure that signoff judged on the
-schematic. The stand-in sequencer is faster than the project's logic and has no blanking
-or back filter, so the two benches do not give the same figure; the row at ss_cold
-keeps about 12 % of its limit.
+(runs of 4.0 us, about 265 s each inside CI). With each stand-in integrator's C as four
+17.5 um units, before they became two 24.75 um units as in integ, the same run gave
+0.183 %, 0.264 % and 0.098 %; the shift at ff_hot, 0.11 ns then and 0.27 ns now, moves
+with small changes of the sequence's timing. With rcc inside its integrators, mirror,
+logic and timer from their schematics, the same bench gave 0.152 %, 0.161 % and 0.156 %
+before, a figure that signoff judged on the schematic. The stand-in sequencer is faster
+than the project's logic and has no blanking or back filter, so the two benches do not
+give the same figure; the row at ff_hot keeps about 19 % of its limit.
 
 The timer
 ---------
@@ -367,7 +375,9 @@ root-sum-square, shifts of rows 2 and 5 as a sum. The measured column gives each
 source's sigma of frequency from the block mismatch benches, ``budget_mc`` (v2i with
 its mirror, and capacitor pairs, 80 copies at tt in four draws of 20) and ``comp_mc``
 (the comparator, 80 copies at tt in two draws of 40), both ``signoff sim`` on the
-schematic, and the whole oscillator's figures from CI.
+schematic, and the whole oscillator's figures from CI. ``budget_mc`` ran with each
+integrator's C as four 17.5 um units and was not run again after they became two
+24.75 um units of the same area, whose mismatch is the same to first order.
 
 ==============================  ========  ========  ========  ==================================
 source                          row 3     row 2     row 5     measured, sigma of f
@@ -386,11 +396,11 @@ resistor and MIM mismatch       0.13      -         -         0.097 % (string 0.
 charge reaching C_L and ramps   -         0.03      0.05      see R1 and R3 of the review
 vref loading                    -         0.03      0.03      icp dumps into vref: 1.25 uA
 total                           0.47      0.19      0.30      0.378 % by root-sum-square;
-                                                              whole oscillator 0.421 %
+                                                              whole oscillator 0.376 %
                                                               (``osc_mc``, CI, extracted
                                                               rcc; 0.351 % schematic), at
-                                                              most 0.269 % at half bias,
-                                                              supply 0.318 % (``supply``,
+                                                              most 0.176 % at half bias,
+                                                              supply 0.231 % (``supply``,
                                                               ss_cold)
 ==============================  ========  ========  ========  ==================================
 
@@ -407,18 +417,100 @@ size: two units of 3/20 against sixteen. Halving the term needs
 about four times the reference's area. Four times the units at the same unit current
 would either raise I_REF fourfold (a quarter of the string's resistance and 7.5 uA more
 supply current) or grow every copy with it, so that pg would carry 124 units instead of
-31 and the converter's pg pole would fall fourfold against a phase margin of 51.2 deg
+31 and the converter's pg pole would fall fourfold against a phase margin of 51.1 deg
 at ss_cold. A longer unit (L = 40 um) would need about 0.2 V more of V_SG, which the
 pass device does not have at ss_cold and code 127. The term is therefore not reduced;
 row 3 is met with 0.25 % to spare.
 
-Row 1 needs half a trim step plus the residuals: with steps of at most 0.386 %
-(``trim_steps``, tt) the half step is at most 0.193 %; the best code at tt came within
-0.066 % (``trim_search``, CI).
+Row 1 needs half a trim step plus the residuals: with steps of at most 0.3996 %
+(``trim_steps``, tt, CI) the half step is at most 0.200 %; the best code at tt came
+within 0.148 % (``trim_search``, CI: code 68 gives 3.9941 MHz and code 69
+4.0082 MHz).
 
 The tap tree is built of NMOS pass gates. The selected tap and every node on its path
 sit at V_REF, where the PMOS half of a transmission gate never conducts, and the tree
 carries no current.
+
+Trim range
+----------
+
+I_REF is V_REF over the string below the selected tap. The string's 127 segments form a
+geometric series: each code up takes 0.3985 % off the resistance below the tap, from
+256.6 kOhm at code 0 to 154.8 kOhm at code 127 (twelve bottom units of 38.49 um at
+W = 1 um; the segments are 1.47 um to 3.21 um at W = 1.41 um). ``tclsh
+scripts/v2i_string.tcl 0.3985 256.54`` writes the lengths into ``xschem/v2i_str.sch``
+from the step and the resistance at code 0, with each device's head resistance as the
+kit's model has it, on the 0.005 um grid, each length rounded against the running
+total. The steps come out at 0.3982 % to 0.3996 % on the converter alone and the
+current spans 1.6575 from code 0 to code 127 (``trim_steps``, tt, schematic, CI).
+
+Row 4 asks the untrimmed frequency to lie inside that range at every corner. The
+frequency goes as 1/(R C), and 127 steps of at most 0.4 % can never span more than
+1.004^127 = 1.660. The fixed time in each period (the timed model's residual delay
+T_DEL) makes the frequency span about 0.2 % narrower than the current's (1.653 and 1.655
+at 27 C against 1.6575). At the specification's three corners the resistor's temperature
+coefficient works against the process spread, so ``trim_covers`` has room there. The row
+``trim_reach`` of ``crossings/trim_reach.toml`` runs both ends of the range as
+whole-oscillator runs (codes 0, 64 and 127, each from its own run, four periods averaged)
+at the crossings that stress the range most, with the passives paired as at the corners.
+``make trim_reach`` runs it outside CI, four corners at a time, in about 45 minutes
+(about 140 core-minutes).
+
+.. list-table:: Trim reach at the crossings (``make trim_reach``, rcc extracted, commit 0f18e2a)
+   :header-rows: 1
+
+   * - corner
+     - code 64 (MHz)
+     - code 0 (MHz)
+     - code 127 (MHz)
+     - margin over 4.00 MHz
+   * - x_ss_hot_rc_high: ss, 1.62 V, 105 C, res and cap high
+     - 2.9864
+     - 2.3209
+     - 3.8249
+     - -4.38 %, open
+   * - x_ff_cold_rc_low: ff, 1.98 V, -40 C, res and cap low
+     - 5.3062
+     - 4.1141
+     - 6.8209
+     - -2.85 %, open
+   * - x_ss_room_rc_high: ss, 1.8 V, 27 C, res and cap high
+     - 3.1223
+     - 2.4221
+     - 4.0040
+     - +0.10 %
+   * - x_ff_room_rc_low: ff, 1.8 V, 27 C, res and cap low
+     - 5.1481
+     - 3.9949
+     - 6.6101
+     - +0.13 %
+
+Code 0 ran for 5.6 us at three of the corners and for 7.6 us at ff and -40 C, where a
+kick at 3.5 us had left its 5.6 us run unsettled; the bench now runs it for 7.6 us.
+
+At 27 C the untrimmed frequency of slow and fast parts spans 1.649 (3.122 MHz to
+5.148 MHz), and the range is centred on it, so both ends reach 4.00 MHz by about 0.1 %.
+That is about the size of the period's wander from one period to the next at ff, so the
+margin is thin. From a slow part at 105 C to a fast part at -40 C the span is 1.777
+(2.986 MHz to 5.306 MHz): the resistor body's +514 ppm/K adds 7.8 % to a process spread
+that takes the whole range alone. No centring or shape of a 7-bit trim with steps of at
+most 0.4 % reaches both, so a slow part at 105 C and a fast part at -40 C cannot be
+trimmed to 4.00 MHz. The row stays open in ``signoff/pending`` after three recorded
+attempts (design notes). A temperature compensation of the reference resistor, which the
+specification leaves to later work, would close it.
+
+Two changes bought the room at 27 C: the steps at the largest size that the 0.4 % row
+allows after rounding (the span was 1.6295 with steps of 0.385 %), and C made of
+24.75 um MIM units, whose edge moves them less at the capacitor corners.
+
+At ff the whole oscillator's period wanders by up to 0.2 % at -40 C and 0.1 % at 27 C
+from one period to the next. In 4 of the 28 distinct runs at ff that ``trim_reach`` made
+while the range was reworked, one period was cut in two: clk fell, rose again within
+0.5 ns and fell 13 ns to 14 ns later, after which the loop settled over about six
+periods (ff, 1.8 V, 27 C, code 64, at 3.12 us, and three runs at ff, 1.98 V, -40 C, at
+0.94 us to 1.99 us). The same deck run again with more nodes saved and a shorter stop
+time did not cut that period. Its cause is not found, and it is open in
+``signoff/pending``.
 
 Crossings of the ranges
 -----------------------
@@ -433,7 +525,8 @@ core each. Every run keeps what signoff printed, its figures and the rows they b
 ``build/crossings/BENCH.CORNER.log``, and its deck and ngspice log in
 ``build/signoff/crossings.sim.BENCH.CORNER/``. The target fails only when a run fails to
 run. CI does not run this configuration, because it lies outside ``signoff/``. The whole
-target takes about 28 minutes of CPU time, or 10 minutes on three cores.
+target took about 78 minutes of CPU time, or 32 minutes on three cores, in its last run,
+where ``comp_delay`` ran on the extracted comp (28 minutes of CPU on the schematics).
 
 =============  =======  ======  ======  ==================
 corner         process  supply  temp    resistors and caps
@@ -472,35 +565,35 @@ of the window in all four checks of ``rcc_loop``, also with its input pair shift
        converter_stability, at least 45)
      - 50.3 met
      - 61.3 met
-     - 58.6 met
+     - 58.5 met
      - 46.5 met
      - 69.6 met
    * - ``v2i_loop`` unity-gain frequency over the three codes, MHz
-     - 0.76 to 1.06
+     - 0.76 to 1.07
      - 0.42 to 0.51
      - 0.51 to 0.61
-     - 0.84 to 1.10
-     - 0.44 to 0.63
+     - 0.83 to 1.11
+     - 0.44 to 0.64
    * - ``v2i_start`` I_REF within 1 % after enable, us (1.5 us)
-     - 1.82 over
-     - 1.58 over
-     - 1.27
+     - 1.81 over
+     - 1.57 over
+     - 1.26
      - 1.80 over
      - 2.44 over
    * - ``v2i_start`` I_REF overshoot after enable, %
-     - 18.4
-     - 28.7
-     - 70.8
-     - 18.8
-     - 255
+     - 18.3
+     - 28.2
+     - 70.0
+     - 18.7
+     - 254
    * - ``v2i_start`` final I_REF, uA
-     - 2.60
-     - 2.43
-     - 2.79
-     - 3.04
-     - 2.09
+     - 2.61
+     - 2.44
+     - 2.80
+     - 3.06
+     - 2.10
    * - ``v2i_start`` highest string top after enable, V
-     - 0.72
+     - 0.73
      - 0.78
      - 0.95
      - 0.73
@@ -554,23 +647,23 @@ of the window in all four checks of ``rcc_loop``, also with its input pair shift
      - 4, 4, 4, 4, 4
      - 4, 4, 4, 4, 4
    * - ``rcc_loop`` half-period that the bench finds for its ramps, ns
-     - 114.5
-     - 110.6
-     - 102.5
-     - 102.8
-     - 125.0
+     - 114.0
+     - 110.1
+     - 102.2
+     - 102.6
+     - 124.9
    * - ``rcc_loop`` replica delay, rising and falling output, ns
-     - 3.34, 4.26
-     - 3.82, 4.63
-     - 3.25, 3.31
-     - 3.15, 4.07
-     - 3.99, 2.78
+     - 2.98, 3.90
+     - 3.42, 4.25
+     - 2.89, 2.99
+     - 2.81, 3.73
+     - 3.60, 2.45
    * - ``rcc_loop`` V_TH before the second share, V
      - 0.414
      - 0.411
-     - 0.402
-     - 0.406
-     - 0.416
+     - 0.401
+     - 0.405
+     - 0.417
    * - ``timer_tran`` tap_shr and tap_arm after the line's rising edge, ns
      - 1.07, 9.79
      - 1.06, 9.85
@@ -620,6 +713,13 @@ of the window in all four checks of ``rcc_loop``, also with its input pair shift
      - 8.6
      - 21.1
 
+The ``v2i_loop``, ``v2i_start`` and ``rcc_loop`` rows are from a run of the target after
+the trim range was reworked (commit 0f18e2a), ``rcc_loop`` on the rcc schematic, which
+has carried no wire estimates since rcc was drawn. The ``comp_delay``, ``timer_tran`` and
+``logic_tran`` rows are from the first run of the target, on the schematics with their
+wire estimates; the rework does not touch those blocks, and that rerun simulated
+``comp_delay`` on the extracted comp (its logs are in ``build/crossings``).
+
 In ``logic_tran`` the chg and dis paths differ by less than 0.001 ns at every crossing.
 The blanking (tap_blank after the line's rising edge) stays above the replica's delay at
 half bias at every crossing, by 2.34 ns at x_ff_hot_low (6.50 ns against 4.16 ns), by
@@ -632,19 +732,21 @@ Converter start-up
 ^^^^^^^^^^^^^^^^^^
 
 The converter alone brings I_REF within 1 % of its final value later than 1.5 us after
-enable at four crossings. At the slow ones (1.58 us to 1.82 us) the pass device's gate pg
+enable at four crossings. At the slow ones (1.57 us to 1.81 us) the pass device's gate pg
 falls slowly. It reaches its lowest point 0.74 us to 0.96 us after enable, 40 mV to 77 mV
 past its final value, and I_REF, then 18 % to 29 % over its final value, needs about
-0.8 us more to come within 1 %. This is the slow start already open at ss_cold (1.86 us on
+0.8 us more to come within 1 %. This is the slow start already open at ss_cold (1.87 us on
 the whole oscillator).
 
-At x_ff_rc_high the start is the worst of all, 2.44 us with a 255 % overshoot. The
+At x_ff_rc_high the start is the worst of all, 2.44 us with a 254 % overshoot. The
 start-up and the second stage pull pg down to about 0.5 V at both fast crossings (0.50 V
 at 0.26 us after enable here, 0.46 V at 0.38 us at x_ff_hot_low), but at 1.98 V with the
 resistors high pg belongs at 1.11 V. The mirror therefore carries up to 7.4 uA against a
-final 2.09 uA, the string top rises to 1.49 V (0.64 V final), and I_REF comes within 1 %
+final 2.10 uA, the string top rises to 1.49 V (0.64 V final), and I_REF comes within 1 %
 only 2.44 us after enable. At x_ff_hot_low the same pull lands only 0.20 V below a final
-0.67 V, and the overshoot is 71 %.
+0.67 V, and the overshoot is 70 %. The levels and times of pg in this part are from the
+run before the trim rework, which gave settling times within 0.01 us and overshoots
+within 1.5 points of these.
 
 Comparator delay at x_ss_hot
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -722,7 +824,7 @@ its run folder, runs the model in Icarus (``benches/model_tb.sv``) at code 64 an
   dV scaled by the oscillator's sink current over the core's. Its tests are in
   ``tests/modelparam.test``.
 
-.. list-table:: Model parameters and agreement (``model``, CI, rcc extracted; ``signoff sim`` by hand gave the same figures)
+.. list-table:: Model parameters and agreement (``model``, CI, rcc extracted)
    :header-rows: 1
 
    * - corner
@@ -736,40 +838,41 @@ its run folder, runs the model in Icarus (``benches/model_tb.sv``) at code 64 an
      - transistors (MHz)
      - err_pct
    * - tt
-     - 9.924
-     - 2.632
-     - 0.3844
-     - -15.71
-     - 0.347
-     - 1.452
-     - 3.89268
-     - 3.89498
-     - 0.059
+     - 9.979
+     - 2.619
+     - 0.3978
+     - -16.13
+     - 0.499
+     - 1.447
+     - 3.93140
+     - 3.93214
+     - 0.019
    * - ss_cold
-     - 9.067
-     - 2.945
-     - 0.3868
-     - -15.58
-     - 0.792
-     - 1.827
-     - 3.16975
-     - 3.17110
-     - 0.042
+     - 9.117
+     - 2.923
+     - 0.4003
+     - -16.09
+     - 0.963
+     - 1.826
+     - 3.21014
+     - 3.20704
+     - 0.096
    * - ff_hot
-     - 11.026
-     - 2.343
-     - 0.3818
-     - -20.09
-     - 0.257
-     - 1.024
-     - 4.90561
-     - 4.89889
-     - 0.137
+     - 11.088
+     - 2.339
+     - 0.3953
+     - -19.81
+     - 0.169
+     - 1.022
+     - 4.94224
+     - 4.93866
+     - 0.073
 
 The residual is large against the plan's: V_OFF of -16 mV to -20 mV is 3.2 % to 4.0 % of
 the half-period. Most of it is the pedestal that the chopper leaves on a ramp as it
 connects it to the sensing input, which sat at V_TH: 12.1 mV on vc1 and 18.4 mV on vc2
-at tt (the core and whole-oscillator waveforms of ``model``, by hand). The
+at tt (the core and whole-oscillator waveforms of ``model``, by hand, before the
+integrators' MIM units were enlarged). The
 threshold-advance loop does not see it, because it acts on the ramp before the sensing
 edge and not on the threshold, so it shortens each half-period by about 4 ns; it is the
 same in every period and is trimmed out with the rest of R*C. The two ramps also differ:

@@ -854,3 +854,45 @@ in the patched copy. Yosys left the now unused inputs ph_fb_n and phb_fb_n uncon
 is no catch. The patch now ends both feedback inputs on a kept nand2, as the logic does
 for its load match; the patched copy builds, and the logic bench counts 579 failures on
 each view (seed 1), every one a phase that rises without a gap after the other fell.
+
+Trim range: short of the R*C spread at the crossings
+----------------------------------------------------
+
+At the crossings of process, supply and temperature with the passives paired as at the
+specification's corners, the trim range did not reach 4.00 MHz (``make trim_reach``,
+whole-oscillator runs at codes 0, 64 and 127, rcc extracted, two periods averaged). Code
+127 gave 3.743 MHz at ss, 1.62 V and 105 C (-6.42 %) and 3.921 MHz at ss, 1.8 V and
+27 C (-1.97 %); code 0 gave 4.120 MHz at ff, 1.98 V and -40 C (-3.01 %) and 4.002 MHz
+at ff, 1.8 V and 27 C (-0.06 %). The rows at the three corners had passed, because there
+the resistor's temperature coefficient works against the process spread, and
+``osc_trim`` scales the ends from code 64 rather than running them.
+
+Cause: the untrimmed frequency goes as 1/(R C). It ran from 2.949 MHz (slow, hot) to
+5.273 MHz (fast, cold), 1.79 to 1, and from 3.082 MHz to 5.114 MHz at 27 C, 1.66 to 1,
+while the string spanned 1.63 (steps of 0.385 %). 127 steps of at most 0.4 % can never
+span more than 1.004^127 = 1.660, and the oscillator's own fixed time shortens the
+frequency span by about 0.2 % more. Between -40 C and 105 C the res_high_po body's
++514 ppm/K adds 7.8 % to the process spread, which takes the whole span alone.
+
+Attempts (margins at ss and ff, 1.8 V, 27 C):
+
+1. The string alone as a geometric series of 0.3985 % a code on a 0.01 um grid, centred
+   on the two 27 C crossings: -0.07 % and -0.23 %. Its largest step was 0.40004 %
+   (``trim_steps``, tt), over the row's 0.4 %, from rounding the lengths.
+2. The same string with each integrator's C made of two 24.75 um MIM units in place of
+   four 17.5 um units. The kit's 95 nm edge shift at the capacitor corners moves the
+   larger unit by 0.76 % against 1.08 %, so C spreads 0.6 % less: +0.19 % and -0.03 %,
+   and -4.39 % at ss and 105 C. The run at ff and -40 C failed the settle check: its
+   period wanders by up to 0.2 % from one period to the next, which two periods
+   against two do not average out.
+3. Lengths on the 0.005 um grid (steps 0.3982 % to 0.3994 %), four periods averaged:
+   +0.03 % and +0.19 %, -4.42 % at ss and 105 C and -2.84 % at ff and -40 C.
+
+Fix: attempt 3 with the whole range moved 0.08 % up, so that the two 27 C crossings
+keep about the same margin: +0.10 % and +0.13 %, with -4.38 % at ss and 105 C and
+-2.85 % at ff and -40 C. Row 4 now holds at 27 C for slow and fast parts, by margins of
+the size of the period's wander from one period to the next at ff and 27 C (about
+0.1 %). At 105 C for slow parts and at -40 C for fast parts it cannot hold with a 7-bit
+trim of steps of at most 0.4 %: a temperature compensation of the reference resistor,
+which the specification leaves to later work, would be needed, and the row stays open
+with its figures.

@@ -30,7 +30,7 @@ First review
        with C_L afterwards, so V_TH is still while any comparator decides.
      - ``startup.vth_droop_mv``, printed against the review's 0.1 mV; an unmet figure is
        listed in ``signoff/pending``
-     - extracted rcc: 3.07 mV at tt, 7.14 mV at ss_cold, 4.41 mV at ff_hot, open
+     - extracted rcc: 3.06 mV at tt, 7.26 mV at ss_cold, 4.38 mV at ff_hot, open
        (``startup``, CI); schematic 2.50 mV, 2.08 mV and 3.96 mV; three attempts in the
        design notes, the best 1.32 mV at tt on the schematic
    * - R2
@@ -43,7 +43,7 @@ First review
      - ``comp_delay`` bench (delay against bias, slope and history)
      - extracted: 4.95 ns, 1.73 ns more at half bias, tt (``comp_delay``, ``signoff
        sim``, by hand; schematic 3.20 ns and 1.08 ns with wire estimates), over 4 ns (R17,
-       open); the whole oscillator moves 0.269 % at most when the bias halves
+       open); the whole oscillator moves 0.176 % at most when the bias halves
        (``bias_half``, CI, extracted rcc)
    * - R3
      - Each chopper swap moved a comparator input from 0 V onto V_TH, taking 4.5 fC to
@@ -54,7 +54,7 @@ First review
        C_in times the ramp overshoot (see the chopper section of the design document).
      - ``startup.cl_charge_fc``, printed against the budget's 0.625 fC a half-period (the
        0.05 % line); an unmet figure is listed in ``signoff/pending``
-     - extracted rcc: 6.94 fC at tt, 6.82 fC at ss_cold, 8.95 fC at ff_hot, open
+     - extracted rcc: 7.02 fC at tt, 6.93 fC at ss_cold, 8.83 fC at ff_hot, open
        (``startup``, CI); schematic 2.53 fC, 1.62 fC and 3.70 fC, with opposite signs in
        the two phases; three attempts in the design notes
    * - R4
@@ -78,7 +78,7 @@ First review
      - high
      - pg's load in the compensation and the start-up budget.
      - ``startup.iref_us`` at every corner; ``v2i_loop`` with pg's load
-     - 1.52 us at tt and 1.87 us at ss_cold, open; 1.40 us at ff_hot (``startup``, CI,
+     - 1.53 us at tt and 1.87 us at ss_cold, open; 1.40 us at ff_hot (``startup``, CI,
        extracted rcc)
    * - R7
      - Start-up was budgeted at 4 MHz; at ss_cold (3.2 MHz) it came to 4.9 us to 5.7 us
@@ -87,14 +87,15 @@ First review
      - alpha = 0.5 (C_L = C_S), both held at vref while en is low, I_REF settled within
        0.7 us at ss_cold.
      - ``startup`` at every corner
-     - 3.70 us at tt, 4.04 us at ss_cold, 3.84 us at ff_hot, met (``startup``, CI,
+     - 3.70 us at tt, 4.05 us at ss_cold, 3.84 us at ff_hot, met (``startup``, CI,
        extracted rcc)
    * - R8
      - One shift column served rows 2 and 5 and came to 133 % of row 2's limit.
      - medium
      - Separate columns of 0.19 % (row 2) and 0.30 % (row 5) in the error budget.
      - ``bias_half`` and ``supply`` at every corner
-     - ``bias_half`` 0.004 % at tt, 0.030 % at ss_cold, 0.007 % at ff_hot (met, CI);
+     - ``bias_half`` 0.004 % at tt, 0.030 % at ss_cold, 0.007 % at ff_hot (met, CI on
+       the schematic, before rcc was drawn);
        ``supply`` as R4 (``signoff sim``)
    * - R9
      - The C_S precharge drew about 1 uA from vref through 1 kOhm, a 45 mV dip at the V2I
@@ -181,9 +182,9 @@ logic and benches and from whole-oscillator runs with the inner nodes saved.
        37.5 mV at ff_hot (``osc_trim``, ``signoff sim``). With the replica's pair shifted
        by 26.3 mV at tt, 24.3 mV at ss_cold and 30.5 mV at ff_hot, either sign, every window outlasts the
        blanking and f moves by at most 0.06 % (``osc`` deck by hand). With rcc extracted
-       (CI) the start margin is 45.0 mV at tt, 49.9 mV at ss_cold and 48.8 mV at ff_hot,
-       and over the 40 ``osc_mc`` samples the windows last 19.3 ns to 27.9 ns against a
-       blanking of 7.6 ns and the start margin is 38.8 mV to 48.3 mV (26.7 mV to 37.9 mV
+       (CI) the start margin is 45.6 mV at tt, 50.5 mV at ss_cold and 48.8 mV at ff_hot,
+       and over the 40 ``osc_mc`` samples the windows last 19.6 ns to 28.7 ns against a
+       blanking of 7.6 ns and the start margin is 40.6 mV to 49.1 mV (26.7 mV to 37.9 mV
        on the schematic). Fixed
    * - R13
      - In phase A rn was tied to V_TH, so at the swap both replica inputs sat at V_TH; if r
@@ -209,8 +210,8 @@ logic and benches and from whole-oscillator runs with the inner nodes saved.
      - the settle check and its tcltests (``measure.test``); every frequency run in CI
      - Every frequency figure in CI passed the settle check, after the runs were made
        longer where the extracted loop settles more slowly (two mismatch samples and one
-       bias step failed it in the CI run before); with rcc extracted sigma/mean 0.421 %
-       over 40 samples and supply spread 0.163 % (tt), 0.318 % (ss_cold), 0.165 % (ff_hot),
+       bias step failed it in a CI run before); with rcc extracted sigma/mean 0.376 %
+       over 40 samples and supply spread 0.106 % (tt), 0.231 % (ss_cold), 0.223 % (ff_hot),
        each point its own run (CI); the settle check's tcltests pass. Fixed
    * - R15
      - After enable the string top dipped to -0.2 V and rose to 1.3 V against 0.64 V;
@@ -223,9 +224,9 @@ logic and benches and from whole-oscillator runs with the inner nodes saved.
        were tried on the converter alone (see the design notes).
      - ``startup`` at every corner with the string top's lowest and highest voltage;
        ``v2i_start`` at every corner
-     - ``startup`` (CI, extracted rcc): string top -0.02 mV to 1.12 V at tt, -5.8 mV to
-       0.89 V at ss_cold, 0.1 mV to 1.33 V at ff_hot; I_REF within 1 % after 1.52 us,
-       1.87 us and 1.40 us; advance overshoot 52.5 %, 0.57 % and 186 %. The string top is
+     - ``startup`` (CI, extracted rcc): string top -0.04 mV to 1.12 V at tt, -5.9 mV to
+       0.88 V at ss_cold, 0.1 mV to 1.34 V at ff_hot; I_REF within 1 % after 1.53 us,
+       1.87 us and 1.40 us; advance overshoot 53.7 %, 0.78 % and 186 %. The string top is
        fixed; the overshoot is open
    * - R16
      - Each whole-oscillator microsecond cost about 100 s of CPU; CI took 64 minutes on
@@ -243,6 +244,13 @@ logic and benches and from whole-oscillator runs with the inner nodes saved.
        rcc extracted (0.5 us runs by hand); CI took 145.6, 134.2 and 157.5 core-minutes on
        the schematic and 209.5 core-minutes with rcc extracted (28 min 42 s on 8 cores),
        over the 150 core-minute budget; the logic maps to 341 MOS
+   * - R22
+     - The trim range missed 4.00 MHz at paired crossings: span 1.63 against an R*C
+       spread of 1.79.
+     - high
+     - 0.3985 % steps, larger MIM units, centred at 27 C; 105 C and -40 C are out of reach.
+     - ``trim_reach``
+     - 27 C met; hot and cold open
        (``tests/count_mos.test`` fails over 349). The logic and time step are fixed; the
        CI budget is open (``signoff/pending``)
    * - minor
@@ -292,8 +300,8 @@ schematic.
      - Comparators upside down with their inputs facing the channel, short input and ramp
        tracks, the loop's gate lines in balanced pairs beside cs (258.2 ns, 256.8 ns).
      - ``osc`` and ``osc_trim`` at every corner (CI)
-     - 256.8 ns at tt by hand after the cuts; in CI 3.895 MHz at tt (3.925 MHz on the
-       schematic), trim margin 1.19 % at ss_cold, 23.9 % at tt, 4.11 % at ff_hot, met
+     - 256.8 ns at tt by hand after the cuts; in CI 3.932 MHz at tt, trim margin 3.20 %
+       at ss_cold, 23.8 % at tt, 4.17 % at ff_hot, met (after the trim rework, R22)
        (``osc``, ``osc_trim``, extracted rcc)
    * - R19
      - Halving the bias moved the half-period of rcc with its integrators by 0.28 % at
@@ -303,11 +311,10 @@ schematic.
      - high
      - The input and comparator wiring cuts of R17 and R18.
      - ``rcc_bias`` (row ``bias_halved_block``) and ``bias_half`` at every corner (CI)
-     - ``rcc_bias`` on rcc alone with the bench's stand-ins 0.183 % at tt, 0.264 % at
-       ss_cold, 0.098 % at ff_hot (CI, extracted rcc); ``bias_half`` 0.141 %,
-       0.132 % and 0.269 % at the code in use (CI, extracted rcc), met, with little to
-       spare at ff_hot on the whole oscillator and at ss_cold on rcc alone; the residual
-       is not reduced further
+     - ``rcc_bias`` on rcc alone with the bench's stand-ins 0.159 % at tt, 0.231 % at
+       ss_cold, 0.243 % at ff_hot (CI, extracted rcc); ``bias_half`` 0.093 %,
+       0.176 % and 0.103 % at the code in use (CI, extracted rcc), met, with little to
+       spare at ff_hot on rcc alone; the residual is not reduced further
    * - R20
      - R1 (res_high_po, 0.35 um by 160 um) is drawn as 20 segments of 8 um; each segment
        brings its own head resistance in the kit's model, so the extracted R1 simulates
@@ -324,8 +331,8 @@ schematic.
        integrators' units, whose C is not extracted; the loop's sink ratio then enters f
        as 0.08 times 4.4 %, about 0.35 %.
      - low
-     - None in rcc: the same units in the integrators carry the same share once they are
-       drawn.
+     - None in rcc: the integrators' MIM units would carry a like share once drawn (not
+       checked for their 24.75 um size).
      - ``signoff extract`` of one unit alone (by hand)
      - open until the integrators are drawn
 
@@ -356,14 +363,14 @@ with the whole oscillator at the same corner (the model bench's own runs, by han
      - None in the circuit. The model carries it as an offset V_OFF, taken from the
        decision core's levels, with C from the core's own ramps.
      - ``model`` at every corner (CI)
-     - err_pct 0.059 % (tt), 0.042 % (ss_cold), 0.137 % (ff_hot) (``model``, CI,
+     - err_pct 0.019 % (tt), 0.096 % (ss_cold), 0.073 % (ff_hot) (``model``, CI,
        extracted rcc), met
    * - M2
      - The two integrators' ramps differ: vc2 rises 3.5 % slower than vc1 between 0.1 V
        and 0.4 V at tt and its mean capacitance over its swing is 1.2 % higher, as it
        drives the sensing comparator's negative input in phase B.
      - low
-     - None: the half-periods differ by about 0.2 % (duty 50.05 % at tt) and the
+     - None: the half-periods differ by about 0.2 % (duty 50.03 % at tt) and the
        period holds both; the model takes the mean C.
      - ``osc`` duty cycle (CI), ``model`` (C of each ramp in its log)
-     - 50.05 % at tt, met
+     - 50.03 % at tt, met

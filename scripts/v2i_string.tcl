@@ -116,6 +116,7 @@ proc v2i_string::load {path} {
 proc v2i_string::store {path lengths bottom step_pct} {
     variable segments
     variable bottoms
+    variable bottom_w
     set f [open $path r]
     set text [read $f]
     close $f
@@ -131,11 +132,13 @@ proc v2i_string::store {path lengths bottom step_pct} {
             error "v2i_string: no bottom unit RB$i in $path"
         }
     }
-    set note "string: geometric segments, step [format %.3f $step_pct] % a code, lengths written by scripts/v2i_string.tcl"
+    set note "string: geometric segments, step [format %.4f $step_pct] % a code, lengths written by scripts/v2i_string.tcl"
     if {![regsub {T \{string: [^\}]*\}} $text "T \{$note\}" text]} {
         error "v2i_string: no string note in $path"
     }
-    if {![regsub {T \{bottom: [0-9]+ x [0-9.]+ um,} $text "T \{bottom: $bottoms x [format %g $bottom] um," text]} {
+    set area [expr {round($bottoms * $bottom * $bottom_w)}]
+    set note "bottom: $bottoms x [format %g $bottom] um at W = [format %g $bottom_w] um, $area um2 of body"
+    if {![regsub {T \{bottom: [^\}]*\}} $text "T \{$note\}" text]} {
         error "v2i_string: no bottom note in $path"
     }
     set f [open $path w]

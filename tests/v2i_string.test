@@ -87,8 +87,8 @@ test store-small {written lengths read back, with the notes} -body {
     close $f
     file delete $copy
     full_string
-    list $result [string match "*step 0.400 % a code, lengths written by*" $text] \
-        [string match "*bottom: 2 x 18.5 um,*" $text]
+    list $result [string match "*step 0.4000 % a code, lengths written by*" $text] \
+        [string match "*bottom: 2 x 18.5 um at W = 1 um, 37 um2 of body\}*" $text]
 } -result {{{2.5 2.25 2} 18.5} 1 1}
 
 test load-missing {a string without its last segment fails} -body {

@@ -22,58 +22,64 @@ is set by R and C alone. A 7-bit segment trim on the reference resistor sets it 
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run signoff/mikosc.toml` and
+Every figure below comes from the CI run (commit 0f18e2a, a clean clone) of `signoff run signoff/mikosc.toml` and
 `signoff run signoff/rcc.toml` unless another run is named ("by hand" is `signoff sim`). The replica chopped
 comparator rcc and its two comparators are simulated from their drawn layouts, extracted
 by Magic with their wiring capacitance ("extracted rcc"); the converter, mirror,
 integrators, timer and logic are simulated from their schematics with estimated wire
 loads. Figures marked "schematic" are from runs with rcc on its schematic too, before it
-was drawn. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high),
+was drawn and before the trim range was reworked. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high),
 ff_hot (ff, 1.98 V, 105 C, res and cap low). Rows marked open are listed, with their
 reasons, in `signoff/pending`.
 
 | specification row | limit | figure (extracted rcc) | run |
 |---|---|---|---|
-| 1. frequency at the best trim code | within 0.25 % | 0.043 % (code 71, 3.9983 MHz), tt | `trim_search` |
-| 2. comparator bias halved | at most 0.3 % | 0.141 % (tt), 0.132 % (ss_cold), 0.269 % (ff_hot), at the code in use; schematic 0.004 %, 0.030 %, 0.007 % | `bias_half` |
-| 2. the same on rcc alone | at most 0.3 % | 0.183 % (tt), 0.264 % (ss_cold), 0.098 % (ff_hot), rcc alone with bench stand-ins | `rcc_bias` (signoff/rcc.toml) |
-| 3. mismatch sigma before trim | at most 0.6 % | 0.421 % (40 samples, 3.862 to 3.927 MHz), tt; schematic 0.351 % | `osc_mc` |
-| 4. trim range covers 4.00 MHz | margin at least 0 % | 23.9 % (tt), 1.19 % (ss_cold), 4.11 % (ff_hot); at least 23.0 % over 40 samples | `osc_trim`, `osc_mc` |
-| 4. trim step at typical | at most 0.4 % | 0.386 %, tt (the converter alone, schematic) | `trim_steps` |
-| 5. supply range at fixed trim | at most 0.4 % | 0.163 % (tt, code 71), 0.318 % (ss_cold, code 125), 0.165 % (ff_hot, code 11) | `supply`, code in use |
-| 6. start-up, ten good periods | at most 5 us | 3.70 us (tt), 4.04 us (ss_cold), 3.84 us (ff_hot) | `startup`, code in use |
-| 7. supply current at typical | at most 200 uA | 137.2 uA | `osc`, tt |
-| untrimmed frequency at typical | 3.8 to 4.2 MHz | 3.895 MHz (3.171 MHz at ss_cold, 4.899 MHz at ff_hot) | `osc` |
-| duty cycle | 40 to 60 % | 50.05 % (tt), 50.15 % (ss_cold), 49.80 % (ff_hot) | `osc` |
-| I_REF within 1 % after enable | at most 1.5 us | 1.52 us (tt), 1.87 us (ss_cold), open; 1.40 us (ff_hot) | `startup` |
-| threshold-advance overshoot | at most 10 % | 52.5 % (tt), 186 % (ff_hot), open; 0.57 % (ss_cold) | `startup` |
-| converter phase margin, worst code | at least 45 deg | 51.2 deg (ss_cold, code 127; the converter alone, schematic) | `v2i_loop` |
-| replica start margin (the project's row) | at least 30.5 mV | 45.0 mV (tt), 49.9 mV (ss_cold), 48.8 mV (ff_hot); 38.8 mV to 48.3 mV over 40 samples | `osc_trim`, `osc_mc` |
+| 1. frequency at the best trim code | within 0.25 % | 0.148 % (code 68, 3.9941 MHz), tt | `trim_search` |
+| 2. comparator bias halved | at most 0.3 % | 0.093 % (tt), 0.176 % (ss_cold), 0.103 % (ff_hot), at the code in use; schematic 0.004 %, 0.030 %, 0.007 % | `bias_half` |
+| 2. the same on rcc alone | at most 0.3 % | 0.159 % (tt), 0.231 % (ss_cold), 0.243 % (ff_hot), rcc alone with bench stand-ins | `rcc_bias` (signoff/rcc.toml) |
+| 3. mismatch sigma before trim | at most 0.6 % | 0.376 % (40 samples, 3.896 to 3.963 MHz), tt; schematic 0.351 % | `osc_mc` |
+| 4. trim range covers 4.00 MHz | margin at least 0 % | 23.8 % (tt), 3.20 % (ss_cold), 4.17 % (ff_hot); at least 23.2 % over 40 samples | `osc_trim`, `osc_mc` |
+| 4. the same at the crossings, each end run whole | margin at least 0 % | +0.10 % (ss, 1.8 V, 27 C), +0.13 % (ff, 1.8 V, 27 C); -4.38 % (ss, 1.62 V, 105 C) and -2.85 % (ff, 1.98 V, -40 C), missed: the trim does not reach 4.00 MHz there | `trim_reach`, `make trim_reach` (crossings/trim_reach.toml) |
+| 4. trim step at typical | at most 0.4 % | 0.3996 %, tt (the converter alone, schematic) | `trim_steps` |
+| 5. supply range at fixed trim | at most 0.4 % | 0.106 % (tt, code 68), 0.231 % (ss_cold, code 119), 0.223 % (ff_hot, code 11) | `supply`, code in use |
+| 6. start-up, ten good periods | at most 5 us | 3.70 us (tt), 4.05 us (ss_cold), 3.84 us (ff_hot) | `startup`, code in use |
+| 7. supply current at typical | at most 200 uA | 138.0 uA | `osc`, tt |
+| untrimmed frequency at typical | 3.8 to 4.2 MHz | 3.932 MHz (3.207 MHz at ss_cold, 4.939 MHz at ff_hot) | `osc` |
+| duty cycle | 40 to 60 % | 50.03 % (tt), 50.14 % (ss_cold), 49.86 % (ff_hot) | `osc` |
+| I_REF within 1 % after enable | at most 1.5 us | 1.53 us (tt), 1.87 us (ss_cold), open; 1.40 us (ff_hot) | `startup` |
+| threshold-advance overshoot | at most 10 % | 53.7 % (tt), 186 % (ff_hot), open; 0.78 % (ss_cold) | `startup` |
+| converter phase margin, worst code | at least 45 deg | 51.1 deg (ss_cold, code 127; the converter alone, schematic) | `v2i_loop` |
+| replica start margin (the project's row) | at least 30.5 mV | 45.6 mV (tt), 50.5 mV (ss_cold), 48.8 mV (ff_hot); 40.6 mV to 49.1 mV over 40 samples | `osc_trim`, `osc_mc` |
 | logic bench failures, unknowns after reset | 0 and 0 | 0 and 0 (seed 1; seeds 1 to 8 by hand) | `logic_bench`, Icarus |
 | stock flow violations and slack (slow, fast) | 0; at least 0 ns | 0; 1.77 ns, 3.98 ns | `flow`, sky130hd |
 | rcc and comp DRC (KLayout deck, Magic) and LVS | no error; match | no error; match (98 devices) | signoff/rcc.toml |
-| model agreement, code 64 | at most 0.5 % | 0.059 % (tt), 0.042 % (ss_cold), 0.137 % (ff_hot): the timed model with its parameters from block runs at each corner, against the whole oscillator | `model` |
-| stretch: drift from -40 C to 105 C | at most 1 % | 7.31 %, missed | `temp_drift`, tt |
+| model agreement, code 64 | at most 0.5 % | 0.019 % (tt), 0.096 % (ss_cold), 0.073 % (ff_hot): the timed model with its parameters from block runs at each corner, against the whole oscillator | `model` |
+| stretch: drift from -40 C to 105 C | at most 1 % | 7.30 %, missed | `temp_drift`, tt |
 
 The drawn rcc is 132.0 um x 88.8 um (11,658 um2; `doc/rcc_layout.png`, made by
 `make layout_png`), each comparator 30.2 um x 33.7 um (1,018 um2). The layout moved the
 figures against the schematic; the review's third part (`doc/design_review.rst`, R17 to
 R21) gives each change with its run: the comparator takes 4.95 ns on the 4 mV/ns ramp
 extracted against 2.87 ns on its schematic (`comp_delay`, by hand; over the plan's 4 ns,
-open), the untrimmed frequency at tt is 3.895 MHz against 3.925 MHz, and the trim margin
-at ss_cold 1.19 % against 1.61 %.
+open), and before the trim range was reworked the untrimmed frequency at tt was
+3.895 MHz against 3.925 MHz on the schematic and the trim margin at ss_cold 1.19 %
+against 1.61 %.
 
-CI took 306.1 core-minutes in its last run (57 min 53 s on 8 cores, of which 54 min 55 s
-in `signoff run signoff/mikosc.toml`), with rcc extracted, the timed model's bench and four
-planted faults, against the 150 core-minutes that it is meant to stay under and the 30
-minutes that it must finish in: this is open (`signoff/pending`, `ci_time`). For about
-40 minutes of that run another `signoff run` of two ngspice jobs shared the machine, so
-its time is not a clean measure; the run before, without the model and two of the
-faults, took 227.1 core-minutes and 31 min 2 s. The `model` bench takes about 5 minutes
-of CPU a corner (a converter run, a core run and a whole-oscillator run). A whole-oscillator microsecond costs about
-21 % more on the extraction (a 0.5 us run at tt by hand: 20.7 s of analysis against
-16.2 s), and the runs had to grow where the extracted loop settles more slowly (2.4 us
-for the mismatch samples, 1.8 us after a bias step, 2.6 us at ss).
+CI took 450.2 core-minutes in its last run (72 min 45 s on 8 cores, of which 68 min 0 s
+in `signoff run signoff/mikosc.toml` and 4 min 39 s in `signoff/rcc.toml`), with rcc
+extracted, the timed model's bench and four planted faults, against the 150 core-minutes
+that it is meant to stay under and the 30 minutes that it must finish in: this is open
+(`signoff/pending`, `ci_time`). For 53 minutes of that run one more ngspice job (the
+`trim_reach` bench at one corner) shared the machine, so its time is not a clean
+measure. Inside CI the `osc` run at tt took 287 s; the same run of the same commit took
+183 s by hand with one other job beside it, as long as the commit before took there
+(186 s), so the runs slow down when eight or nine share the machine. The run before last
+took 306.1 core-minutes and 57 min 53 s with two more ngspice jobs beside it. The `model`
+bench takes 6 to 9 minutes of CPU a corner inside CI (a converter run, a core run and a
+whole-oscillator run). A whole-oscillator microsecond costs about 21 % more on the
+extraction (a 0.5 us run at tt by hand: 20.7 s of analysis against 16.2 s), and the runs
+had to grow where the extracted loop settles more slowly (2.4 us for the mismatch
+samples, 1.8 us after a bias step, 2.6 us at ss).
 
 The whole oscillator runs at every corner and at tt and -40 C (`temp_drift`) without
 stopping. The logic maps to 341 MOS and its timer has 32. The whole set of figures at
@@ -125,7 +131,8 @@ allowed to overlap (`logic_bench`), and a chopper gate wired to the wrong phase 
 rcc layout (LVS, `signoff/rcc.toml`).
 
 Outside CI, recorded make targets: `make crossings` (block benches at five more corners),
-`make noise` (the period jitter, estimated from `.noise`), `make area` (drawn and
+`make trim_reach` (both trim ends of the whole oscillator at four crossings with paired
+passives, row `trim_reach` of `crossings/trim_reach.toml`), `make noise` (the period jitter, estimated from `.noise`), `make area` (drawn and
 estimated areas), `make layout_png` and `make datasheet` (the datasheet's plots, from
 `RUN=build/signoff/mikosc` by default; needs gnuplot).
 
@@ -142,5 +149,6 @@ estimated areas), `make layout_png` and `make datasheet` (the datasheet's plots,
 | `scripts/` | synthesis, SPICE conversion and the measurement library |
 | `flow/` | the stock OpenROAD flow set-up for the logic |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `crossings/` | configurations of the crossing corners, run outside CI by `make crossings` and `make trim_reach` |
 | `tests/` | tcltest tests of the measurements and layout geometry, logic testbenches, cases, planted faults |
 | `doc/` | datasheet and its plots, design, review and design notes |
