@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # v2i string lengths
 
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
 namespace eval v2i_string {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable schematic [file join $root xschem v2i_str.sch]
@@ -18,23 +20,32 @@ namespace eval v2i_string {
     variable segments 127
 }
 
+# effective width and head resistance of a res_high_po device of width w
+proc v2i_string::weff {w} {
+    if {$w < 0.69} {
+        error "v2i_string: no model here for w $w"
+    }
+    return [expr {$w - 0.001}]
+}
+
+proc v2i_string::head {w} {
+    variable head_sheet
+    return [expr {$head_sheet / ([weff $w] + 0.1558)}]
+}
+
 # one res_high_po device of width w and length l at typical
 proc v2i_string::ohms {w l} {
     variable sheet
-    variable head_sheet
-    if {$w < 0.69 || $l <= 0} {
+    if {$l <= 0} {
         error "v2i_string: no model here for w $w l $l"
     }
-    set weff [expr {$w - 0.001}]
-    return [expr {$sheet * ($l + 0.247) / $weff + $head_sheet / ($weff + 0.1558)}]
+    return [expr {$sheet * ($l + 0.247) / [weff $w] + [head $w]}]
 }
 
 # the length that gives this resistance, unrounded
 proc v2i_string::length {w ohms} {
     variable sheet
-    variable head_sheet
-    set weff [expr {$w - 0.001}]
-    set l [expr {($ohms - $head_sheet / ($weff + 0.1558)) * $weff / $sheet - 0.247}]
+    set l [expr {($ohms - [head $w]) * [weff $w] / $sheet - 0.247}]
     if {$l < 1.0} {
         error "v2i_string: [format %.1f $ohms] Ohm needs L [format %.3f $l] um, under 1 um"
     }
@@ -89,9 +100,7 @@ proc v2i_string::taps {lengths bottom} {
 proc v2i_string::load {path} {
     variable segments
     variable bottoms
-    set f [open $path r]
-    set text [read $f]
-    close $f
+    set text [measure::read_text $path]
     set lengths {}
     for {set i 1} {$i <= $segments} {incr i} {
         if {![regexp [format {\{name=R%d W=(\S+) L=(\S+) model=res_high_po} $i] $text -> w l]} {
@@ -117,9 +126,7 @@ proc v2i_string::store {path lengths bottom step_pct} {
     variable segments
     variable bottoms
     variable bottom_w
-    set f [open $path r]
-    set text [read $f]
-    close $f
+    set text [measure::read_text $path]
     set i 1
     foreach l $lengths {
         if {![regsub [format {(\{name=R%d W=\S+ L=)\S+( model=res_high_po)} $i] $text "\\1[format %g $l]\\2" text]} {
@@ -146,22 +153,23 @@ proc v2i_string::store {path lengths bottom step_pct} {
     close $f
 }
 
+# one line of a string's resistance at codes 0, 64 and 127 and its span
+proc v2i_string::summary {label lengths bottom} {
+    set taps [taps $lengths $bottom]
+    return [format "v2i_string: %s: %.2f kOhm at code 0, %.2f kOhm at code 64, %.2f kOhm at code 127, span %.4f" \
+        $label [expr {[lindex $taps 0] / 1e3}] [expr {[lindex $taps 64] / 1e3}] \
+        [expr {[lindex $taps 127] / 1e3}] [expr {[lindex $taps 0] / [lindex $taps 127]}]]
+}
+
 # Usage: tclsh scripts/v2i_string.tcl STEP_PCT TOP_KOHM  (writes xschem/v2i_str.sch)
 #        tclsh scripts/v2i_string.tcl                    (prints the drawn string's figures)
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set drawn [v2i_string::load $v2i_string::schematic]
-    set taps [v2i_string::taps {*}$drawn]
-    puts [format "v2i_string: drawn: %.2f kOhm at code 0, %.2f kOhm at code 64, %.2f kOhm at code 127, span %.4f" \
-        [expr {[lindex $taps 0] / 1e3}] [expr {[lindex $taps 64] / 1e3}] \
-        [expr {[lindex $taps 127] / 1e3}] [expr {[lindex $taps 0] / [lindex $taps 127]}]]
+    puts [v2i_string::summary drawn {*}[v2i_string::load $v2i_string::schematic]]
     if {$argc == 2} {
         lassign $argv step top
         set design [v2i_string::design [expr {$top * 1e3}] $step]
         v2i_string::store $v2i_string::schematic {*}$design $step
-        set taps [v2i_string::taps {*}$design]
-        puts [format "v2i_string: wrote: %.2f kOhm at code 0, %.2f kOhm at code 64, %.2f kOhm at code 127, span %.4f" \
-            [expr {[lindex $taps 0] / 1e3}] [expr {[lindex $taps 64] / 1e3}] \
-            [expr {[lindex $taps 127] / 1e3}] [expr {[lindex $taps 0] / [lindex $taps 127]}]]
+        puts [v2i_string::summary wrote {*}$design]
     } elseif {$argc != 0} {
         puts stderr "usage: tclsh scripts/v2i_string.tcl ?STEP_PCT TOP_KOHM?"
         exit 2

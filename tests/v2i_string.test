@@ -17,6 +17,17 @@ proc small_string {} {
     return $copy
 }
 
+# the small string's copy with one piece of its text replaced
+proc edited_string {from to} {
+    set copy [small_string]
+    set text [measure::read_text $copy]
+    regsub $from $text $to text
+    set f [open $copy w]
+    puts -nonewline $f $text
+    close $f
+    return $copy
+}
+
 proc full_string {} {
     set v2i_string::segments 127
     set v2i_string::bottoms 12
@@ -39,6 +50,10 @@ test ohms-narrow {a width the formula does not hold for fails} -body {
 test length-inverse {length undoes ohms} -body {
     format %.4f [v2i_string::length 1.41 [v2i_string::ohms 1.41 2.5]]
 } -result 2.5000
+
+test length-narrow {a width the formula does not hold for fails for a length too} -body {
+    v2i_string::length 0.35 1000
+} -returnCodes error -match glob -result {*no model here*}
 
 test length-short {a resistance under 1 um of body fails} -body {
     v2i_string::length 1.41 300
@@ -82,9 +97,7 @@ test store-small {written lengths read back, with the notes} -body {
     set copy [small_string]
     v2i_string::store $copy {2.5 2.25 2} 18.5 0.4
     set result [v2i_string::load $copy]
-    set f [open $copy r]
-    set text [read $f]
-    close $f
+    set text [measure::read_text $copy]
     file delete $copy
     full_string
     list $result [string match "*step 0.4000 % a code, lengths written by*" $text] \
@@ -92,14 +105,7 @@ test store-small {written lengths read back, with the notes} -body {
 } -result {{{2.5 2.25 2} 18.5} 1 1}
 
 test load-missing {a string without its last segment fails} -body {
-    set copy [small_string]
-    set f [open $copy r]
-    set text [read $f]
-    close $f
-    regsub {name=R3 } $text {name=R9 } text
-    set f [open $copy w]
-    puts -nonewline $f $text
-    close $f
+    set copy [edited_string {name=R3 } {name=R9 }]
     catch {v2i_string::load $copy} message
     file delete $copy
     full_string
@@ -107,14 +113,7 @@ test load-missing {a string without its last segment fails} -body {
 } -match glob -result {*no segment R3*}
 
 test load-unequal {bottom units of unequal length fail} -body {
-    set copy [small_string]
-    set f [open $copy r]
-    set text [read $f]
-    close $f
-    regsub {name=RB2 W=1 L=20 } $text {name=RB2 W=1 L=21 } text
-    set f [open $copy w]
-    puts -nonewline $f $text
-    close $f
+    set copy [edited_string {name=RB2 W=1 L=20 } {name=RB2 W=1 L=21 }]
     catch {v2i_string::load $copy} message
     file delete $copy
     full_string
@@ -123,6 +122,6 @@ test load-unequal {bottom units of unequal length fail} -body {
 
 test load-no-file {a missing schematic fails} -body {
     v2i_string::load [case no_such_string.sch]
-} -returnCodes error -match glob -result {*no such file*}
+} -returnCodes error -match glob -result {*cannot read*no_such_string.sch}
 
 cleanupTests
